@@ -1,0 +1,493 @@
+# Layout procedures, run inside Magic with the sky130A technology
+namespace eval craftdrive::layout {
+    # Placement of the part being drawn: origin in um and a mirror about the x axis
+    variable origin_x 0.0
+    variable origin_y 0.0
+    variable mirror 0
+
+    # Layer names by device class
+    variable layers {
+        mv {n {diff mvndiff contact mvndc fet mvnmos tap mvpsd tapc mvpsc}
+            p {diff mvpdiff contact mvpdc fet mvpmos tap mvnsd tapc mvnsc}}
+        lv {n {diff ndiff contact ndc fet nmos tap psd tapc psc}
+            p {diff pdiff contact pdc fet pmos tap nsd tapc nsc}}
+    }
+
+    # Distances in um that the drawing keeps (sky130 rule names in brackets)
+    variable contact 0.17
+    variable contact_gate 0.06
+    variable diff_contact 0.06
+    variable poly_endcap 0.13
+    variable tap_width 0.41
+    variable well_margin 0.33
+}
+
+proc craftdrive::layout::internal {value} {
+    return [expr {round($value * 200.0)}]
+}
+
+# Paint one rectangle, given in the coordinates of the part being drawn
+proc craftdrive::layout::rect {layer x1 y1 x2 y2} {
+    variable origin_x
+    variable origin_y
+    variable mirror
+    if {$mirror} {
+        lassign [list [expr {-$y2}] [expr {-$y1}]] y1 y2
+    }
+    set x1 [internal [expr {$x1 + $origin_x}]]
+    set x2 [internal [expr {$x2 + $origin_x}]]
+    set y1 [internal [expr {$y1 + $origin_y}]]
+    set y2 [internal [expr {$y2 + $origin_y}]]
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        error "layout: empty $layer rectangle $x1 $y1 $x2 $y2"
+    }
+    magic::box $x1 $y1 $x2 $y2
+    magic::paint $layer
+}
+
+# A rectangle given in local coordinates, returned in cell coordinates
+proc craftdrive::layout::place {x1 y1 x2 y2} {
+    variable origin_x
+    variable origin_y
+    variable mirror
+    if {$mirror} {
+        lassign [list [expr {-$y2}] [expr {-$y1}]] y1 y2
+    }
+    return [list [expr {$x1 + $origin_x}] [expr {$y1 + $origin_y}] \
+                [expr {$x2 + $origin_x}] [expr {$y2 + $origin_y}]]
+}
+
+proc craftdrive::layout::at {x y {flip 0}} {
+    variable origin_x $x
+    variable origin_y $y
+    variable mirror $flip
+}
+
+# Cell-coordinate paint, for routing
+proc craftdrive::layout::wire {layer box} {
+    at 0 0 0
+    rect $layer {*}$box
+}
+
+proc craftdrive::layout::pin {name layer box {port 0}} {
+    lassign $box x1 y1 x2 y2
+    box [internal $x1] [internal $y1] [internal $x2] [internal $y2]
+    magic::label $name c $layer
+    if {$port} {
+        magic::port make
+    }
+}
+
+# A via stack between two metal levels over a rectangle, with the cut
+# areas shrunk so that each metal surrounds them as the rules ask.
+proc craftdrive::layout::vias {box from to} {
+    set levels {li m1 m2 m3 m4}
+    set cuts {mcon via1 via2 via3}
+    # sizes: smallest cut area width and inset from the rectangle
+    set inset {mcon 0.06 via1 0.03 via2 0.045 via3 0.06}
+    set smallest {mcon 0.17 via1 0.26 via2 0.28 via3 0.32}
+    set first [lsearch $levels $from]
+    set last [lsearch $levels $to]
+    if {$first < 0 || $last < 0 || $last <= $first} {
+        error "layout: no via stack from $from to $to"
+    }
+    lassign $box x1 y1 x2 y2
+    at 0 0 0
+    for {set level $first} {$level < $last} {incr level} {
+        set cut [lindex $cuts $level]
+        set pad [dict get $inset $cut]
+        set size [dict get $smallest $cut]
+        if {$x2 - $x1 - 2 * $pad < $size - 1e-6 || $y2 - $y1 - 2 * $pad < $size - 1e-6} {
+            error "layout: $cut does not fit in $box"
+        }
+        rect [lindex $levels $level] $x1 $y1 $x2 $y2
+        rect [lindex $levels $level+1] $x1 $y1 $x2 $y2
+        rect $cut [expr {$x1 + $pad}] [expr {$y1 + $pad}] [expr {$x2 - $pad}] [expr {$y2 - $pad}]
+    }
+}
+
+# Fingered MOSFET with its tap ring.  Diffusion runs along x with the gate
+# fingers across it; sources take the even contact columns and drains the odd
+# ones.  Sources meet on a metal1 bus below the diffusion, drains on a metal2
+# plate over it, gates on a poly and metal1 bar above it.  With flip set the
+# whole device is mirrored, so the bus faces up.  Returns the terminal
+# rectangles in cell coordinates.
+proc craftdrive::layout::mos {x y options} {
+    variable layers
+    variable contact
+    variable contact_gate
+    variable diff_contact
+    variable poly_endcap
+    variable tap_width
+    variable well_margin
+
+    set flip 0
+    dict with options {}
+    at $x $y $flip
+    set names [dict get $layers $class $type]
+    set diff [dict get $names diff]
+
+    set width [expr {double($w) / $fingers}]
+    set sd [expr {$contact_gate + $contact + $contact_gate}]
+    set pitch [expr {$sd + $l}]
+    set length [expr {$fingers * $l + ($fingers + 1) * $sd}]
+
+    # diffusion, gates, poly
+    rect $diff 0 0 $length $width
+    set bar_bottom [expr {$width + 0.25}]
+    set bar_top [expr {$width + 0.52}]
+    for {set finger 0} {$finger < $fingers} {incr finger} {
+        set left [expr {$sd + $finger * $pitch}]
+        set right [expr {$left + $l}]
+        rect poly $left -$poly_endcap $right $bar_bottom
+        rect [dict get $names fet] $left 0 $right $width
+    }
+    set first_gate $sd
+    set last_gate [expr {$sd + ($fingers - 1) * $pitch + $l}]
+    set bar_left [expr {$first_gate - 0.1}]
+    set bar_right [expr {$last_gate + 0.1}]
+    rect poly $bar_left $bar_bottom $bar_right $bar_top
+    rect pc [expr {$bar_left + 0.08}] [expr {$bar_bottom + 0.05}] \
+        [expr {$bar_right - 0.08}] [expr {$bar_top - 0.05}]
+    rect li $bar_left [expr {$bar_bottom + 0.05}] $bar_right [expr {$bar_top - 0.05}]
+    set gate_box [list [expr {$bar_left + 0.02}] [expr {$bar_bottom + 0.02}] \
+                      [expr {$bar_right - 0.02}] [expr {$bar_top + 0.01}]]
+    rect m1 {*}$gate_box
+    rect mcon [expr {$bar_left + 0.08}] [expr {$bar_bottom + 0.05}] \
+        [expr {$bar_right - 0.08}] [expr {$bar_top - 0.05}]
+
+    # source and drain columns
+    set bus_bottom -0.75
+    set bus_top -0.3
+    for {set column 0} {$column <= $fingers} {incr column} {
+        set left [expr {$column * $pitch + $contact_gate}]
+        set right [expr {$left + $contact}]
+        rect [dict get $names contact] $left $diff_contact $right [expr {$width - $diff_contact}]
+        rect li $left [expr {$diff_contact - 0.08}] $right [expr {$width - $diff_contact + 0.08}]
+        rect mcon $left $diff_contact $right [expr {$width - $diff_contact}]
+        set metal_left [expr {$left - 0.045}]
+        set metal_right [expr {$right + 0.045}]
+        if {$column % 2 == 0} {
+            rect m1 $metal_left $bus_bottom $metal_right $width
+        } else {
+            rect m1 $metal_left 0 $metal_right $width
+            rect via1 $metal_left 0.1 $metal_right [expr {$width - 0.1}]
+        }
+    }
+    set bus_left 0.015
+    set bus_right [expr {$fingers * $pitch + $contact_gate + $contact + 0.045}]
+    set bus_box [list $bus_left $bus_bottom $bus_right $bus_top]
+    rect m1 {*}$bus_box
+    set plate_box [list $bus_left 0.1 $bus_right [expr {$width - 0.1}]]
+    rect m2 {*}$plate_box
+
+    # tap ring
+    set inner_left -0.45
+    set inner_right [expr {$length + 0.45}]
+    set inner_bottom -1.05
+    set inner_top [expr {$width + 0.8}]
+    set ring [ring $names $inner_left $inner_bottom $inner_right $inner_top]
+
+    set result [dict create \
+        source [place {*}$bus_box] drain [place {*}$plate_box] gate [place {*}$gate_box] \
+        ring [place {*}[dict get $ring outer]] ring_metal [dict get $ring metal] \
+        length $length width $width]
+    if {$type eq "p"} {
+        set outer [dict get $ring outer]
+        lassign $outer x1 y1 x2 y2
+        dict set result well [place [expr {$x1 - $well_margin}] [expr {$y1 - $well_margin}] \
+                                  [expr {$x2 + $well_margin}] [expr {$y2 + $well_margin}]]
+    }
+    at 0 0 0
+    return $result
+}
+
+# Tap ring whose inside edge is the given rectangle, in local coordinates.
+# Contact stripes stop short of the corners so that the cuts keep their spacing.
+proc craftdrive::layout::ring {names x1 y1 x2 y2} {
+    variable tap_width
+    set tap [dict get $names tap]
+    set tapc [dict get $names tapc]
+    set t $tap_width
+    set X1 [expr {$x1 - $t}]
+    set Y1 [expr {$y1 - $t}]
+    set X2 [expr {$x2 + $t}]
+    set Y2 [expr {$y2 + $t}]
+
+    # tap diffusion
+    rect $tap $X1 $Y1 $X2 $y1
+    rect $tap $X1 $y2 $X2 $Y2
+    rect $tap $X1 $y1 $x1 $y2
+    rect $tap $x2 $y1 $X2 $y2
+
+    # contacts on each side
+    set c1 0.12
+    set c2 [expr {$t - 0.12}]
+    rect $tapc [expr {$X1 + 0.12}] [expr {$Y1 + $c1}] [expr {$X2 - 0.12}] [expr {$Y1 + $c2}]
+    rect $tapc [expr {$X1 + 0.12}] [expr {$y2 + $c1}] [expr {$X2 - 0.12}] [expr {$y2 + $c2}]
+    rect $tapc [expr {$X1 + $c1}] [expr {$y1 + 0.3}] [expr {$X1 + $c2}] [expr {$y2 - 0.3}]
+    rect $tapc [expr {$x2 + $c1}] [expr {$y1 + 0.3}] [expr {$x2 + $c2}] [expr {$y2 - 0.3}]
+
+    # local interconnect and metal1 over the ring
+    foreach {layer inset} {li 0.04 m1 0.06} {
+        set a [expr {$X1 + $inset}]
+        set b [expr {$Y1 + $inset}]
+        set c [expr {$X2 - $inset}]
+        set d [expr {$Y2 - $inset}]
+        set e [expr {$x1 - $inset}]
+        set f [expr {$y1 - $inset}]
+        set g [expr {$x2 + $inset}]
+        set h [expr {$y2 + $inset}]
+        rect $layer $a $b $c $f
+        rect $layer $a $h $c $d
+        rect $layer $a $f $e $h
+        rect $layer $g $f $c $h
+    }
+    rect mcon [expr {$X1 + 0.12}] [expr {$Y1 + $c1}] [expr {$X2 - 0.12}] [expr {$Y1 + $c2}]
+    rect mcon [expr {$X1 + 0.12}] [expr {$y2 + $c1}] [expr {$X2 - 0.12}] [expr {$y2 + $c2}]
+    rect mcon [expr {$X1 + $c1}] [expr {$y1 + 0.3}] [expr {$X1 + $c2}] [expr {$y2 - 0.3}]
+    rect mcon [expr {$x2 + $c1}] [expr {$y1 + 0.3}] [expr {$x2 + $c2}] [expr {$y2 - 0.3}]
+
+    # metal1 of the bottom side, in cell coordinates, for the body connection
+    set metal [place [expr {$X1 + 0.06}] [expr {$Y1 + 0.06}] [expr {$X2 - 0.06}] [expr {$y1 - 0.06}]]
+    return [dict create outer [list $X1 $Y1 $X2 $Y2] metal $metal]
+}
+
+# Metal1 joining a device's source bus to its tap ring, for a source on the body
+proc craftdrive::layout::tie {device} {
+    lassign [dict get $device source] x1 y1 x2 y2
+    lassign [dict get $device ring_metal] a b c d
+    if {$b < $y1} {
+        wire m1 [list $x1 $d $x2 $y1]
+    } else {
+        wire m1 [list $x1 $y2 $x2 $b]
+    }
+}
+
+proc craftdrive::layout::grow {box margin} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x1 - $margin}] [expr {$y1 - $margin}] \
+                [expr {$x2 + $margin}] [expr {$y2 + $margin}]]
+}
+
+proc craftdrive::layout::span {a b} {
+    lassign $a x1 y1 x2 y2
+    lassign $b u1 v1 u2 v2
+    return [list [expr {min($x1, $u1)}] [expr {min($y1, $v1)}] \
+                [expr {max($x2, $u2)}] [expr {max($y2, $v2)}]]
+}
+
+# Start a new cell in Magic, empty
+proc craftdrive::layout::start {name} {
+    load $name -force
+    select top cell
+    erase *
+    snap internal
+    box 0 0 0 0
+}
+
+# Write GDS and LEF of the edited cell
+proc craftdrive::layout::finish {name outdir} {
+    file mkdir [file join $outdir gds] [file join $outdir lef]
+    select top cell
+    property FIXED_BBOX ""
+    set bad [drc listall count]
+    gds write [file join $outdir gds $name.gds]
+    lef write [file join $outdir lef $name.lef]
+    return $bad
+}
+
+# Outer extent of a device's tap ring about its origin, without drawing it
+proc craftdrive::layout::extent {options} {
+    variable contact
+    variable contact_gate
+    set flip 0
+    dict with options {}
+    set width [expr {double($w) / $fingers}]
+    set sd [expr {2 * $contact_gate + $contact}]
+    set length [expr {$fingers * $l + ($fingers + 1) * $sd}]
+    set bottom -1.46
+    set top [expr {$width + 1.21}]
+    if {$flip} {
+        lassign [list [expr {-$top}] [expr {-$bottom}]] bottom top
+    }
+    return [list -0.86 $bottom [expr {$length + 0.86}] $top]
+}
+
+# Metal2 strip from a device's gate bar out to a given y, with the via on the bar
+proc craftdrive::layout::gate_exit {device edge} {
+    lassign [dict get $device gate] x1 y1 x2 y2
+    set middle [expr {round(($x1 + $x2) * 100.0) / 200.0}]
+    set via [list [expr {$middle - 0.13}] $y1 [expr {$middle + 0.13}] $y2]
+    wire via1 $via
+    if {$edge > $y2} {
+        set strip [list [expr {$middle - 0.16}] $y1 [expr {$middle + 0.16}] $edge]
+        set pin [list [expr {$middle - 0.16}] [expr {$edge - 0.3}] [expr {$middle + 0.16}] $edge]
+    } else {
+        set strip [list [expr {$middle - 0.16}] $edge [expr {$middle + 0.16}] $y2]
+        set pin [list [expr {$middle - 0.16}] $edge [expr {$middle + 0.16}] [expr {$edge + 0.3}]]
+    }
+    wire m2 $strip
+    return $pin
+}
+
+# Bottom-plate switch: MN1, MP1, the MN3 and MP3 isolation pair and the well
+# switch of rail W.  NMOS devices sit mirrored in the bottom row with their
+# sources facing up; the VDD2 well (MP1, MWH) and the W well (MWV, MP3) form
+# the top row.
+proc craftdrive::layout::draw_switch {record} {
+    set devices [dict get $record switch]
+    foreach name {MN1 MP1 MN3 MP3 MWV MWH} {
+        set options [dict get $devices $name]
+        set class mv
+        set type [string index [dict get $options model] 0]
+        set spec($name) [dict create type $type class $class \
+            w [dict get $options w] l [dict get $options l] fingers [dict get $options fingers]]
+    }
+    foreach name {MN1 MN3} {
+        dict set spec($name) flip 1
+    }
+    foreach name {MN1 MP1 MN3 MP3 MWV MWH} {
+        set size($name) [extent $spec($name)]
+    }
+
+    # columns of the top row
+    set well_spacing 2.1
+    set well_margin 0.33
+    set mp1_x 0.0
+    lassign $size(MP1) a b c d
+    set mwh_x [expr {$mp1_x + $c - 0.41 - [lindex $size(MWH) 0]}]
+    lassign $size(MWH) a b c d
+    set vdd2_well_right [expr {$mwh_x + $c + $well_margin}]
+    set mwv_x [expr {$vdd2_well_right + $well_spacing + $well_margin - [lindex $size(MWV) 0]}]
+    lassign $size(MWV) a b c d
+    set mp3_x [expr {$mwv_x + $c - 0.41 - [lindex $size(MP3) 0]}]
+    set mn1_x $mp1_x
+    set mn3_x $mwv_x
+
+    # rows
+    set nmos_y 0.0
+    set top_of_nmos [expr {max([lindex $size(MN1) 3], [lindex $size(MN3) 3])}]
+    set pmos_y [expr {$nmos_y + $top_of_nmos + 0.5 + $well_margin - [lindex $size(MP3) 1]}]
+
+    set mn1 [mos $mn1_x $nmos_y $spec(MN1)]
+    set mn3 [mos $mn3_x $nmos_y $spec(MN3)]
+    set mp1 [mos $mp1_x $pmos_y $spec(MP1)]
+    set mwh [mos $mwh_x $pmos_y $spec(MWH)]
+    set mwv [mos $mwv_x $pmos_y $spec(MWV)]
+    set mp3 [mos $mp3_x $pmos_y $spec(MP3)]
+
+    # wells
+    wire nwell [grow [span [dict get $mp1 ring] [dict get $mwh ring]] $well_margin]
+    wire nwell [grow [span [dict get $mwv ring] [dict get $mp3 ring]] $well_margin]
+
+    # sources on their body: MN1 on VSS, MP1 and MWH on VDD2
+    tie $mn1
+    tie $mp1
+    tie $mwh
+
+    # VSS: bridge the two NMOS rings on metal1 along their top sides
+    lassign [dict get $mn1 ring] a b c d
+    lassign [dict get $mn3 ring] e f g h
+    set vss_bridge [list [expr {$c - 0.35}] [expr {$d - 0.35}] [expr {$e + 0.35}] [expr {$d - 0.06}]]
+    wire m1 $vss_bridge
+
+    # X: metal2 straps between the facing source buses of MN3 and MP3
+    lassign [dict get $mn3 source] a b c d
+    lassign [dict get $mp3 source] e f g h
+    set left [expr {max($a, $e) + 0.2}]
+    set right [expr {min($c, $g) - 0.2}]
+    set x_strap {}
+    for {set x $left} {$x + 0.6 <= $right} {set x [expr {$x + 1.6}]} {
+        set strap [list $x $b [expr {$x + 0.6}] $h]
+        wire m2 $strap
+        vias [list $x $b [expr {$x + 0.6}] $d] m1 m2
+        vias [list $x $f [expr {$x + 0.6}] $h] m1 m2
+        if {$x_strap eq ""} {
+            set x_strap $strap
+        }
+    }
+
+    # W: the two well-switch drains, joined on metal2 and dropped onto the W ring
+    lassign [dict get $mwh drain] a b c d
+    lassign [dict get $mwv drain] e f g h
+    set w_strap [list $c $b $e $d]
+    wire m2 $w_strap
+    lassign [dict get $mwv ring] p q r s
+    vias [list $p [expr {$b + 0.2}] [expr {$p + 0.41}] [expr {$d - 0.2}]] m1 m2
+
+    # PLATE: metal3 over the MP1 and MP3 drains, down to the MN1 drain
+    lassign [dict get $mp1 drain] a b c d
+    lassign [dict get $mp3 drain] e f g h
+    set plate_band [list $a $b $g $d]
+    wire m3 $plate_band
+    vias [dict get $mp1 drain] m2 m3
+    vias [dict get $mp3 drain] m2 m3
+    lassign [dict get $mn1 drain] a b c d
+    wire m3 [list $a $b $c [lindex $plate_band 1]]
+    vias [dict get $mn1 drain] m2 m3
+
+    # VDD: metal3 over the MN3 drain, up to the MWV source bus
+    vias [dict get $mn3 drain] m2 m3
+    lassign [dict get $mwv source] a b c d
+    lassign [dict get $mn3 drain] e f g h
+    set vdd_riser [list $a $f $c $d]
+    wire m3 $vdd_riser
+    vias [dict get $mwv source] m1 m3
+
+    # gates out to the top and bottom edges
+    set top_edge [expr {[lindex [dict get $mp3 ring] 3] + 0.6}]
+    set bottom_edge [expr {[lindex [dict get $mn3 ring] 1] - 0.6}]
+    set pins [dict create \
+        GN1 [gate_exit $mn1 $bottom_edge] GN3 [gate_exit $mn3 $bottom_edge] \
+        GP1 [gate_exit $mp1 $top_edge] GP3 [gate_exit $mp3 $top_edge] \
+        GWV [gate_exit $mwv $top_edge] GWH [gate_exit $mwh $top_edge]]
+
+    # labels: ports on metal in the top cell, then the inner nets
+    foreach name {GN1 GP1 GN3 GP3 GWV GWH} {
+        pin $name m2 [dict get $pins $name] 1
+    }
+    pin PLATE m3 $plate_band 1
+    pin VDD m3 $vdd_riser 1
+    pin VDD2 m1 [dict get $mp1 ring_metal] 1
+    pin VSS m1 $vss_bridge 1
+    pin X m2 $x_strap
+    pin W m2 $w_strap
+}
+
+# MIM capacitor cell: metal3 bottom plate (BOT) with a tab for its pin, the
+# capm top plate (TOP) reached through mimcc to metal4
+proc craftdrive::layout::capacitor {side} {
+    set margin 0.14
+    set tab 1.0
+    at 0 0 0
+    rect m3 -$margin -$margin [expr {$side + $margin + $tab}] [expr {$side + $margin}]
+    rect mimcap 0 0 $side $side
+    rect mimcc 0.3 0.3 [expr {$side - 0.3}] [expr {$side - 0.3}]
+    rect m4 0 0 $side $side
+    pin TOP m4 [list 0 0 $side $side] 1
+    pin BOT m3 [list [expr {$side + $margin}] -$margin [expr {$side + $margin + $tab}] [expr {$side + $margin}]] 1
+}
+
+# Draw every cell of a sizing record and write GDS and LEF under outdir
+proc craftdrive::layout::build {record outdir} {
+    set cells {}
+    start scpa_switch
+    draw_switch $record
+    finish scpa_switch $outdir
+    lappend cells scpa_switch
+    dict for {name options} [dict get $record caps] {
+        start $name
+        capacitor [dict get $options side]
+        finish $name $outdir
+        lappend cells $name
+    }
+    return $cells
+}
+
+# Entry point inside Magic: draw the cells of one record
+proc craftdrive::layout::main {record_path outdir} {
+    set record [craftdrive::record::read $record_path]
+    set cells [build $record $outdir]
+    puts "layout: wrote [join $cells {, }] under $outdir"
+}

@@ -1,0 +1,9 @@
+# Unit request with a corner name outside tt ss ff sf fs
+cell        scpa_unit
+kit         sky130A
+load_fF     100
+wiring_fF   8
+carrier_MHz 400
+vdd         1.65
+vdd2        3.3
+corners     {tt xx ff}

@@ -1,0 +1,9 @@
+# Unit request with a garbled supply voltage
+cell        scpa_unit
+kit         sky130A
+load_fF     100
+wiring_fF   8
+carrier_MHz 400
+vdd         1.6.5
+vdd2        3.3
+corners     {tt ss ff}

@@ -1,0 +1,9 @@
+# Unit request with load_fF just below its range
+cell        scpa_unit
+kit         sky130A
+load_fF     9.99
+wiring_fF   8
+carrier_MHz 400
+vdd         1.65
+vdd2        3.3
+corners     {tt ss ff}

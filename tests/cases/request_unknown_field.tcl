@@ -1,0 +1,10 @@
+# Unit request with a field the tool does not know
+cell        scpa_unit
+kit         sky130A
+load_fF     100
+wiring_fF   8
+carrier_MHz 400
+vdd         1.65
+vdd2        3.3
+corners     {tt ss ff}
+vdd3        5.0

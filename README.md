@@ -1,0 +1,80 @@
+# craftdrive
+
+craftdrive sizes, draws and proves the unit cell of a class-G switched-capacitor power amplifier (SCPA) on SKY130. The cell drives the bottom plate of one array capacitor between ground, VDD (1.65 V) and VDD2 (3.3 V) at a 400 MHz carrier. From a short request, the tool writes the cell's SPICE subcircuits, its ngspice testbenches and the Magic Tcl that draws the layout, and the `signoff` tool judges the result.
+
+The tool is a Tcl package (`craftdrive/`) that runs in tclsh and, for the layout, inside Magic. The data flows one way: request, sizing record, netlist and probed-net list, testbenches and layout, then the sign-off report. Sizing records, netlists and testbenches are generated and committed. GDS, Magic views and extraction results are always rebuilt under `build/`.
+
+## Running
+
+| Command | Does |
+|---|---|
+| `make` | The main job for the unit cell from its committed sizing record: netlist, testbenches, layout and sign-off |
+| `make check` | What CI runs: the unit tests, a rebuild of every netlist and layout from the committed sources, `signoff run signoff/scpa_cells.toml` whole, and then a print of `signoff/pending` |
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, and the design is not finished yet.
+
+CI runs `.ci/run`, which installs the Debian packages below, checks that every tool is on PATH, and then runs `make check`. Nothing in it depends on HOME.
+
+## Tools
+
+The PDK is sky130A under `$PDK_ROOT` (`/opt/pdk` when unset).
+
+| Tool | Used for | Provided here by |
+|---|---|---|
+| tclsh 8.6 | The package, the command line and the unit tests | Debian `tcl` |
+| tcllib | JSON, CSV and command-line parsing | Debian `tcllib` (2.0) |
+| tcltest | The unit tests | Part of Tcl 8.6 itself, in Debian `libtcl8.6`, which `tcl` pulls in. Debian has no separate package for it |
+| Magic | Layout, DRC, extraction and LEF | Installed with the machine |
+| Netgen | LVS | Installed with the machine |
+| ngspice (45) | Sweeps and testbenches, one thread per run | Installed with the machine |
+| KLayout | GDS checks in sign-off | Installed with the machine |
+| python3 with NumPy | The check of the array equations | `numpy` from PyPI for the `python3` on PATH. Debian `python3-numpy` serves the system Python (`/usr/bin/python3`) |
+| `signoff` | The project's sign-off tool | Installed with the machine |
+
+## The craftdrive command
+
+`bin/craftdrive` is the command line. Every command exits 1 with the reason on stderr when it cannot do its job.
+
+| Command | Does |
+|---|---|
+| `craftdrive request requests/scpa_unit.tcl` | Reads and checks a request |
+| `craftdrive netlist sizing/scpa_unit.tcl` | Writes `cells/scpa_unit.spice` and the list of probed nets |
+| `craftdrive benches sizing/scpa_unit.tcl` | Writes the switching and static testbenches in `benches/` |
+| `craftdrive layout sizing/scpa_unit.tcl` | Runs Magic, draws the cell, writes its GDS under `build/` and `lef/scpa_unit.lef` |
+
+The netlist, benches and layout commands take `-out DIR` to write somewhere else.
+
+A request is a Tcl list of field and value pairs, with whole-line `#` comments. Every field is required and no other field is accepted.
+
+| Field | Allowed |
+|---|---|
+| `cell` | A name matching `^[a-z][a-z0-9_]*$` |
+| `kit` | `sky130A`, installed under `$PDK_ROOT` |
+| `load_fF` | 10 to 400 |
+| `wiring_fF` | 0 to 50 |
+| `carrier_MHz` | 100 to 1000 |
+| `vdd` | 1.2 to 1.95 |
+| `vdd2` | 2.5 to 3.63, and above `vdd` |
+| `corners` | Distinct names from tt, ss, ff, sf and fs |
+
+Limits are inclusive, and numbers must be plain decimals (`1.65`, not `1.65e0`). A bad request is refused with one line per problem naming the file, the field and the allowed range, for example `requests/x.tcl: field load_fF: 0.5 is outside 10 to 400 fF`.
+
+## Unit tests
+
+`tclsh tests/all.tcl` runs every `tests/*.test` file in its own tclsh and ends with `unit: N passed, N failed`. Known failures go in `tests/misses`, one test name a line followed by the reason. A listed test that fails is reported as a listed miss and does not fail the run, but a listed test that passes or no longer exists does, so the list has to be kept current.
+
+## Folders
+
+| Folder | Holds |
+|---|---|
+| `craftdrive/` | The Tcl package |
+| `bin/` | The `craftdrive` command line |
+| `requests/` | One request per cell |
+| `sizing/` | Sizing records, generated and committed |
+| `cells/` | SPICE subcircuits, generated and committed |
+| `benches/` | ngspice testbenches and the stress command |
+| `signoff/` | `scpa_cells.toml`, the locked limits copy and `pending` |
+| `lef/` | Hand-over views |
+| `doc/` | Design notes, sizing studies and datasheets |
+| `tests/` | Unit tests, with `cases/` for inputs we write, `fixtures/` for files taken from elsewhere and `faults/` for planted fault patches |
+| `build/` | Everything built, never committed |
