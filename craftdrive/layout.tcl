@@ -109,7 +109,7 @@ proc craftdrive::layout::vias {box from to} {
 # Fingered MOSFET with its tap ring.  Diffusion runs along x with the gate
 # fingers across it; sources take the even contact columns and drains the odd
 # ones.  Sources meet on a metal1 bus below the diffusion, drains on a metal2
-# plate over it, gates on a poly and metal1 bar above it.  With flip set the
+# strap across it, gates on a poly and metal1 bar above it.  With flip set the
 # whole device is mirrored, so the bus faces up.  Returns the terminal
 # rectangles in cell coordinates.
 proc craftdrive::layout::mos {x y options} {
@@ -156,7 +156,12 @@ proc craftdrive::layout::mos {x y options} {
     rect mcon [expr {$bar_left + 0.08}] [expr {$bar_bottom + 0.05}] \
         [expr {$bar_right - 0.08}] [expr {$bar_top - 0.05}]
 
-    # source and drain columns
+    # source and drain columns. The drains meet on a narrow metal2 strap across
+    # the middle of the fingers rather than a plate over the whole device, to
+    # keep the drain net's coupling to the source columns small.
+    set strap [expr {min(0.8, $width - 0.2)}]
+    set strap_bottom [expr {round(($width - $strap) * 100.0) / 200.0}]
+    set strap_top [expr {$strap_bottom + $strap}]
     set bus_bottom -0.75
     set bus_top -0.3
     for {set column 0} {$column <= $fingers} {incr column} {
@@ -171,14 +176,14 @@ proc craftdrive::layout::mos {x y options} {
             rect m1 $metal_left $bus_bottom $metal_right $width
         } else {
             rect m1 $metal_left 0 $metal_right $width
-            rect via1 $metal_left 0.1 $metal_right [expr {$width - 0.1}]
+            rect via1 $metal_left $strap_bottom $metal_right $strap_top
         }
     }
     set bus_left 0.015
     set bus_right [expr {$fingers * $pitch + $contact_gate + $contact + 0.045}]
     set bus_box [list $bus_left $bus_bottom $bus_right $bus_top]
     rect m1 {*}$bus_box
-    set plate_box [list $bus_left 0.1 $bus_right [expr {$width - 0.1}]]
+    set plate_box [list $bus_left $strap_bottom $bus_right $strap_top]
     rect m2 {*}$plate_box
 
     # tap ring
@@ -416,7 +421,8 @@ proc craftdrive::layout::draw_switch {record} {
     lassign [dict get $mwv ring] p q r s
     vias [list $p [expr {$b + 0.2}] [expr {$p + 0.41}] [expr {$d - 0.2}]] m1 m2
 
-    # PLATE: metal3 over the MP1 and MP3 drains, down to the MN1 drain
+    # PLATE: a metal3 band along the MP1 and MP3 drain straps, and a riser down
+    # the middle of MP1 to the MN1 drain strap
     lassign [dict get $mp1 drain] a b c d
     lassign [dict get $mp3 drain] e f g h
     set plate_band [list $a $b $g $d]
@@ -424,10 +430,11 @@ proc craftdrive::layout::draw_switch {record} {
     vias [dict get $mp1 drain] m2 m3
     vias [dict get $mp3 drain] m2 m3
     lassign [dict get $mn1 drain] a b c d
-    wire m3 [list $a $b $c [lindex $plate_band 1]]
+    set middle [expr {round(($a + $c) * 100.0) / 200.0}]
+    wire m3 [list [expr {$middle - 0.5}] $b [expr {$middle + 0.5}] [lindex $plate_band 3]]
     vias [dict get $mn1 drain] m2 m3
 
-    # VDD: metal3 over the MN3 drain, up to the MWV source bus
+    # VDD: metal3 along the MN3 drain strap, up to the MWV source bus
     vias [dict get $mn3 drain] m2 m3
     lassign [dict get $mwv source] a b c d
     lassign [dict get $mn3 drain] e f g h

@@ -2,7 +2,7 @@ namespace eval craftdrive::util {}
 
 # Read a file of key and value pairs, with whole-line comments
 proc craftdrive::util::read_pairs {path} {
-    if {![file readable $path]} {
+    if {![file isfile $path] || ![file readable $path]} {
         error "$path: cannot read the file"
     }
     set channel [open $path r]
@@ -17,7 +17,14 @@ proc craftdrive::util::read_pairs {path} {
     if {[catch {llength $body} count] || $count % 2} {
         error "$path: not a list of key and value pairs"
     }
-    return [dict create {*}$body]
+    set pairs [dict create]
+    foreach {key value} $body {
+        if {[dict exists $pairs $key]} {
+            error "$path: $key is given twice"
+        }
+        dict set pairs $key $value
+    }
+    return $pairs
 }
 
 proc craftdrive::util::write_file {path text} {

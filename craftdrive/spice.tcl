@@ -1,0 +1,228 @@
+namespace eval craftdrive::spice {
+    variable program ngspice
+
+    # The start-up settings signoff uses on this kit, so that our figures match
+    # its own. The model check is off because some g5v0d10v5 bins (3 to 7 um wide
+    # at L 0.5 um) carry a negative Pclm, which BSIM4's check treats as fatal.
+    variable init {
+        {set num_threads=1}
+        {set ng_nomodcheck}
+        {set ngbehavior=hsa}
+    }
+
+    # Lines that make a run worthless. ngspice 45 exits with status 0 after most
+    # of these, so the log is the only place they show.
+    variable error_patterns {
+        {^\s*(Error|ERROR|Fatal|FATAL)\M(?!\s*=)}
+        {^\s*error:}
+        {^\s*\.?meas(ure)?\s.*\mfailed!?\s*$}
+        {^\s*[A-Za-z_]\w*\s*=\s*failed\s*$}
+        {no such (vector|variable|function|command)}
+        {Warning from checkvalid}
+        {^\s*Warning: (upper|lower) limit}
+        {^\s*Warning : IC on non-existent node}
+        {is not available}
+        {^\s*Warning:.*\mnot found}
+        {warning, can't find model}
+        {could not find a valid modelname}
+        {^\s*Undefined parameter}
+        {Cannot compute substitute}
+        {simulation\(s\) aborted}
+        {interrupted due to error}
+        {Timestep too small}
+        {is not a valid .* line, ignored}
+        {Unable to open input file}
+        {^\s*Too (few|many) parameters for subcircuit}
+    }
+
+    variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
+
+# Run one deck in its own folder and return the figures it printed
+proc craftdrive::spice::run {deck folder args} {
+    variable program
+    variable init
+    set options [take_options $args {-expect -multi}]
+
+    file mkdir $folder
+    set folder [file normalize $folder]
+    craftdrive::util::write_file [file join $folder run.sp] $deck
+    craftdrive::util::write_file [file join $folder .spiceinit] [join $init \n]\n
+    set log [file join $folder run.log]
+    file delete $log
+
+    set command [auto_execok $program]
+    if {$command eq ""} {
+        error "$folder: cannot run the deck, $program is not installed"
+    }
+
+    # Line-buffered output keeps a message on stderr from landing inside a printed figure
+    set buffering [auto_execok stdbuf]
+    if {$buffering ne ""} {
+        set command [list {*}$buffering -oL -eL {*}$command]
+    }
+
+    set here [pwd]
+    cd $folder
+    try {
+        set status [catch {exec {*}$command -b run.sp > $log 2>@1} message details]
+    } finally {
+        cd $here
+    }
+    if {$status} {
+        set code [dict get $details -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            set reason "ngspice exited with status [lindex $code 2]"
+            set first [first_error [read_log $log]]
+            if {$first ne ""} {
+                append reason " ($first)"
+            }
+        } else {
+            set reason "ngspice failed: $message"
+        }
+        error "$folder: $reason; see run.log"
+    }
+
+    if {[catch {parse [read_log $log] {*}$options} figures]} {
+        error "$folder: $figures; see run.log"
+    }
+    return $figures
+}
+
+# Figures from ngspice output, as a dict of name and number. Names given with
+# -multi may be printed any number of times and come back as a list.
+proc craftdrive::spice::parse {text args} {
+    variable number_pattern
+    set options [take_options $args {-expect -multi}]
+    set multi [dict get $options -multi]
+
+    set first [first_error $text]
+    if {$first ne ""} {
+        error "ngspice reported an error: $first"
+    }
+
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^\s*([A-Za-z_]\w*)\s*=(.*)$} $line -> name rest]} continue
+
+        # ngspice's closing memory report (Stack = 0 bytes.)
+        if {[regexp {^\s*\S+\s+bytes\.\s*$} $rest]} continue
+
+        set value [lindex [regexp -inline {^\s*(\S*)} $rest] 1]
+        set tail [string range [string trimleft $rest] [string length $value] end]
+
+        # meas appends its window or crossing times (from= to=, at=, targ= trig=)
+        if {![regexp $number_pattern $value] || ![regexp {^(\s+[A-Za-z]\w*\s*=.*)?\s*$} $tail]} {
+            error "figure $name is not a number: \"[string trim $line]\""
+        }
+        if {[catch {expr {double($value)}} number] || $number != $number || abs($number) == Inf} {
+            error "figure $name is not a finite number: \"[string trim $line]\""
+        }
+
+        if {$name in $multi} {
+            dict lappend figures $name $value
+        } elseif {![dict exists $figures $name]} {
+            dict set figures $name $value
+        } elseif {[dict get $figures $name] != $number} {
+            error "figure $name was printed twice with different values ([dict get $figures $name] and $value)"
+        }
+    }
+
+    if {![dict size $figures]} {
+        error "no figure was printed"
+    }
+    foreach name [dict get $options -expect] {
+        if {![dict exists $figures $name]} {
+            error "figure $name was not printed"
+        }
+    }
+    return $figures
+}
+
+# Model lines of one section of the kit's combined library (tt, ss_mm, ...),
+# as .param and .include lines with whole paths. ngspice reads every section of
+# the library for a .lib line, which costs about 8 s a run; these load in about 1 s.
+proc craftdrive::spice::models {kit section} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set, so the models of $kit cannot be found"
+    }
+    set library [file join $::env(PDK_ROOT) $kit libs.tech combined sky130.lib.spice]
+    return [join [library_section $library $section] \n]\n
+}
+
+proc craftdrive::spice::library_section {library section} {
+    if {![file readable $library]} {
+        error "$library: no model library"
+    }
+    set channel [open $library r]
+    set text [read $channel]
+    close $channel
+
+    set lines {}
+    set inside 0
+    set found 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {!$inside} {
+            if {$first eq ".lib" && [llength $words] == 2 && [lindex $words 1] eq $section} {
+                set inside 1
+                set found 1
+            }
+            continue
+        }
+        if {$first eq ".endl"} break
+
+        set folder [file dirname $library]
+        if {$first eq ".lib" && [llength $words] == 3} {
+            lappend lines {*}[library_section [file join $folder [lindex $words 1]] [lindex $words 2]]
+        } elseif {$first eq ".include"} {
+            lappend lines ".include [file join $folder [string trim [lindex $words 1] {"'}]]"
+        } elseif {[string index $first 0] eq "."} {
+            lappend lines [string trim $line]
+        }
+    }
+    if {!$found} {
+        error "$library: no section $section"
+    }
+    return $lines
+}
+
+proc craftdrive::spice::first_error {text} {
+    variable error_patterns
+    foreach line [split $text \n] {
+        foreach pattern $error_patterns {
+            if {[regexp $pattern $line]} {
+                return [string trim $line]
+            }
+        }
+    }
+    return ""
+}
+
+proc craftdrive::spice::read_log {path} {
+    if {![file readable $path]} {
+        error "ngspice left no log"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc craftdrive::spice::take_options {words names} {
+    set options [dict create]
+    foreach name $names {
+        dict set options $name {}
+    }
+    if {[llength $words] % 2} {
+        error "options must come in pairs: $words"
+    }
+    foreach {name value} $words {
+        if {$name ni $names} {
+            error "unknown option $name, expected one of: [join $names {, }]"
+        }
+        dict set options $name $value
+    }
+    return $options
+}

@@ -1,0 +1,242 @@
+# Testbench measures against ideal circuits with known answers
+package require tcltest
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path $root
+package require craftdrive
+
+set cases [file join $root tests cases]
+set scratch [file join $root build tests measure]
+file delete -force $scratch
+file mkdir $scratch
+
+namespace import craftdrive::measure::*
+
+# Runs a case circuit with the given control lines, each run in its own folder
+proc simulate {name circuit stop control {params {}}} {
+    set deck "measure test $name\n"
+    append deck ".include [file join $::cases $circuit]\n"
+    foreach line $params {
+        append deck "$line\n"
+    }
+    append deck ".control\ntran 1p $stop\n$control.endc\n.end\n"
+    return [craftdrive::spice::run $deck [file join $::scratch $name]]
+}
+
+proc within {value expected fraction} {
+    if {abs($value - $expected) <= abs($expected) * $fraction} {
+        return ok
+    }
+    return "$value is not within [expr {$fraction * 100}] % of $expected"
+}
+
+set rc [expr {1e3 * 100e-15}]
+set supply 1.65
+
+# Edges
+test measure-rise-1 {10-90 % rise of an ideal RC is RC ln 9} -body {
+    set figures [simulate rise_1 measure_rc.sp 2n \
+        "[level supply_level SUP 0 2e-9][rise edge OUT supply_level 0 1e-9]"]
+    within [dict get $figures edge] [expr {$rc * log(9) * 1e12}] 0.01
+} -result ok
+
+test measure-fall-1 {90-10 % fall of an ideal RC is RC ln 9} -body {
+    set figures [simulate fall_1 measure_rc.sp 2n \
+        "[level supply_level SUP 0 2e-9][fall edge OUT supply_level 1e-9 2e-9]"]
+    within [dict get $figures edge] [expr {$rc * log(9) * 1e12}] 0.01
+} -result ok
+
+test measure-rise-2 {a rise asked for where only a fall happens fails} -body {
+    simulate rise_2 measure_rc.sp 2n "[level supply_level SUP 0 2e-9][rise edge OUT supply_level 1e-9 2e-9]"
+} -returnCodes error -match glob -result {*ngspice reported an error*}
+
+test measure-fall-2 {a fall asked for where only a rise happens fails} -body {
+    simulate fall_2 measure_rc.sp 2n "[level supply_level SUP 0 2e-9][fall edge OUT supply_level 0 1e-9]"
+} -returnCodes error -match glob -result {*ngspice reported an error*}
+
+test measure-rise-3 {a node that reaches only 89 % of the supply has no rise} -body {
+    simulate rise_3 measure_rc.sp 2n "[level supply_level SUP 0 2e-9][rise edge OUT supply_level 0 1e-9]" \
+        [list ".param top=[expr {0.89 * $supply}]"]
+} -returnCodes error -match glob -result {*edge_t90*out of interval*}
+
+test measure-rise-4 {a node that reaches 91 % is timed against the supply, not its own top} -body {
+    set figures [simulate rise_4 measure_rc.sp 2n \
+        "[level supply_level SUP 0 2e-9][rise edge OUT supply_level 0 1e-9]" \
+        [list ".param top=[expr {0.91 * $supply}]"]]
+    within [dict get $figures edge] [expr {$rc * log(81) * 1e12}] 0.01
+} -result ok
+
+test measure-fall-3 {a node that falls only to 11 % of the supply has no fall} -body {
+    simulate fall_3 measure_rc.sp 2n "[level supply_level SUP 0 2e-9][fall edge OUT supply_level 1e-9 2e-9]" \
+        [list ".param bottom=[expr {0.11 * $supply}]"]
+} -returnCodes error -match glob -result {*edge_t10*out of interval*}
+
+test measure-fall-4 {a node that falls to 9 % is timed against the supply} -body {
+    set figures [simulate fall_4 measure_rc.sp 2n \
+        "[level supply_level SUP 0 2e-9][fall edge OUT supply_level 1e-9 2e-9]" \
+        [list ".param bottom=[expr {0.09 * $supply}]"]]
+    within [dict get $figures edge] [expr {$rc * log(81) * 1e12}] 0.01
+} -result ok
+
+test measure-rise-5 {an edge against a supply level that was never measured fails} -body {
+    simulate rise_5 measure_rc.sp 2n [rise edge OUT supply_level 0 1e-9]
+} -returnCodes error -match glob -result {*ngspice reported an error*}
+
+test measure-rise-6 {an edge against a node's waveform in place of a level fails} -body {
+    simulate rise_6 measure_peaks.sp 4n [rise edge ONE ref_level 0 1e-9]
+} -returnCodes error -match glob -result {*ref_level is not a measured level*}
+
+test measure-peak-7 {a peak over a node's waveform in place of a level fails} -body {
+    simulate peak_7 measure_peaks.sp 4n [peak_above over ONE ref_level 0 2e-9]
+} -returnCodes error -match glob -result {*ref_level is not a measured level*}
+
+# Energy and charge
+test measure-energy-1 {a source charging 100 fF to 3.3 V delivers C V^2} -body {
+    set figures [simulate energy_1 measure_energy.sp 4n [energy delivered {vvdd2 VDD2} 0 2e-9]]
+    within [dict get $figures delivered] [expr {100e-15 * 3.3 ** 2 * 1e12}] 0.01
+} -result ok
+
+test measure-energy-2 {the energy delivered is twice the energy stored} -body {
+    set control [energy delivered {vvdd2 VDD2} 0 2e-9]
+    append control "meas tran top find v(OUT) at=2e-9\n"
+    set figures [simulate energy_2 measure_energy.sp 4n $control]
+    set stored [expr {0.5 * 100e-15 * [dict get $figures top] ** 2 * 1e12}]
+    within [expr {[dict get $figures delivered] / $stored}] 2.0 0.01
+} -result ok
+
+test measure-energy-3 {a source taking charge back reads negative} -body {
+    set figures [simulate energy_3 measure_energy.sp 4n [energy delivered {vstep STEP} 2e-9 4e-9]]
+    within [dict get $figures delivered] [expr {1.65 * 100e-15 * (1.65 - 3.3) * 1e12}] 0.01
+} -result ok
+
+test measure-energy-4 {energy from two sources is their sum} -body {
+    set figures [simulate energy_4 measure_energy.sp 4n \
+        [energy delivered {vvdd2 VDD2 vstep STEP} 0 2e-9]]
+    within [dict get $figures delivered] [expr {2 * 100e-15 * 3.3 ** 2 * 1e12}] 0.01
+} -result ok
+
+test measure-charge-1 {100 uA drawn for 100 ps is 10 fC delivered} -body {
+    set figures [simulate charge_1 measure_charge.sp 2n [charge delivered vg 0 1e-9]]
+    within [dict get $figures delivered] 10.0 0.01
+} -result ok
+
+test measure-charge-2 {100 uA pushed into the source for 100 ps is -10 fC} -body {
+    set figures [simulate charge_2 measure_charge.sp 2n [charge delivered vg 1e-9 2e-9]]
+    within [dict get $figures delivered] -10.0 0.01
+} -result ok
+
+# Peaks and levels
+test measure-peak-1 {a 0.5 V overshoot over a 1.65 V supply} -body {
+    set figures [simulate peak_1 measure_peaks.sp 4n \
+        "[level supply_level SUP 0 4e-9][peak_above over ONE supply_level 0 2e-9]"]
+    within [dict get $figures over] 0.5 0.01
+} -result ok
+
+test measure-peak-2 {a 0.3 V undershoot below ground} -body {
+    set figures [simulate peak_2 measure_peaks.sp 4n [peak_below under ONE 2e-9 3e-9]]
+    within [dict get $figures under] 0.3 0.01
+} -result ok
+
+test measure-peak-3 {the larger of two overshoots, in both orders} -body {
+    set figures [simulate peak_3 measure_peaks.sp 4n \
+        "[level supply_level SUP 0 4e-9][peak_above early EARLY supply_level 0 2e-9][peak_above late LATE supply_level 0 2e-9]"]
+    list [within [dict get $figures early] 0.4 0.01] [within [dict get $figures late] 0.4 0.01]
+} -result {ok ok}
+
+test measure-peak-4 {the larger of two undershoots, in both orders} -body {
+    set figures [simulate peak_4 measure_peaks.sp 4n \
+        "[peak_below early EARLY 2e-9 3.5e-9][peak_below late LATE 2e-9 3.5e-9]"]
+    list [within [dict get $figures early] 0.4 0.01] [within [dict get $figures late] 0.4 0.01]
+} -result {ok ok}
+
+test measure-peak-5 {a node that stays under the supply reads negative} -body {
+    set figures [simulate peak_5 measure_peaks.sp 4n \
+        "[level supply_level SUP 0 4e-9][peak_above over LOW supply_level 2e-9 4e-9]"]
+    within [dict get $figures over] -0.1 0.01
+} -result ok
+
+test measure-peak-6 {a peak outside the window is not seen} -body {
+    set figures [simulate peak_6 measure_peaks.sp 4n \
+        "[level supply_level SUP 0 4e-9][peak_above over EARLY supply_level 1.4e-9 2e-9]"]
+    within [dict get $figures over] 0.2 0.01
+} -result ok
+
+test measure-level-1 {a level is the average over its window} -body {
+    set figures [simulate level_1 measure_peaks.sp 4n [level half_level HALF 1e-9 3e-9]]
+    within [dict get $figures half_level] 1.5 0.001
+} -result ok
+
+# Windows and arguments
+test measure-window-1 {an edge window that ends after the run fails} -body {
+    simulate window_1 measure_rc.sp 2n "[level supply_level SUP 0 2e-9][rise edge OUT supply_level 0 3e-9]"
+} -returnCodes error -match glob -result {*window of edge ends at 3e-09 s, after the run*}
+
+test measure-window-2 {a peak window wholly after the run fails instead of reading 0} -body {
+    simulate window_2 measure_peaks.sp 4n [peak_below under ONE 5e-9 6e-9]
+} -returnCodes error -match glob -result {*window of under ends*after the run*}
+
+test measure-window-3 {a level window partly after the run fails} -body {
+    simulate window_3 measure_peaks.sp 4n [level half_level HALF 1e-9 5e-9]
+} -returnCodes error -match glob -result {*window of half_level ends*after the run*}
+
+test measure-args-1 {an empty window is refused} -body {
+    rise edge OUT supply_level 2e-9 2e-9
+} -returnCodes error -result {measure edge: window from 2e-09 to 2e-09 is empty}
+
+test measure-args-2 {a window the wrong way round is refused} -body {
+    peak_below under ONE 3e-9 2e-9
+} -returnCodes error -result {measure under: window from 3e-09 to 2e-09 is empty}
+
+test measure-args-3 {a time that is not a number is refused} -body {
+    level supply_level SUP 0 2n
+} -returnCodes error -result {"2n" is not a time in seconds}
+
+test measure-args-4 {a name that ngspice would fold to lower case is refused} -body {
+    fall Edge OUT supply_level 0 1e-9
+} -returnCodes error -result {measure name "Edge" must be a lower-case identifier}
+
+test measure-args-5 {energy sources without their nodes are refused} -body {
+    energy delivered {vvdd VDD vvdd2} 0 1e-9
+} -returnCodes error -match glob -result {energy delivered: sources must be pairs*}
+
+test measure-args-6 {a node name with a space is refused} -body {
+    peak_above over {PLATE X} supply_level 0 1e-9
+} -returnCodes error -result {"PLATE X" is not a node or source name}
+
+test measure-args-7 {a missing time is refused} -body {
+    charge delivered vg 0 {}
+} -returnCodes error -result {"" is not a time in seconds}
+
+test measure-args-8 {a level without the level suffix is refused} -body {
+    level sup SUP 0 1e-9
+} -returnCodes error -result {level name "sup" must end in _level}
+
+test measure-args-9 {an edge against a name without the level suffix is refused} -body {
+    rise edge OUT sup 0 1e-9
+} -returnCodes error -result {level name "sup" must end in _level}
+
+
+# Peak of one node over another
+test measure-over-1 {a 0.5 V overshoot of ONE over the supply node} -body {
+    set figures [simulate over_1 measure_peaks.sp 4n [peak_over over ONE SUP 0 2e-9]]
+    within [dict get $figures over] 0.5 0.01
+} -result ok
+
+test measure-over-2 {the larger of two overshoots over a node, in both orders} -body {
+    set figures [simulate over_2 measure_peaks.sp 4n \
+        "[peak_over early EARLY SUP 0 2e-9][peak_over late LATE SUP 0 2e-9]"]
+    list [within [dict get $figures early] 0.4 0.01] [within [dict get $figures late] 0.4 0.01]
+} -result {ok ok}
+
+test measure-over-3 {the nodes swapped give the other sense} -body {
+    set figures [simulate over_3 measure_peaks.sp 4n [peak_over under SUP ONE 2e-9 3e-9]]
+    within [dict get $figures under] 1.95 0.01
+} -result ok
+
+test measure-over-4 {a reference node that does not exist fails} -body {
+    simulate over_4 measure_peaks.sp 4n [peak_over over ONE NOWHERE 0 2e-9]
+} -returnCodes error -match glob -result {*ngspice reported an error*}
+
+cleanupTests
