@@ -157,6 +157,9 @@ proc craftdrive::benches::bare_measures {period} {
     set first [lsearch $bare_modes vdd]
     append text [craftdrive::measure::peak_above plate_over_vdd PLATE vdd_level \
         [expr {$first * $period}] [expr {([dict get $last vdd] + 1) * $period}]]
+    set first [lsearch $bare_modes vdd2]
+    append text [craftdrive::measure::peak_above plate_over_vdd2 PLATE vdd2_level \
+        [expr {$first * $period}] [expr {([dict get $last vdd2] + 1) * $period}]]
     append text [craftdrive::measure::peak_below plate_under_vss PLATE 0 $stop]
     return [string trimright $text \n]
 }

@@ -142,3 +142,180 @@ First review
        compressed to meet it.
      - ``signoff run`` reports scpa_switch.area_um2 (700 um2 for the switch
        alone). unit_area is printed once scpa_unit has a layout.
+
+Second review
+-------------
+
+A second reading of the plan, with no simulation, raised the four cases
+below. The first three held for the plan. Rows R2-1 and R2-2 changed the
+mode and enable latch, and R2-3 and R2-4 added benches and figures. The
+changes are in ``doc/plan_changes.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 28 20 22
+
+   * - Row
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R2-1
+     - A MODE change late in the low phase reaches the switch with only the
+       gap to settle.
+     - major
+     - VDD mode, plate low. MODE rises 20 ps before the latch closes and is
+       accepted, so MP1 can pull the plate to VDD2 while W is still near VDD
+       and MP3 is on.
+     - Two latches: the first transparent while CLK is high, the second
+       while CLK is low and the pull-down replica is asserted.
+     - Not covered yet: the latch comes with the drive path, and the
+       switching and stress stimulus gain a MODE change 20 ps before the
+       second latch closes.
+   * - R2-2
+     - In a disabled cell the latch is always open, so EN can start a pulse
+       in mid high phase.
+     - major
+     - EN low, CLK high. EN and MODE rise together 200 ps before CLK falls
+       and pass at once, giving a short pulse while W and MN3's gate are
+       still moving.
+     - The same two latches, so a new code passes only during a low phase.
+     - Not covered yet: an EN rise during a high phase, with MODE changing,
+       in the switching and stress stimulus.
+   * - R2-3
+     - A grounded top plate is not the worst case: the other cells pull an
+       idle plate below VSS.
+     - major
+     - 15 cells in VDD2 mode fall together and the common top plate drops
+       by 15/16 of VDD2. The idle cell's MN1 carries its capacitor's
+       displacement current.
+     - Benches with the top plate driven by the array's waveform, for an
+       idle cell and a VDD-mode cell. The limit stays at 0.3 V, so MN1 has
+       to grow or its drive change; the sizing study decides.
+     - Own rows switch_idle_under_vss, switch_vdd_cell_under_vss and
+       switch_vdd_cell_over_w on the extracted switch at three corners. The
+       first two are unmet and on ``signoff/pending``.
+   * - R2-4
+     - Array efficiency needs the VDD-mode energy, which no bench measured.
+     - major
+     - The array model would take the VDD2-mode overhead, or the VDD2 total
+       less the VDD load, for cells in VDD mode.
+     - energy_vdd over a steady VDD-mode cycle, and a per-mode overhead in
+       the array model.
+     - Partly: switch_bare prints energy_vdd. The switching bench and the
+       array model come later.
+
+Review of the changed plan
+--------------------------
+
+The changes were then given, with the specification alone, to a reviewer
+who worked concrete cases through them, partly with short ngspice runs of the
+first-cut switch on the schematic models and ideal sources. The figures in
+this table are the reviewer's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 28 20 22
+
+   * - Row
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R3-1
+     - W collapses in VDD mode.
+     - blocker
+     - Steady VDD mode at tt: the MP3 last stage on W takes 0.46 pC per
+       cycle to charge MP3's gate, which a 4 um MWV with 1.65 V of drive
+       cannot supply. W swings from 0.67 to 2.3 V and MP3 never turns off.
+     - In VDD mode the MP3 last stage runs from VDD, and W is only the well
+       and the VDD2-mode hold level. Otherwise about 1 pF on W and a much
+       wider MWV.
+     - Not covered yet: a steady VDD-mode stress run with the drawn well
+       switch, taking the minimum of W, comes with the drive path. The bare
+       switch has ideal gate sources, so it cannot show this.
+   * - R3-2
+     - W rises above VDD2 and forward-biases MWH's drain.
+     - major
+     - Steady VDD2 mode at 3.63 V: each plate rise couples into W through
+       MP3's drain junction and gate overlap, and W rises 0.51 V over VDD2
+       at ss.
+     - Local capacitance on W, or a well for MWH that follows the higher of
+       W and VDD2.
+     - Not covered yet: the stress bench's junction list must include W
+       against VDD2.
+   * - R3-3
+     - The two latches can race at the rising CLK edge.
+     - blocker
+     - The first latch opens one buffer after CLK rises, the second closes
+       only after its two-gate enable. A code that wins passes both latches
+       at the start of a high phase, so MP1 can turn on before MN3 and the
+       well switch move.
+     - The first latch's enable is taken from the second latch's enable
+       being low, so that the two never overlap, with a stated hold margin.
+     - Not covered yet: a deck that times the second latch closing against
+       the first latch's output at ss, ff and over the mismatch samples
+       comes with the drive path.
+   * - R3-4
+     - The backflow row fails at every change from VDD2 to VDD mode.
+     - major
+     - W and MP3's gate discharge through MWV into VDD, 0.41 pC in the last
+       VDD2-mode cycle against 10 fC.
+     - W is discharged to VSS through a device of its own before MWV
+       connects it to VDD. The limit stays.
+     - Not covered yet: the own row backflow in the switching bench.
+   * - R3-5
+     - Leakage, power-up and an idle restart leave the latch state undefined.
+     - major
+     - With CLK held low the first latch never loads, so each leakage run
+       measures whatever state the operating point picked.
+     - The leakage bench loads each MODE with one high phase. The datasheet
+       and the behavioural model state the power-up order and the one-cycle
+       start.
+     - Not covered yet: the static bench.
+   * - R3-6
+     - The first-cut MN1 leaves the idle plate below VSS.
+     - major
+     - Idle cell, top plate falling 3.40 V: -0.59 V at ff with a 60 ps ramp
+       for 12 um, -0.34 V for 24 um and -0.22 V for 36 um.
+     - The idle displacement current becomes a constraint of the first-cut
+       sizing, and its energy cost is booked in the sizing study.
+     - Own row switch_idle_under_vss, the same case as R2-3.
+   * - R3-7
+     - The top-plate waveform of the new stress runs is under-specified.
+     - minor
+     - The dip depends on the edge rate (-0.59 V at 60 ps against -0.41 V at
+       100 ps, both at ff).
+     - The top plate is a 15/16 copy of the corner's own VDD2-mode plate, at
+       VDD2 of 3.63 V in the stress bench, for the idle cell in both MODE
+       states and the VDD-mode cell with its edges 40 ps early and late.
+     - Partly: switch_idle and switch_vdd_cell use the corner's own plate at
+       nominal VDD2. The rest comes with the stress bench.
+   * - R3-8
+     - No steady VDD-mode cycle is measured for energy_vdd.
+     - major
+     - The VDD-mode window holds the mode change or follows the enable, and
+       the W discharge makes the last cycle read low.
+     - Three cycles in each mode, and the energy taken over the middle one.
+       The unit bench's windows follow the latched code.
+     - switch_bare (three cycles in each mode, energy of the middle one).
+       The unit switching bench follows.
+   * - R3-9
+     - The array energy model misses mode changes and the wiring.
+     - minor
+     - A change from VDD to VDD2 mode costs about 1.25 pJ, and the 8 fF of
+       wiring to VSS costs C V^2 every cycle, not the coupling share.
+     - An energy per mode change and per EN change, weighted by the code
+       sequence, and the wiring kept in the overhead.
+     - Not covered yet: the array model.
+   * - R3-10
+     - The VDD2-mode plate is kicked above VDD2 at its falling edge.
+     - minor
+     - 60 ps gap and ideal 50 ps ramps: VDD2 + 0.35 V at ss and + 0.39 V at
+       ff, forward-biasing MP1's drain into its well.
+     - Held by forward_bias in the stress bench, with the gap and the edge
+       rates as the means.
+     - Partly: switch_bare prints plate_over_vdd2. The binding row comes with
+       the stress bench.

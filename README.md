@@ -2,14 +2,17 @@
 
 craftdrive sizes, draws and proves the unit cell of a class-G switched-capacitor power amplifier (SCPA) on SKY130. The cell drives the bottom plate of one array capacitor between ground, VDD (1.65 V) and VDD2 (3.3 V) at a 400 MHz carrier. From a short request, the tool writes the cell's SPICE subcircuits, its ngspice testbenches and the Magic Tcl that draws the layout, and the `signoff` tool judges the result.
 
-The tool is a Tcl package (`craftdrive/`) that runs in tclsh and, for the layout, inside Magic. The data flows one way: request, sizing record, netlist and probed-net list, testbenches and layout, then the sign-off report. Sizing records, netlists and testbenches are generated and committed. GDS, Magic views and extraction results are always rebuilt under `build/`.
+The tool is a Tcl package (`craftdrive/`) that runs in tclsh and, for the layout, inside Magic. The data flows one way: request, sizing record, netlist and probed-net list, testbenches and layout, then the sign-off report. Netlists, testbenches and LEF are generated and committed, and CI checks that they equal a fresh build. The sizing record holds the first-cut switch widths of the design review until the sizing sweeps exist. GDS, Magic views and extraction results are always rebuilt under `build/`.
+
+So far the bottom-plate switch (`scpa_switch`) and the three capacitor cells are drawn and signed off for DRC, LVS, extraction and LEF, and the bare switch is characterised after extraction (`doc/switch_characterisation.rst`). What is still open stands in `signoff/pending`.
 
 ## Running
 
 | Command | Does |
 |---|---|
-| `make` | The main job for the unit cell from its committed sizing record: netlist, testbenches, layout and sign-off |
+| `make` | The main job for the unit cell from its committed sizing record: netlists, testbenches, layout and sign-off |
 | `make check` | What CI runs: the unit tests, a rebuild of every netlist and layout from the committed sources, `signoff run signoff/scpa_cells.toml` whole, and then a print of `signoff/pending` |
+| `make views` | Rebuilds the committed views (`cells/`, `benches/`, `lef/`) after a change to a generator or a sizing record |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, and the design is not finished yet.
 
@@ -38,9 +41,9 @@ The PDK is sky130A under `$PDK_ROOT` (`/opt/pdk` when unset).
 | Command | Does |
 |---|---|
 | `craftdrive request requests/scpa_unit.tcl` | Reads and checks a request |
-| `craftdrive netlist sizing/scpa_unit.tcl` | Writes `cells/scpa_unit.spice` and the list of probed nets |
-| `craftdrive benches sizing/scpa_unit.tcl` | Writes the switching and static testbenches in `benches/` |
-| `craftdrive layout sizing/scpa_unit.tcl` | Runs Magic, draws the cell, writes its GDS under `build/` and `lef/scpa_unit.lef` |
+| `craftdrive netlist sizing/scpa_unit.tcl` | Writes the subcircuits of the record's cells (`scpa_switch` and the three capacitor cells) |
+| `craftdrive benches sizing/scpa_unit.tcl` | Writes the bare-switch testbenches (`switch_bare`, `switch_idle`, `switch_vdd_cell`) |
+| `craftdrive layout sizing/scpa_unit.tcl` | Runs Magic, draws the cells, and writes their GDS and LEF under `build/` |
 
 The netlist, benches and layout commands take `-out DIR` to write somewhere else.
 
