@@ -476,6 +476,50 @@ proc craftdrive::layout::capacitor {side} {
     pin BOT m3 [list [expr {$side + $margin}] -$margin [expr {$side + $margin + $tab}] [expr {$side + $margin}]] 1
 }
 
+
+# VDD-domain inverter on 1.8 V devices: NMOS below, PMOS mirrored above with
+# the gate bars facing each other
+proc craftdrive::layout::draw_inverter {record} {
+    set parts [dict get $record inverter]
+    foreach name {MN MP} {
+        set options [dict get $parts $name]
+        set spec($name) [dict create type [string index [dict get $options model] 0] class lv \
+            w [dict get $options w] l [dict get $options l] fingers [dict get $options fingers]]
+    }
+    dict set spec(MP) flip 1
+    set top_of_nmos [lindex [extent $spec(MN)] 3]
+    set well_margin 0.33
+    set pmos_y [expr {$top_of_nmos + 0.5 + $well_margin - [lindex [extent $spec(MP)] 1]}]
+
+    set mn [mos 0 0 $spec(MN)]
+    set mp [mos 0 $pmos_y $spec(MP)]
+    wire nwell [grow [dict get $mp ring] $well_margin]
+    tie $mn
+    tie $mp
+
+    # A: metal2 between the two gate bars
+    lassign [dict get $mn gate] a b c d
+    lassign [dict get $mp gate] e f g h
+    set middle [expr {round(($a + $c) * 100.0) / 200.0}]
+    set link [list [expr {$middle - 0.16}] $b [expr {$middle + 0.16}] $h]
+    wire via1 [list [expr {$middle - 0.13}] $b [expr {$middle + 0.13}] $d]
+    wire via1 [list [expr {$middle - 0.13}] $f [expr {$middle + 0.13}] $h]
+    wire m2 $link
+
+    # Y: metal3 between the two drain straps
+    vias [dict get $mn drain] m2 m3
+    vias [dict get $mp drain] m2 m3
+    lassign [dict get $mn drain] a b c d
+    lassign [dict get $mp drain] e f g h
+    set output [list $a $b $c $h]
+    wire m3 $output
+
+    pin A m2 $link 1
+    pin Y m3 $output 1
+    pin VDD m1 [dict get $mp ring_metal] 1
+    pin VSS m1 [dict get $mn ring_metal] 1
+}
+
 # Draw every cell of a sizing record and write GDS and LEF under outdir
 proc craftdrive::layout::build {record outdir} {
     set cells {}
@@ -483,6 +527,10 @@ proc craftdrive::layout::build {record outdir} {
     draw_switch $record
     finish scpa_switch $outdir
     lappend cells scpa_switch
+    start scpa_inv
+    draw_inverter $record
+    finish scpa_inv $outdir
+    lappend cells scpa_inv
     dict for {name options} [dict get $record caps] {
         start $name
         capacitor [dict get $options side]

@@ -1,5 +1,5 @@
 namespace eval craftdrive::measure {
-    namespace export level rise fall energy charge peak_above peak_below peak_over
+    namespace export level rise fall energy charge capacitance peak_above peak_below peak_over
 }
 
 # Each proc returns ngspice control lines for after `tran`. Times are given in
@@ -69,6 +69,23 @@ proc craftdrive::measure::charge {name source from to} {
     set lines [window $name $from $to]
     lappend lines "meas tran ${name}_coulomb integ i([node $source]) from=[seconds $from] to=[seconds $to]"
     lappend lines "let $name = -${name}_coulomb*1e15"
+    lappend lines [show $name]
+    return [join $lines \n]\n
+}
+
+# Capacitance in fF that one source charges: the charge it delivers over the
+# window divided by the step of its node over the same window
+proc craftdrive::measure::capacitance {name source node from to} {
+    set lines [window $name $from $to]
+    set node [node $node]
+    lappend lines "meas tran ${name}_coulomb integ i([node $source]) from=[seconds $from] to=[seconds $to]"
+    lappend lines "meas tran ${name}_start find v($node) at=[seconds $from]"
+    lappend lines "meas tran ${name}_end find v($node) at=[seconds $to]"
+    lappend lines "let ${name}_step = ${name}_end - ${name}_start"
+    lappend lines "if abs(${name}_step) < 0.1"
+    lappend lines "echo \"Error: $name: $node moves by less than 0.1 V over the window\""
+    lappend lines "end"
+    lappend lines "let $name = -${name}_coulomb/${name}_step*1e15"
     lappend lines [show $name]
     return [join $lines \n]\n
 }

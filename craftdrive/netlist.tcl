@@ -2,6 +2,7 @@ namespace eval craftdrive::netlist {
     variable ports {
         scpa_switch {PLATE VDD VDD2 VSS GN1 GP1 GN3 GP3 GWV GWH}
         capacitor {TOP BOT}
+        scpa_inv {A Y VDD VSS}
     }
 
     # Terminals of each switch device: drain gate source body
@@ -48,6 +49,17 @@ proc craftdrive::netlist::switch_cell {record} {
     return [join $lines \n]
 }
 
+proc craftdrive::netlist::inverter_cell {record} {
+    variable ports
+    set parts [dict get $record inverter]
+    set lines [list [header scpa_inv $record "VDD-domain inverter on 1.8 V devices"]]
+    lappend lines ".subckt scpa_inv [dict get $ports scpa_inv]"
+    lappend lines [device MN [dict get $parts MN] {Y A VSS VSS}]
+    lappend lines [device MP [dict get $parts MP] {Y A VDD VDD}]
+    lappend lines ".ends scpa_inv" ""
+    return [join $lines \n]
+}
+
 proc craftdrive::netlist::capacitor_cell {record name side} {
     variable ports
     set lines [list [header $name $record "MIM array capacitor, top plate first"]]
@@ -63,6 +75,9 @@ proc craftdrive::netlist::write_all {record_path outdir} {
     set written {}
     set path [file join $outdir scpa_switch.spice]
     craftdrive::util::write_file $path [switch_cell $record]
+    lappend written $path
+    set path [file join $outdir scpa_inv.spice]
+    craftdrive::util::write_file $path [inverter_cell $record]
     lappend written $path
     dict for {name options} [dict get $record caps] {
         set path [file join $outdir $name.spice]

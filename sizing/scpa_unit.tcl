@@ -25,3 +25,11 @@ caps {
     scpa_cap_50f  {side 4.9}
     scpa_cap_25f  {side 3.45}
 }
+
+# VDD-domain inverter, the first part of the drive path to be drawn
+inverter {
+    MN {model nfet_01v8 w 2 l 0.15 fingers 2
+        why "drives a level-shifter input pair; fingers of 1 um leave room for the drain strap and its via"}
+    MP {model pfet_01v8 w 4 l 0.15 fingers 2
+        why "twice MN for the hole mobility, for equal rise and fall"}
+}

@@ -239,4 +239,20 @@ test measure-over-4 {a reference node that does not exist fails} -body {
     simulate over_4 measure_peaks.sp 4n [peak_over over ONE NOWHERE 0 2e-9]
 } -returnCodes error -match glob -result {*ngspice reported an error*}
 
+
+# Capacitance from charge over voltage step
+test measure-cap-1 {100 fF charged by a 1 V ramp} -body {
+    set figures [simulate cap_1 measure_cap.sp 1n [capacitance up vup UP 0 8e-10]]
+    within [dict get $figures up] 100.0 0.01
+} -result ok
+
+test measure-cap-2 {25 fF discharged by a 2 V fall reads positive} -body {
+    set figures [simulate cap_2 measure_cap.sp 1n [capacitance down vdown DOWN 0 8e-10]]
+    within [dict get $figures down] 25.0 0.01
+} -result ok
+
+test measure-cap-3 {a node that does not move fails rather than dividing by zero} -body {
+    simulate cap_3 measure_cap.sp 1n [capacitance flat vflat FLAT 0 8e-10]
+} -returnCodes error -match glob -result {*moves by less than 0.1 V*}
+
 cleanupTests
