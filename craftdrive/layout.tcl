@@ -207,6 +207,16 @@ proc craftdrive::layout::mos {x y options} {
     return $result
 }
 
+# Rectangular frame of one layer between an outer and an inner rectangle
+proc craftdrive::layout::frame {layer outer inner} {
+    lassign $outer a b c d
+    lassign $inner e f g h
+    rect $layer $a $b $c $f
+    rect $layer $a $h $c $d
+    rect $layer $a $f $e $h
+    rect $layer $g $f $c $h
+}
+
 # Tap ring whose inside edge is the given rectangle, in local coordinates.
 # Contact stripes stop short of the corners so that the cuts keep their spacing.
 proc craftdrive::layout::ring {names x1 y1 x2 y2} {
@@ -219,39 +229,25 @@ proc craftdrive::layout::ring {names x1 y1 x2 y2} {
     set X2 [expr {$x2 + $t}]
     set Y2 [expr {$y2 + $t}]
 
-    # tap diffusion
-    rect $tap $X1 $Y1 $X2 $y1
-    rect $tap $X1 $y2 $X2 $Y2
-    rect $tap $X1 $y1 $x1 $y2
-    rect $tap $x2 $y1 $X2 $y2
+    frame $tap [list $X1 $Y1 $X2 $Y2] [list $x1 $y1 $x2 $y2]
 
     # contacts on each side
-    set c1 0.12
-    set c2 [expr {$t - 0.12}]
-    rect $tapc [expr {$X1 + 0.12}] [expr {$Y1 + $c1}] [expr {$X2 - 0.12}] [expr {$Y1 + $c2}]
-    rect $tapc [expr {$X1 + 0.12}] [expr {$y2 + $c1}] [expr {$X2 - 0.12}] [expr {$y2 + $c2}]
-    rect $tapc [expr {$X1 + $c1}] [expr {$y1 + 0.3}] [expr {$X1 + $c2}] [expr {$y2 - 0.3}]
-    rect $tapc [expr {$x2 + $c1}] [expr {$y1 + 0.3}] [expr {$x2 + $c2}] [expr {$y2 - 0.3}]
+    set stripes [list \
+        [list [expr {$X1 + 0.12}] [expr {$Y1 + 0.12}] [expr {$X2 - 0.12}] [expr {$y1 - 0.12}]] \
+        [list [expr {$X1 + 0.12}] [expr {$y2 + 0.12}] [expr {$X2 - 0.12}] [expr {$Y2 - 0.12}]] \
+        [list [expr {$X1 + 0.12}] [expr {$y1 + 0.3}] [expr {$x1 - 0.12}] [expr {$y2 - 0.3}]] \
+        [list [expr {$x2 + 0.12}] [expr {$y1 + 0.3}] [expr {$X2 - 0.12}] [expr {$y2 - 0.3}]]]
+    foreach stripe $stripes {
+        rect $tapc {*}$stripe
+    }
 
     # local interconnect and metal1 over the ring
     foreach {layer inset} {li 0.04 m1 0.06} {
-        set a [expr {$X1 + $inset}]
-        set b [expr {$Y1 + $inset}]
-        set c [expr {$X2 - $inset}]
-        set d [expr {$Y2 - $inset}]
-        set e [expr {$x1 - $inset}]
-        set f [expr {$y1 - $inset}]
-        set g [expr {$x2 + $inset}]
-        set h [expr {$y2 + $inset}]
-        rect $layer $a $b $c $f
-        rect $layer $a $h $c $d
-        rect $layer $a $f $e $h
-        rect $layer $g $f $c $h
+        frame $layer [grow [list $X1 $Y1 $X2 $Y2] -$inset] [grow [list $x1 $y1 $x2 $y2] $inset]
     }
-    rect mcon [expr {$X1 + 0.12}] [expr {$Y1 + $c1}] [expr {$X2 - 0.12}] [expr {$Y1 + $c2}]
-    rect mcon [expr {$X1 + 0.12}] [expr {$y2 + $c1}] [expr {$X2 - 0.12}] [expr {$y2 + $c2}]
-    rect mcon [expr {$X1 + $c1}] [expr {$y1 + 0.3}] [expr {$X1 + $c2}] [expr {$y2 - 0.3}]
-    rect mcon [expr {$x2 + $c1}] [expr {$y1 + 0.3}] [expr {$x2 + $c2}] [expr {$y2 - 0.3}]
+    foreach stripe $stripes {
+        rect mcon {*}$stripe
+    }
 
     # metal1 of the bottom side, in cell coordinates, for the body connection
     set metal [place [expr {$X1 + 0.06}] [expr {$Y1 + 0.06}] [expr {$X2 - 0.06}] [expr {$y1 - 0.06}]]

@@ -66,19 +66,24 @@ proc craftdrive::measure::energy {name sources from to} {
 
 # Charge in fC delivered by one voltage source
 proc craftdrive::measure::charge {name source from to} {
-    set lines [window $name $from $to]
-    lappend lines "meas tran ${name}_coulomb integ i([node $source]) from=[seconds $from] to=[seconds $to]"
+    set lines [delivered $name $source $from $to]
     lappend lines "let $name = -${name}_coulomb*1e15"
     lappend lines [show $name]
     return [join $lines \n]\n
 }
 
+# Window guard and the integral of one source's current, as ${name}_coulomb
+proc craftdrive::measure::delivered {name source from to} {
+    set lines [window $name $from $to]
+    lappend lines "meas tran ${name}_coulomb integ i([node $source]) from=[seconds $from] to=[seconds $to]"
+    return $lines
+}
+
 # Capacitance in fF that one source charges: the charge it delivers over the
 # window divided by the step of its node over the same window
 proc craftdrive::measure::capacitance {name source node from to} {
-    set lines [window $name $from $to]
+    set lines [delivered $name $source $from $to]
     set node [node $node]
-    lappend lines "meas tran ${name}_coulomb integ i([node $source]) from=[seconds $from] to=[seconds $to]"
     lappend lines "meas tran ${name}_start find v($node) at=[seconds $from]"
     lappend lines "meas tran ${name}_end find v($node) at=[seconds $to]"
     lappend lines "let ${name}_step = ${name}_end - ${name}_start"
