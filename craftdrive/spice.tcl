@@ -1,9 +1,8 @@
 namespace eval craftdrive::spice {
     variable program ngspice
 
-    # The start-up settings signoff uses on this kit, so that our figures match
-    # its own. The model check is off because some g5v0d10v5 bins (3 to 7 um wide
-    # at L 0.5 um) carry a negative Pclm, which BSIM4's check treats as fatal.
+    # Start-up settings as in signoff's own runs on sky130, so that our figures
+    # match its own
     variable init {
         {set num_threads=1}
         {set ng_nomodcheck}

@@ -4,8 +4,10 @@ Changes to the plan
 The plan of the SCPA unit cell stands as written in its architecture document,
 except for the points below. They come from a second reading of the plan (the
 cases of the issue "Cases from a second review of the plan") and from drawing
-the bottom-plate switch. Each change is reviewed the way the plan was, and the
-findings are rows of ``doc/design_review.rst``.
+the bottom-plate switch. The changes were given, with the specification alone,
+to a reviewer who worked concrete cases through each of them, as was done for
+the plan. The findings are rows R3-1 to R3-10 of ``doc/design_review.rst``, and
+the fixes they call for apply to the drive path, which is not drawn yet.
 
 Well switch of rail W
 ---------------------
