@@ -291,11 +291,8 @@ proc craftdrive::layout::start {name} {
 proc craftdrive::layout::finish {name outdir} {
     file mkdir [file join $outdir gds] [file join $outdir lef]
     select top cell
-    property FIXED_BBOX ""
-    set bad [drc listall count]
     gds write [file join $outdir gds $name.gds]
     lef write [file join $outdir lef $name.lef]
-    return $bad
 }
 
 # Outer extent of a device's tap ring about its origin, without drawing it

@@ -1,5 +1,3 @@
-namespace eval craftdrive::magic {}
-
 # Run the layout procedures in a batch Magic with the request's kit
 proc craftdrive::layout_run {record_path outdir} {
     set record [craftdrive::record::read $record_path]
