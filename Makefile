@@ -1,14 +1,19 @@
 # craftdrive: build, sign off and test the SCPA cells
 TCLSH ?= tclsh
 CRAFTDRIVE = $(TCLSH) bin/craftdrive
+REQUEST = requests/scpa_unit.tcl
 RECORD = sizing/scpa_unit.tcl
 CONFIG = signoff/scpa_cells.toml
 
-.PHONY: all build netlists benches layout views signoff test check pending clean
+.PHONY: all build first-cut netlists benches layout views signoff test check pending clean
 
 all: build signoff
 
-build: netlists benches layout
+build: first-cut netlists benches layout
+
+# The analytic first cut, rebuilt beside the committed record for comparison
+first-cut:
+	$(CRAFTDRIVE) size $(REQUEST) -out build/sizing/scpa_unit.tcl
 
 netlists:
 	$(CRAFTDRIVE) netlist $(RECORD) -out build/cells
@@ -16,12 +21,12 @@ netlists:
 benches:
 	$(CRAFTDRIVE) benches $(RECORD) -out build/benches
 
-layout:
-	$(CRAFTDRIVE) layout $(RECORD) -out build
+layout: netlists
+	$(CRAFTDRIVE) layout $(RECORD) -out build -nets build/cells/scpa_unit.nets
 
 # Copy the rebuilt views over the committed ones, after a change to the generators
 views: build
-	cp build/cells/*.spice cells/
+	cp build/cells/*.spice build/cells/*.nets cells/
 	cp build/benches/*.sp benches/
 	cp build/lef/*.lef lef/
 

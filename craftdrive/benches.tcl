@@ -4,7 +4,7 @@ namespace eval craftdrive::benches {
     variable gap 75e-12
     variable well_delay 100e-12
 
-    variable switch_ports {PLATE VDD VDD2 VSS GN1 GP1 GN3 GP3 GWV GWH}
+    variable switch_ports {PLATE VDD VDD2 VSS GN1 GP1 GN3 GP3 GWV GWH DVDD}
 
     # Cycle 0 is idle, with the plate held low in VDD mode. Three cycles in each
     # mode leave a steady middle cycle for the energy, clear of the mode changes.
@@ -61,6 +61,7 @@ proc craftdrive::benches::switch_bare {record source} {
     set lines [header $record $source "bare switch characterisation"]
     lappend lines \
         "vvdd VDD 0 {vdd}" \
+        "vdvdd DVDD 0 {vdd}" \
         "vvdd2 VDD2 0 {vdd2}" \
         "vvss VSS 0 0" \
         "" \
@@ -153,7 +154,7 @@ proc craftdrive::benches::bare_measures {period} {
     append text "\n* Energy of a steady cycle, from one CLK rising edge to the next\n"
     foreach mode {vdd vdd2} {
         set begin [expr {[dict get $steady $mode] * $period}]
-        append text [craftdrive::measure::energy energy_$mode {vvdd VDD vvdd2 VDD2} $begin [expr {$begin + $period}]]
+        append text [craftdrive::measure::energy energy_$mode {vvdd VDD vdvdd DVDD vvdd2 VDD2} $begin [expr {$begin + $period}]]
     }
 
     append text "\n* Gate charge on the steady VDD2-mode falling edge\n"
@@ -216,7 +217,7 @@ proc craftdrive::benches::switch_array {record source watched} {
     # cell 2 switches in VDD2 mode with its top plate at VSS, cell 1 is watched
     foreach {cell top} {2 VSS 1 TOP} {
         set ports [lmap port $switch_ports {
-            expr {$port in {VDD VDD2 VSS} ? $port : "$port$cell"}
+            expr {$port in {VDD DVDD VDD2 VSS} ? $port : "$port$cell"}
         }]
         lappend lines "xsw$cell [join $ports] scpa_switch" \
             "xcap$cell $top PLATE$cell $load" \

@@ -6,13 +6,14 @@ namespace eval craftdrive {
     variable root [file dirname $home]
 }
 
-foreach part {util request record netlist spice measure benches magic} {
+foreach part {util request record drive size route netlist spice measure benches magic} {
     source [file join $craftdrive::home $part.tcl]
 }
 
 # Layout procedures need Magic's commands
 if {[info commands ::magic::paint] ne ""} {
     source [file join $craftdrive::home layout.tcl]
+    source [file join $craftdrive::home unit_layout.tcl]
 }
 
 package provide craftdrive 0.1

@@ -122,6 +122,9 @@ proc craftdrive::layout::mos {x y options} {
     variable well_margin
 
     set flip 0
+    set stub_source 0
+    set stub_drain 0
+    set ring_width 0.0
     dict with options {}
     at $x $y $flip
     set names [dict get $layers $class $type]
@@ -159,7 +162,7 @@ proc craftdrive::layout::mos {x y options} {
     # source and drain columns. The drains meet on a narrow metal2 strap across
     # the middle of the fingers rather than a plate over the whole device, to
     # keep the drain net's coupling to the source columns small.
-    set strap [expr {min(0.8, $width - 0.2)}]
+    set strap [expr {max(0.26, min(0.8, $width - 0.2))}]
     set strap_bottom [expr {round(($width - $strap) * 100.0) / 200.0}]
     set strap_top [expr {$strap_bottom + $strap}]
     set bus_bottom -0.75
@@ -184,19 +187,46 @@ proc craftdrive::layout::mos {x y options} {
     set bus_box [list $bus_left $bus_bottom $bus_right $bus_top]
     rect m1 {*}$bus_box
     set plate_box [list $bus_left $strap_bottom $bus_right $strap_top]
+
+    # Stubs for routing: the source leaves from a bus extension left of the
+    # diffusion, the drain from a strap extension right of it, the gate from
+    # the middle of its bar. All three run on metal2 past the bar's side.
+    set stubs [dict create]
+    if {$stub_source} {
+        rect m1 -0.36 $bus_bottom $bus_left $bus_top
+        set bus_middle [expr {($bus_bottom + $bus_top) / 2.0}]
+        rect via1 -0.33 [expr {$bus_middle - 0.13}] -0.07 [expr {$bus_middle + 0.13}]
+        dict set stubs source [list -0.37 $bus_bottom -0.03 $bus_top]
+    }
+    if {$stub_drain} {
+        set first_drain [expr {$pitch + $contact_gate - 0.095}]
+        set plate_box [list $first_drain $strap_bottom [expr {$length + 0.31}] $strap_top]
+        dict set stubs drain [list [expr {$length - 0.03}] $strap_bottom [expr {$length + 0.31}] $strap_top]
+    }
     rect m2 {*}$plate_box
 
     # tap ring
     set inner_left -0.45
     set inner_right [expr {$length + 0.45}]
     set inner_bottom -1.05
-    set inner_top [expr {$width + 0.8}]
+    set inner_top [expr {max($width, $ring_width) + 0.8}]
     set ring [ring $names $inner_left $inner_bottom $inner_right $inner_top]
+
+    set middle [expr {round(($bar_left + $bar_right) * 100.0) / 200.0}]
+    if {$stub_source || $stub_drain} {
+        rect m1 [expr {$middle - 0.16}] [lindex $gate_box 1] [expr {$middle + 0.16}] [lindex $gate_box 3]
+        rect via1 [expr {$middle - 0.13}] [lindex $gate_box 1] [expr {$middle + 0.13}] [lindex $gate_box 3]
+        dict set stubs gate [list [expr {$middle - 0.17}] [lindex $gate_box 1] [expr {$middle + 0.17}] [lindex $gate_box 3]]
+    }
+    set placed_stubs [dict create]
+    dict for {terminal box} $stubs {
+        dict set placed_stubs $terminal [place {*}$box]
+    }
 
     set result [dict create \
         source [place {*}$bus_box] drain [place {*}$plate_box] gate [place {*}$gate_box] \
         ring [place {*}[dict get $ring outer]] ring_metal [dict get $ring metal] \
-        length $length width $width]
+        length $length width $width stubs $placed_stubs]
     if {$type eq "p"} {
         set outer [dict get $ring outer]
         lassign $outer x1 y1 x2 y2
@@ -291,7 +321,12 @@ proc craftdrive::layout::start {name} {
 proc craftdrive::layout::finish {name outdir} {
     file mkdir [file join $outdir gds] [file join $outdir lef]
     select top cell
+    feedback clear
     gds write [file join $outdir gds $name.gds]
+    for {set entry 1} {$entry <= [feedback count]} {incr entry} {
+        feedback find $entry
+        puts "layout: $name: [feedback why] at [lmap value [box values] {expr {$value / 200.0}}]"
+    }
     lef write [file join $outdir lef $name.lef]
 }
 
@@ -300,8 +335,9 @@ proc craftdrive::layout::extent {options} {
     variable contact
     variable contact_gate
     set flip 0
+    set ring_width 0.0
     dict with options {}
-    set width [expr {double($w) / $fingers}]
+    set width [expr {max(double($w) / $fingers, $ring_width)}]
     set sd [expr {2 * $contact_gate + $contact}]
     set length [expr {$fingers * $l + ($fingers + 1) * $sd}]
     set bottom -1.46
@@ -345,11 +381,25 @@ proc craftdrive::layout::draw_switch {record} {
     foreach name {MN1 MN3} {
         dict set spec($name) flip 1
     }
+
+    # Rings of one row share a height, so that touching rings leave no sliver
+    foreach row {{MN1 MN3} {MP1 MWH MP3 MWV}} {
+        set tallest 0.0
+        foreach name $row {
+            set tallest [expr {max($tallest, double([dict get $spec($name) w]) / [dict get $spec($name) fingers])}]
+        }
+        foreach name $row {
+            dict set spec($name) ring_width $tallest
+        }
+    }
+    dict set spec(MWV) stub_source 1
+    dict set spec(MWV) stub_drain 1
     foreach name {MN1 MP1 MN3 MP3 MWV MWH} {
         set size($name) [extent $spec($name)]
     }
 
-    # columns of the top row
+    # columns of the top row: MP1 and MWH in the VDD2 well, then MP3 and MWV
+    # in the W well, MWV last so that its source can leave upwards
     set well_spacing 2.1
     set well_margin 0.33
     set mp1_x 0.0
@@ -357,11 +407,11 @@ proc craftdrive::layout::draw_switch {record} {
     set mwh_x [expr {$mp1_x + $c - 0.41 - [lindex $size(MWH) 0]}]
     lassign $size(MWH) a b c d
     set vdd2_well_right [expr {$mwh_x + $c + $well_margin}]
-    set mwv_x [expr {$vdd2_well_right + $well_spacing + $well_margin - [lindex $size(MWV) 0]}]
-    lassign $size(MWV) a b c d
-    set mp3_x [expr {$mwv_x + $c - 0.41 - [lindex $size(MP3) 0]}]
+    set mp3_x [expr {$vdd2_well_right + $well_spacing + $well_margin - [lindex $size(MP3) 0]}]
+    lassign $size(MP3) a b c d
+    set mwv_x [expr {$mp3_x + $c - 0.41 - [lindex $size(MWV) 0]}]
     set mn1_x $mp1_x
-    set mn3_x $mwv_x
+    set mn3_x $mp3_x
 
     # rows
     set nmos_y 0.0
@@ -377,7 +427,7 @@ proc craftdrive::layout::draw_switch {record} {
 
     # wells
     wire nwell [grow [span [dict get $mp1 ring] [dict get $mwh ring]] $well_margin]
-    wire nwell [grow [span [dict get $mwv ring] [dict get $mp3 ring]] $well_margin]
+    wire nwell [grow [span [dict get $mp3 ring] [dict get $mwv ring]] $well_margin]
 
     # sources on their body: MN1 on VSS, MP1 and MWH on VDD2
     tie $mn1
@@ -406,13 +456,17 @@ proc craftdrive::layout::draw_switch {record} {
         }
     }
 
-    # W: the two well-switch drains, joined on metal2 and dropped onto the W ring
+    # W: MWH's drain on metal2 to the W ring at MP3's left side, and MWV's
+    # drain strap on to the ring at its right side
     lassign [dict get $mwh drain] a b c d
-    lassign [dict get $mwv drain] e f g h
-    set w_strap [list $c $b $e $d]
+    lassign [dict get $mp3 ring] p q r s
+    set w_strap [list $c $b [expr {$p + 0.41}] $d]
     wire m2 $w_strap
-    lassign [dict get $mwv ring] p q r s
     vias [list $p [expr {$b + 0.2}] [expr {$p + 0.41}] [expr {$d - 0.2}]] m1 m2
+    lassign [dict get $mwv drain] a b c d
+    lassign [dict get $mwv ring] p q r s
+    wire m2 [list $c $b [expr {$r - 0.06}] $d]
+    wire via1 [list [expr {$r - 0.34}] $b [expr {$r - 0.08}] $d]
 
     # PLATE: a metal3 band along the MP1 and MP3 drain straps, and a riser down
     # the middle of MP1 to the MN1 drain strap
@@ -427,32 +481,49 @@ proc craftdrive::layout::draw_switch {record} {
     wire m3 [list [expr {$middle - 0.5}] $b [expr {$middle + 0.5}] [lindex $plate_band 3]]
     vias [dict get $mn1 drain] m2 m3
 
-    # VDD: metal3 along the MN3 drain strap, up to the MWV source bus
+    # VDD: metal3 over the MN3 drain strap, which feeds nothing else
     vias [dict get $mn3 drain] m2 m3
-    lassign [dict get $mwv source] a b c d
-    lassign [dict get $mn3 drain] e f g h
-    set vdd_riser [list $a $f $c $d]
-    wire m3 $vdd_riser
-    vias [dict get $mwv source] m1 m3
+    set vdd_plate [dict get $mn3 drain]
 
     # gates out to the top and bottom edges
-    set top_edge [expr {[lindex [dict get $mp3 ring] 3] + 0.6}]
+    set top_edge -1e9
+    foreach device [list $mp1 $mwh $mwv $mp3] {
+        set top_edge [expr {max($top_edge, [lindex [dict get $device ring] 3] + 0.6)}]
+    }
     set bottom_edge [expr {[lindex [dict get $mn3 ring] 1] - 0.6}]
     set pins [dict create \
         GN1 [gate_exit $mn1 $bottom_edge] GN3 [gate_exit $mn3 $bottom_edge] \
         GP1 [gate_exit $mp1 $top_edge] GP3 [gate_exit $mp3 $top_edge] \
         GWV [gate_exit $mwv $top_edge] GWH [gate_exit $mwh $top_edge]]
 
+    # DVDD: MWV's source stub up to the top edge
+    lassign [dict get $mwv stubs source] a b c d
+    wire m2 [list $a $b $c $top_edge]
+    dict set pins DVDD [list $a [expr {$top_edge - 0.3}] $c $top_edge]
+
+    # VDD2 up from MP1's ring and VSS down from MN1's ring, near their left ends
+    lassign [dict get $mp1 ring] a b c d
+    set x [expr {$a + 0.3}]
+    wire via1 [list $x [expr {$d - 0.35}] [expr {$x + 0.26}] [expr {$d - 0.07}]]
+    wire m2 [list [expr {$x - 0.04}] [expr {$d - 0.35}] [expr {$x + 0.3}] $top_edge]
+    dict set pins VDD2 [list [expr {$x - 0.04}] [expr {$top_edge - 0.3}] [expr {$x + 0.3}] $top_edge]
+    lassign [dict get $mn1 ring] a b c d
+    set x [expr {$a + 0.3}]
+    wire via1 [list $x [expr {$b + 0.07}] [expr {$x + 0.26}] [expr {$b + 0.35}]]
+    wire m2 [list [expr {$x - 0.04}] $bottom_edge [expr {$x + 0.3}] [expr {$b + 0.35}]]
+    dict set pins VSS [list [expr {$x - 0.04}] $bottom_edge [expr {$x + 0.3}] [expr {$bottom_edge + 0.3}]]
+
     # labels: ports on metal in the top cell, then the inner nets
-    foreach name {GN1 GP1 GN3 GP3 GWV GWH} {
+    foreach name {GN1 GP1 GN3 GP3 GWV GWH DVDD VDD2 VSS} {
         pin $name m2 [dict get $pins $name] 1
     }
     pin PLATE m3 $plate_band 1
-    pin VDD m3 $vdd_riser 1
-    pin VDD2 m1 [dict get $mp1 ring_metal] 1
-    pin VSS m1 $vss_bridge 1
+    pin VDD m3 $vdd_plate 1
     pin X m2 $x_strap
     pin W m2 $w_strap
+
+    return [dict create top [dict filter $pins key GP1 GP3 GWV GWH DVDD VDD2] \
+        bottom [dict filter $pins key GN1 GN3 VSS] plate $plate_band vdd $vdd_plate]
 }
 
 # MIM capacitor cell: metal3 bottom plate (BOT) with a tab for its pin, the
@@ -470,72 +541,33 @@ proc craftdrive::layout::capacitor {side} {
 }
 
 
-# VDD-domain inverter on 1.8 V devices: NMOS below, PMOS mirrored above with
-# the gate bars facing each other
-proc craftdrive::layout::draw_inverter {record} {
-    set parts [dict get $record inverter]
-    foreach name {MN MP} {
-        set options [dict get $parts $name]
-        set spec($name) [dict create type [string index [dict get $options model] 0] class lv \
-            w [dict get $options w] l [dict get $options l] fingers [dict get $options fingers]]
-    }
-    dict set spec(MP) flip 1
-    set top_of_nmos [lindex [extent $spec(MN)] 3]
-    set well_margin 0.33
-    set pmos_y [expr {$top_of_nmos + 0.5 + $well_margin - [lindex [extent $spec(MP)] 1]}]
-
-    set mn [mos 0 0 $spec(MN)]
-    set mp [mos 0 $pmos_y $spec(MP)]
-    wire nwell [grow [dict get $mp ring] $well_margin]
-    tie $mn
-    tie $mp
-
-    # A: metal2 between the two gate bars
-    lassign [dict get $mn gate] a b c d
-    lassign [dict get $mp gate] e f g h
-    set middle [expr {round(($a + $c) * 100.0) / 200.0}]
-    set link [list [expr {$middle - 0.16}] $b [expr {$middle + 0.16}] $h]
-    wire via1 [list [expr {$middle - 0.13}] $b [expr {$middle + 0.13}] $d]
-    wire via1 [list [expr {$middle - 0.13}] $f [expr {$middle + 0.13}] $h]
-    wire m2 $link
-
-    # Y: metal3 between the two drain straps
-    vias [dict get $mn drain] m2 m3
-    vias [dict get $mp drain] m2 m3
-    lassign [dict get $mn drain] a b c d
-    lassign [dict get $mp drain] e f g h
-    set output [list $a $b $c $h]
-    wire m3 $output
-
-    pin A m2 $link 1
-    pin Y m3 $output 1
-    pin VDD m1 [dict get $mp ring_metal] 1
-    pin VSS m1 [dict get $mn ring_metal] 1
-}
-
 # Draw every cell of a sizing record and write GDS and LEF under outdir
-proc craftdrive::layout::build {record outdir} {
+proc craftdrive::layout::build {record outdir probed} {
     set cells {}
     start scpa_switch
-    draw_switch $record
+    set switch [draw_switch $record]
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    dict set switch origin [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}]]
+    dict set switch size [list [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
     finish scpa_switch $outdir
     lappend cells scpa_switch
-    start scpa_inv
-    draw_inverter $record
-    finish scpa_inv $outdir
-    lappend cells scpa_inv
     dict for {name options} [dict get $record caps] {
         start $name
         capacitor [dict get $options side]
         finish $name $outdir
         lappend cells $name
     }
+    start scpa_unit
+    draw_unit $record $switch $probed
+    finish scpa_unit $outdir
+    lappend cells scpa_unit
     return $cells
 }
 
 # Entry point inside Magic: draw the cells of one record
-proc craftdrive::layout::main {record_path outdir} {
+proc craftdrive::layout::main {record_path outdir probed_path} {
     set record [craftdrive::record::read $record_path]
-    set cells [build $record $outdir]
+    set cells [build $record $outdir [craftdrive::drive::read_probed $probed_path]]
     puts "layout: wrote [join $cells {, }] under $outdir"
 }

@@ -1,6 +1,7 @@
 # Run the layout procedures in a batch Magic with the request's kit
-proc craftdrive::layout_run {record_path outdir} {
+proc craftdrive::layout_run {record_path outdir probed_path} {
     set record [craftdrive::record::read $record_path]
+    craftdrive::drive::read_probed $probed_path
     set kit [dict get $record request kit]
     set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     set rcfile [file join $pdk_root $kit libs.tech magic $kit.magicrc]
@@ -12,11 +13,11 @@ proc craftdrive::layout_run {record_path outdir} {
     file mkdir $folder
     set script [file join $folder draw.tcl]
     craftdrive::util::write_file $script [string map [list @ROOT@ $craftdrive::root \
-        @RECORD@ [file normalize $record_path] @OUT@ $outdir] {
+        @RECORD@ [file normalize $record_path] @OUT@ $outdir @NETS@ [file normalize $probed_path]] {
 lappend auto_path {@ROOT@}
 if {[catch {
     package require craftdrive
-    craftdrive::layout::main {@RECORD@} {@OUT@}
+    craftdrive::layout::main {@RECORD@} {@OUT@} {@NETS@}
 } message]} {
     puts "layout failed: $message"
     puts $::errorInfo
@@ -34,6 +35,11 @@ quit -noprompt
     close $channel
     if {$status || ![regexp {layout: wrote} $text] || [regexp {layout failed} $text]} {
         error "Magic did not draw the cells, see $log"
+    }
+
+    # A contact too small for its cut is dropped from the GDS with only a note
+    if {[regexp {(\d+) problems? occurred} $text -> count]} {
+        error "Magic reported $count problems while writing the cells, see $log"
     }
     puts [lindex [regexp -inline {layout: wrote[^\n]*} $text] 0]
 }

@@ -1,5 +1,6 @@
 namespace eval craftdrive::measure {
-    namespace export level rise fall energy charge capacitance peak_above peak_below peak_over
+    namespace export level rise fall delay gap skew energy charge backflow capacitance \
+        peak_above peak_below peak_over crossings
 }
 
 # Each proc returns ngspice control lines for after `tran`. Times are given in
@@ -44,6 +45,50 @@ proc craftdrive::measure::edge {name node supply from to sense} {
     return [join $lines \n]\n
 }
 
+# Time in ps from the trigger's first crossing inside the window to the
+# target's first crossing after it. Both must fall inside the window.
+proc craftdrive::measure::delay {name trig_node trig_level trig_sense targ_node targ_level targ_sense from to} {
+    return [interval $name $trig_node $trig_level $trig_sense $targ_node $targ_level $targ_sense $from $to after]
+}
+
+# Non-overlap gap in ps at one switching edge, from the off-going gate's
+# crossing to the on-coming gate's. We take the first crossing of each inside
+# the window, so an overlap reads negative.
+proc craftdrive::measure::gap {name off_node off_level off_sense on_node on_level on_sense from to} {
+    return [interval $name $off_node $off_level $off_sense $on_node $on_level $on_sense $from $to anywhere]
+}
+
+proc craftdrive::measure::interval {name trig_node trig_level trig_sense targ_node targ_level targ_sense from to order} {
+    set lines [window $name $from $to]
+    lappend lines {*}[threshold ${name}_trigger_threshold $trig_level]
+    lappend lines {*}[threshold ${name}_target_threshold $targ_level]
+    set trig_node [node $trig_node]
+    set targ_node [node $targ_node]
+    set start [seconds $from]
+    set stop [seconds $to]
+
+    lappend lines "meas tran ${name}_trigger when v($trig_node)=${name}_trigger_threshold [sense $trig_sense]=1 from=$start to=$stop"
+    if {$order eq "after"} {
+        set start "\$&${name}_trigger"
+    }
+    lappend lines "meas tran ${name}_target when v($targ_node)=${name}_target_threshold [sense $targ_sense]=1 from=$start to=$stop"
+    lappend lines "let $name = (${name}_target - ${name}_trigger)*1e12"
+    lappend lines [show $name]
+    return [join $lines \n]\n
+}
+
+# Absolute difference in ps of two figures printed earlier in the same deck
+proc craftdrive::measure::skew {name first second} {
+    identifier $name
+    if {$first eq $second || $name eq $first || $name eq $second} {
+        error "skew $name: needs two other figures, got \"$first\" and \"$second\""
+    }
+    set lines [concat [figure $first] [figure $second]]
+    lappend lines "let $name = abs($first - $second)"
+    lappend lines [show $name]
+    return [join $lines \n]\n
+}
+
 # Energy in pJ delivered by voltage sources, given as source and positive node.
 # ngspice counts source current from the positive node through the source, so
 # a source that delivers power has a negative current.
@@ -68,6 +113,18 @@ proc craftdrive::measure::energy {name sources from to} {
 proc craftdrive::measure::charge {name source from to} {
     set lines [delivered $name $source $from $to]
     lappend lines "let $name = -${name}_coulomb*1e15"
+    lappend lines [show $name]
+    return [join $lines \n]\n
+}
+
+# Charge in fC that flows back into one voltage source, counting only the
+# times when its current is positive
+proc craftdrive::measure::backflow {name source from to} {
+    set lines [window $name $from $to]
+    set current "i([node $source])"
+    lappend lines "let ${name}_inflow = ($current + abs($current))/2"
+    lappend lines "meas tran ${name}_coulomb integ ${name}_inflow from=[seconds $from] to=[seconds $to]"
+    lappend lines "let $name = ${name}_coulomb*1e15"
     lappend lines [show $name]
     return [join $lines \n]\n
 }
@@ -123,6 +180,31 @@ proc craftdrive::measure::peak_below {name node from to} {
     return [join $lines \n]\n
 }
 
+# Number of times a node crosses a level inside the window, either way. Each
+# step between samples where the node changes side is one crossing, and we time
+# it by linear interpolation to count only those inside the window.
+proc craftdrive::measure::crossings {name node level from to} {
+    set lines [window $name $from $to]
+    lappend lines {*}[threshold ${name}_threshold $level]
+    set node [node $node]
+    set last ${name}_last
+    set wave ${name}_wave
+    set change ${name}_change
+
+    lappend lines "let $wave = v($node)"
+    lappend lines "let $last = length(time) - 1"
+    lappend lines "let ${name}_above = $wave gt ${name}_threshold"
+    lappend lines "let $change = abs(${name}_above\[1,$last\] - ${name}_above\[0,$last-1\])"
+
+    # Steps without a crossing divide by 1 instead of by a step that can be 0
+    lappend lines "let ${name}_swing = $change*($wave\[1,$last\] - $wave\[0,$last-1\]) + 1 - $change"
+    lappend lines "let ${name}_when = time\[0,$last-1\] + (${name}_threshold - $wave\[0,$last-1\])*(time\[1,$last\] - time\[0,$last-1\])/${name}_swing"
+    lappend lines "let ${name}_inside = $change*(${name}_when ge [seconds $from])*(${name}_when lt [seconds $to])"
+    lappend lines "let $name = floor(mean(${name}_inside)*$last + 0.5)"
+    lappend lines [show $name]
+    return [join $lines \n]\n
+}
+
 # ngspice quietly measures the part of a window that lies inside the run, and
 # reads 0 for one wholly outside it, so a short run is turned into an error.
 proc craftdrive::measure::window {name from to} {
@@ -156,6 +238,34 @@ proc craftdrive::measure::scalar {name} {
         "if length($name) <> 1" \
         "echo \"Error: $name is not a measured level\"" \
         "end"]
+}
+
+# Crossing level as a vector, from NAME_level or FACTOR*NAME_level
+proc craftdrive::measure::threshold {vector level} {
+    if {![regexp {^(?:([0-9]+\.?[0-9]*|\.[0-9]+)\*)?([a-z_][a-z0-9_]*_level)$} $level -> factor supply]} {
+        error "level \"$level\" must be a measured level or FACTOR*NAME_level"
+    }
+    if {$factor eq ""} {
+        set factor 1
+    }
+    return [concat [scalar $supply] [list "let $vector = $factor*$supply"]]
+}
+
+# A figure of the same deck. A missing one makes ngspice warn that it is not
+# available, which fails the run.
+proc craftdrive::measure::figure {name} {
+    identifier $name
+    return [list \
+        "if length($name) <> 1" \
+        "echo \"Error: $name is not a measured figure\"" \
+        "end"]
+}
+
+proc craftdrive::measure::sense {sense} {
+    if {$sense ni {rise fall}} {
+        error "sense \"$sense\" must be rise or fall"
+    }
+    return $sense
 }
 
 proc craftdrive::measure::show {name} {

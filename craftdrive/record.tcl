@@ -3,7 +3,7 @@ namespace eval craftdrive::record {}
 # Sizing record, with its request read and checked too
 proc craftdrive::record::read {path} {
     set record [craftdrive::util::read_pairs $path]
-    foreach key {cell request switch caps} {
+    foreach key {cell request switch caps drive} {
         if {![dict exists $record $key]} {
             error "$path: sizing record has no $key"
         }

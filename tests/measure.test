@@ -32,6 +32,18 @@ proc within {value expected fraction} {
     return "$value is not within [expr {$fraction * 100}] % of $expected"
 }
 
+proc near {value expected tolerance} {
+    if {abs($value - $expected) <= $tolerance} {
+        return ok
+    }
+    return "$value is not within $tolerance of $expected"
+}
+
+# Gate ramps of measure_ramps.sp, the on-coming one offset ps after the off-going one
+proc ramps {name offset control} {
+    simulate $name measure_ramps.sp 4n "[level sup_level SUP 0 4e-9]$control" [list ".param offset=${offset}p"]
+}
+
 set rc [expr {1e3 * 100e-15}]
 set supply 1.65
 
@@ -254,5 +266,242 @@ test measure-cap-2 {25 fF discharged by a 2 V fall reads positive} -body {
 test measure-cap-3 {a node that does not move fails rather than dividing by zero} -body {
     simulate cap_3 measure_cap.sp 1n [capacitance flat vflat FLAT 0 8e-10]
 } -returnCodes error -match glob -result {*moves by less than 0.1 V*}
+
+# Delays between two nodes
+test measure-delay-1 {OFF falling to ON rising 80 ps later} -body {
+    set figures [ramps delay_1 80 [delay turn_on OFF 0.5*sup_level fall ON 0.5*sup_level rise 0.5e-9 2e-9]]
+    near [dict get $figures turn_on] 80 1
+} -result ok
+
+test measure-delay-2 {ON rising to OFF falling 80 ps later, the edges in the other order} -body {
+    set figures [ramps delay_2 -80 [delay turn_off ON 0.5*sup_level rise OFF 0.5*sup_level fall 0.5e-9 2e-9]]
+    near [dict get $figures turn_off] 80 1
+} -result ok
+
+test measure-delay-3 {ON falling to OFF rising 80 ps later on the second edge} -body {
+    set figures [ramps delay_3 80 [delay turn_on ON 0.5*sup_level fall OFF 0.5*sup_level rise 2.5e-9 4e-9]]
+    near [dict get $figures turn_on] 80 1
+} -result ok
+
+test measure-delay-4 {a bare level and a factor of another level} -body {
+    set control "[level half_level HALF 0 4e-9][delay turn_on OFF half_level fall ON 0.9*sup_level rise 0.5e-9 2e-9]"
+    set figures [ramps delay_4 80 $control]
+    near [dict get $figures turn_on] 100 1
+} -result ok
+
+test measure-delay-5 {a target that crosses only before the trigger fails} -body {
+    ramps delay_5 -80 [delay turn_on OFF 0.5*sup_level fall ON 0.5*sup_level rise 0.5e-9 2e-9]
+} -returnCodes error -match glob -result {*turn_on_target*out of interval*}
+
+test measure-delay-6 {a target ramp that never crosses its level fails} -body {
+    ramps delay_6 80 [delay turn_on OFF 0.5*sup_level fall FLAT 0.5*sup_level rise 0.5e-9 2e-9]
+} -returnCodes error -match glob -result {*turn_on_target*out of interval*}
+
+test measure-delay-7 {a trigger ramp that never crosses its level fails} -body {
+    ramps delay_7 80 [delay turn_on FLAT 0.5*sup_level rise ON 0.5*sup_level rise 0.5e-9 2e-9]
+} -returnCodes error -match glob -result {*turn_on_trigger*out of interval*}
+
+test measure-delay-8 {a level that was never measured fails} -body {
+    ramps delay_8 80 [delay turn_on OFF 0.5*clk_level fall ON 0.5*sup_level rise 0.5e-9 2e-9]
+} -returnCodes error -match glob -result {*clk_level is not available*}
+
+test measure-delay-9 {a level given as a number is refused} -body {
+    delay turn_on OFF 0.9 fall ON 0.5*sup_level rise 0.5e-9 2e-9
+} -returnCodes error -result {level "0.9" must be a measured level or FACTOR*NAME_level}
+
+test measure-delay-10 {a factor with a sign is refused} -body {
+    delay turn_on OFF 0.5*sup_level fall ON -0.5*sup_level rise 0.5e-9 2e-9
+} -returnCodes error -result {level "-0.5*sup_level" must be a measured level or FACTOR*NAME_level}
+
+test measure-delay-11 {a factor with an exponent is refused} -body {
+    delay turn_on OFF 5e-1*sup_level fall ON 0.5*sup_level rise 0.5e-9 2e-9
+} -returnCodes error -result {level "5e-1*sup_level" must be a measured level or FACTOR*NAME_level}
+
+test measure-delay-12 {a factor of a name without the level suffix is refused} -body {
+    delay turn_on OFF 0.5*sup fall ON 0.5*sup_level rise 0.5e-9 2e-9
+} -returnCodes error -result {level "0.5*sup" must be a measured level or FACTOR*NAME_level}
+
+test measure-delay-13 {a level in upper case is refused} -body {
+    delay turn_on OFF 0.5*SUP_level fall ON 0.5*sup_level rise 0.5e-9 2e-9
+} -returnCodes error -result {level "0.5*SUP_level" must be a measured level or FACTOR*NAME_level}
+
+test measure-delay-14 {a sense other than rise or fall is refused} -body {
+    delay turn_on OFF 0.5*sup_level cross ON 0.5*sup_level rise 0.5e-9 2e-9
+} -returnCodes error -result {sense "cross" must be rise or fall}
+
+test measure-delay-15 {an empty window is refused} -body {
+    delay turn_on OFF 0.5*sup_level fall ON 0.5*sup_level rise 2e-9 2e-9
+} -returnCodes error -result {measure turn_on: window from 2e-09 to 2e-09 is empty}
+
+test measure-delay-16 {a window the wrong way round is refused} -body {
+    delay turn_on OFF 0.5*sup_level fall ON 0.5*sup_level rise 2e-9 0.5e-9
+} -returnCodes error -result {measure turn_on: window from 2e-09 to 5e-10 is empty}
+
+test measure-delay-17 {a name that ngspice would fold to lower case is refused} -body {
+    delay Turn_on OFF 0.5*sup_level fall ON 0.5*sup_level rise 0.5e-9 2e-9
+} -returnCodes error -result {measure name "Turn_on" must be a lower-case identifier}
+
+# Non-overlap gaps
+test measure-gap-1 {the on-coming gate 80 ps after the off-going one reads +80 ps} -body {
+    set figures [ramps gap_1 80 [gap gap_on OFF 0.5*sup_level fall ON 0.5*sup_level rise 0.5e-9 2e-9]]
+    near [dict get $figures gap_on] 80 1
+} -result ok
+
+test measure-gap-2 {the on-coming gate 80 ps before the off-going one reads -80 ps} -body {
+    set figures [ramps gap_2 -80 [gap gap_on OFF 0.5*sup_level fall ON 0.5*sup_level rise 0.5e-9 2e-9]]
+    near [dict get $figures gap_on] -80 1
+} -result ok
+
+test measure-gap-3 {a falling off-going gate and a rising on-coming one 80 ps later} -body {
+    set figures [ramps gap_3 80 [gap gap_off ON 0.5*sup_level fall OFF 0.5*sup_level rise 2.5e-9 4e-9]]
+    near [dict get $figures gap_off] 80 1
+} -result ok
+
+test measure-gap-4 {the same edge with the on-coming gate 80 ps early reads -80 ps} -body {
+    set figures [ramps gap_4 -80 [gap gap_off ON 0.5*sup_level fall OFF 0.5*sup_level rise 2.5e-9 4e-9]]
+    near [dict get $figures gap_off] -80 1
+} -result ok
+
+test measure-gap-5 {29 ps, just under the 30 ps lower limit} -body {
+    set figures [ramps gap_5 29 [gap gap_on OFF 0.5*sup_level fall ON 0.5*sup_level rise 0.5e-9 2e-9]]
+    near [dict get $figures gap_on] 29 0.5
+} -result ok
+
+test measure-gap-6 {31 ps, just over the 30 ps lower limit} -body {
+    set figures [ramps gap_6 31 [gap gap_on OFF 0.5*sup_level fall ON 0.5*sup_level rise 0.5e-9 2e-9]]
+    near [dict get $figures gap_on] 31 0.5
+} -result ok
+
+test measure-gap-7 {119 ps, just under the 120 ps upper limit} -body {
+    set figures [ramps gap_7 119 [gap gap_on OFF 0.5*sup_level fall ON 0.5*sup_level rise 0.5e-9 2e-9]]
+    near [dict get $figures gap_on] 119 0.5
+} -result ok
+
+test measure-gap-8 {121 ps, just over the 120 ps upper limit} -body {
+    set figures [ramps gap_8 121 [gap gap_on OFF 0.5*sup_level fall ON 0.5*sup_level rise 0.5e-9 2e-9]]
+    near [dict get $figures gap_on] 121 0.5
+} -result ok
+
+test measure-gap-9 {an on-coming gate that never switches fails} -body {
+    ramps gap_9 80 [gap gap_on OFF 0.5*sup_level fall FLAT 0.5*sup_level rise 0.5e-9 2e-9]
+} -returnCodes error -match glob -result {*gap_on_target*out of interval*}
+
+test measure-gap-10 {a level that is not a measured level is refused} -body {
+    gap gap_on OFF 0.5*vdd fall ON 0.5*sup_level rise 0.5e-9 2e-9
+} -returnCodes error -result {level "0.5*vdd" must be a measured level or FACTOR*NAME_level}
+
+test measure-gap-11 {an empty window is refused} -body {
+    gap gap_on OFF 0.5*sup_level fall ON 0.5*sup_level rise 1e-9 1e-9
+} -returnCodes error -result {measure gap_on: window from 1e-09 to 1e-09 is empty}
+
+test measure-gap-12 {a window the wrong way round is refused} -body {
+    gap gap_on OFF 0.5*sup_level fall ON 0.5*sup_level rise 2e-9 1e-9
+} -returnCodes error -result {measure gap_on: window from 2e-09 to 1e-09 is empty}
+
+test measure-gap-13 {a name that ngspice would fold to lower case is refused} -body {
+    gap GAP OFF 0.5*sup_level fall ON 0.5*sup_level rise 0.5e-9 2e-9
+} -returnCodes error -result {measure name "GAP" must be a lower-case identifier}
+
+# Skew between two delays of the same deck
+test measure-skew-1 {delays of 80 and 100 ps are 20 ps apart in both orders} -body {
+    set control [delay early OFF 0.5*sup_level fall ON 0.5*sup_level rise 0.5e-9 2e-9]
+    append control [delay late OFF 0.5*sup_level fall ON 0.9*sup_level rise 0.5e-9 2e-9]
+    append control [skew early_late early late]
+    append control [skew late_early late early]
+    set figures [ramps skew_1 80 $control]
+    list [near [dict get $figures early_late] 20 1] \
+        [expr {[dict get $figures early_late] == [dict get $figures late_early]}]
+} -result {ok 1}
+
+test measure-skew-2 {a skew with one delay missing fails} -body {
+    set control [delay early OFF 0.5*sup_level fall ON 0.5*sup_level rise 0.5e-9 2e-9]
+    append control [skew spread early late]
+    ramps skew_2 80 $control
+} -returnCodes error -match glob -result {*late is not available*}
+
+test measure-skew-3 {a skew against a node's waveform fails} -body {
+    set control [delay early OFF 0.5*sup_level fall ON 0.5*sup_level rise 0.5e-9 2e-9]
+    append control [skew spread early on]
+    ramps skew_3 80 $control
+} -returnCodes error -match glob -result {*on is not a measured figure*}
+
+test measure-skew-4 {a skew of a figure with itself is refused} -body {
+    skew spread early early
+} -returnCodes error -result {skew spread: needs two other figures, got "early" and "early"}
+
+test measure-skew-5 {a figure name that ngspice would fold to lower case is refused} -body {
+    skew spread Early late
+} -returnCodes error -result {measure name "Early" must be a lower-case identifier}
+
+# Charge back into a supply
+test measure-backflow-1 {100 uA pushed into a source for 100 ps is 10 fC} -body {
+    set figures [simulate backflow_1 measure_backflow.sp 1n [backflow back vin 0 1e-9]]
+    within [dict get $figures back] 10.0 0.01
+} -result ok
+
+test measure-backflow-2 {a source that only delivers reads 0} -body {
+    set figures [simulate backflow_2 measure_backflow.sp 1n [backflow back vout 0 1e-9]]
+    near [dict get $figures back] 0 1e-3
+} -result ok
+
+test measure-backflow-3 {20 fC out and 5 fC in count only the 5 fC} -body {
+    set figures [simulate backflow_3 measure_backflow.sp 1n [backflow back vboth 0 1e-9]]
+    within [dict get $figures back] 5.0 0.01
+} -result ok
+
+test measure-backflow-4 {a window after the end of the run fails} -body {
+    simulate backflow_4 measure_backflow.sp 1n [backflow back vin 1.5e-9 2e-9]
+} -returnCodes error -match glob -result {*window of back ends at 2e-09 s, after the run*}
+
+test measure-backflow-5 {a window the wrong way round is refused} -body {
+    backflow back vin 1e-9 0
+} -returnCodes error -result {measure back: window from 1e-09 to 0 is empty}
+
+test measure-backflow-6 {a name that ngspice would fold to lower case is refused} -body {
+    backflow Back vin 0 1e-9
+} -returnCodes error -result {measure name "Back" must be a lower-case identifier}
+
+# Level crossings
+test measure-crossings-1 {3 rising and 2 falling crossings inside the window count 5} -body {
+    set figures [simulate crossings_1 measure_crossings.sp 4n \
+        "[level sup_level SUP 0 4e-9][crossings count WAVE 0.5*sup_level 1e-9 3e-9]"]
+    dict get $figures count
+} -result 5
+
+test measure-crossings-2 {the whole run counts all 9} -body {
+    set figures [simulate crossings_2 measure_crossings.sp 4n \
+        "[level sup_level SUP 0 4e-9][crossings count WAVE 0.5*sup_level 0 4e-9]"]
+    dict get $figures count
+} -result 9
+
+test measure-crossings-3 {a window that ends 1 ps after a crossing counts it and 1 ps before does not} -body {
+    set control [level sup_level SUP 0 4e-9]
+    append control [crossings after WAVE 0.5*sup_level 1e-9 1.201e-9]
+    append control [crossings before WAVE 0.5*sup_level 1e-9 1.199e-9]
+    set figures [simulate crossings_3 measure_crossings.sp 4n $control]
+    list [dict get $figures after] [dict get $figures before]
+} -result {1 0}
+
+test measure-crossings-4 {a node that never crosses counts 0} -body {
+    set figures [simulate crossings_4 measure_crossings.sp 4n \
+        "[level sup_level SUP 0 4e-9][crossings count FLAT 0.5*sup_level 0 4e-9]"]
+    dict get $figures count
+} -result 0
+
+test measure-crossings-5 {a garbled node name is refused} -body {
+    crossings count WAVE) 0.5*sup_level 0 4e-9
+} -returnCodes error -result {"WAVE)" is not a node or source name}
+
+test measure-crossings-6 {a level given as a number is refused} -body {
+    crossings count WAVE 0.8 0 4e-9
+} -returnCodes error -result {level "0.8" must be a measured level or FACTOR*NAME_level}
+
+test measure-crossings-7 {a window the wrong way round is refused} -body {
+    crossings count WAVE 0.5*sup_level 3e-9 1e-9
+} -returnCodes error -result {measure count: window from 3e-09 to 1e-09 is empty}
+
+test measure-crossings-8 {a name that ngspice would fold to lower case is refused} -body {
+    crossings Count WAVE 0.5*sup_level 1e-9 3e-9
+} -returnCodes error -result {measure name "Count" must be a lower-case identifier}
 
 cleanupTests
