@@ -16,10 +16,168 @@ namespace eval craftdrive::benches {
 proc craftdrive::benches::write_all {record_path outdir} {
     set record [craftdrive::record::read $record_path]
     set source [source_name $record_path]
+    craftdrive::util::write_file [file join $outdir switching_unit.sp] [switching $record $source]
     craftdrive::util::write_file [file join $outdir switch_bare.sp] [switch_bare $record $source]
     craftdrive::util::write_file [file join $outdir switch_idle.sp] [switch_array $record $source idle]
     craftdrive::util::write_file [file join $outdir switch_vdd_cell.sp] [switch_array $record $source vdd]
     craftdrive::util::write_file [file join $outdir caps.sp] [capacitors $record $source]
+}
+
+# Carrier cycles of the switching bench. Cycle 0 loads the latches with EN
+# low, EN rises in the high phase of cycle 1, and a code takes effect one
+# cycle after the high phase it arrives in. Three cycles in each mode leave a
+# steady middle one for the energy.
+namespace eval craftdrive::benches {
+    variable switching_modes {idle idle vdd vdd vdd2 vdd2 vdd2 vdd}
+    variable switching_inputs {EN {1 1} MODE {3 1 6 0}}
+}
+
+# Switching testbench of the unit cell: plate edges, skew, gaps, energy and
+# backflow, every threshold from a supply level measured in the run
+proc craftdrive::benches::switching {record source} {
+    variable switching_modes
+    variable switching_inputs
+    if {![dict exists $record load]} {
+        error "$source: sizing record has no load"
+    }
+    set request [dict get $record request]
+    set period [expr {1e-6 / [dict get $request carrier_MHz]}]
+    set half [expr {$period / 2}]
+    set edge 50e-12
+    set stop [switching_stop $period]
+
+    set lines [header $record $source "switching testbench of the unit cell"]
+    lappend lines \
+        "vvdd VDD 0 {vdd}" \
+        "vdvdd DVDD 0 {vdd}" \
+        "vvdd2 VDD2 0 {vdd2}" \
+        "vvss VSS 0 0" \
+        "" \
+        "xunit [join $craftdrive::drive::ports] scpa_unit" \
+        "xcap VSS PLATE [dict get $record load]" \
+        "cwire PLATE VSS [number [dict get $request wiring_fF]]f" \
+        "" \
+        "* Carrier and code inputs, ideal with [picoseconds $edge] ps edges" \
+        "vclk CLK 0 pulse(0 {vdd} 0 [picoseconds $edge]p [picoseconds $edge]p [picoseconds [expr {$half - $edge}]]p [picoseconds $period]p)"
+    foreach {input changes} $switching_inputs {
+        set ramps {}
+        set level 0
+        foreach {cycle value} $changes {
+            # Inputs move 0.4 ns into a high phase
+            set at [expr {$cycle * $period + 0.4e-9}]
+            lappend ramps $at [expr {$value ? "vdd" : 0}]
+        }
+        lappend lines [pwl v[string tolower $input] $input 0 $ramps]
+    }
+    # A step of at most 100 ps between edges keeps one extracted run within
+    # its time budget; ngspice still cuts the step on every edge.
+    lappend lines "" ".control" "tran 20p [seconds $stop] 0 100p"
+    lappend lines [switching_measures $period] ".endc" "" ".end"
+    return [join $lines \n]\n
+}
+
+# Every search window opens 0.3 ns after its CLK edge and spans a whole
+# period, because the cell's delay from CLK to the plate can exceed half a
+# period; the measures take the first crossing in the window.
+proc craftdrive::benches::switching_measures {period} {
+    variable switching_modes
+    set half [expr {$period / 2}]
+    set stop [switching_stop $period]
+    set lead 0.3e-9
+    set measure craftdrive::measure
+
+    set text "\n* Supplies\n"
+    foreach {name node} {vdd_level VDD dvdd_level DVDD vdd2_level VDD2} {
+        append text [${measure}::level $name $node 0 $stop]
+    }
+
+    # Last cycle of each run of a mode, and the middle cycle of each run
+    set last [dict create]
+    set steady [dict create]
+    foreach mode {vdd vdd2} {
+        set cycles [lsearch -all $switching_modes $mode]
+        set first_run [list [lindex $cycles 0]]
+        foreach cycle [lrange $cycles 1 end] {
+            if {$cycle != [lindex $first_run end] + 1} break
+            lappend first_run $cycle
+        }
+        dict set last $mode [lindex $first_run end]
+        dict set steady $mode [lindex $first_run [expr {[llength $first_run] / 2}]]
+    }
+
+    append text "\n* Plate edges on the last high phase of each mode\n"
+    foreach mode {vdd vdd2} {
+        set rise_at [expr {[dict get $last $mode] * $period + $lead}]
+        set fall_at [expr {$rise_at + $half}]
+        append text [${measure}::rise rise_$mode PLATE ${mode}_level $rise_at [expr {$rise_at + $period}]]
+        append text [${measure}::fall fall_$mode PLATE ${mode}_level $fall_at [expr {$fall_at + $period}]]
+    }
+
+    append text "\n* Delay from CLK at VDD/2 to the plate at half its supply, and the mode skew\n"
+    foreach mode {vdd vdd2} {
+        set begin [expr {[dict get $last $mode] * $period}]
+        append text [${measure}::delay delay_rise_$mode CLK 0.5*vdd_level rise PLATE 0.5*${mode}_level rise \
+            [expr {$begin - 0.1e-9}] [expr {$begin + $period + $lead}]]
+        append text [${measure}::delay delay_fall_$mode CLK 0.5*vdd_level fall PLATE 0.5*${mode}_level fall \
+            [expr {$begin + $half - 0.1e-9}] [expr {$begin + $half + $period + $lead}]]
+    }
+    append text [${measure}::skew skew_rise delay_rise_vdd delay_rise_vdd2]
+    append text [${measure}::skew skew_fall delay_fall_vdd delay_fall_vdd2]
+
+    append text "\n* Gap at every plate edge, from the off-going gate to the on-coming one\n"
+    set index 0
+    foreach mode $switching_modes {
+        set begin [expr {$index * $period}]
+        incr index
+        if {$mode eq "idle"} continue
+        if {$mode eq "vdd2"} {
+            set pull_up xunit.GP1
+            set pull_up_level 0.5*vdd2_level
+        } else {
+            set pull_up xunit.GP3
+            set pull_up_level 0.5*dvdd_level
+        }
+        set rise_at [expr {$begin + $lead}]
+        set fall_at [expr {$rise_at + $half}]
+        append text [${measure}::gap gap_rise_$index xunit.GN1 0.5*vdd2_level fall $pull_up $pull_up_level fall \
+            $rise_at [expr {$rise_at + $period}]]
+        append text [${measure}::gap gap_fall_$index $pull_up $pull_up_level rise xunit.GN1 0.5*vdd2_level rise \
+            $fall_at [expr {$fall_at + $period}]]
+        append text "echo \"gap = \$&gap_rise_$index\"\necho \"gap = \$&gap_fall_$index\"\n"
+    }
+
+    append text "\n* Energy of a steady cycle in each mode, from one CLK rising edge to the next\n"
+    foreach mode {vdd vdd2} {
+        set begin [expr {[dict get $steady $mode] * $period}]
+        append text [${measure}::energy energy_$mode {vvdd VDD vdvdd DVDD vvdd2 VDD2} $begin [expr {$begin + $period}]]
+    }
+
+    # Backflow is counted from the end of the last VDD-mode pulse before the
+    # VDD2-mode cycles to the start of the first VDD-mode pulse after them, so
+    # that both mode changes are inside, and the charge that every VDD-mode
+    # pulse returns to VDD through MN3 is not.
+    append text "\n* Charge into VDD over the VDD2-mode cycles and both mode changes\n"
+    set first [lsearch $switching_modes vdd2]
+    set after [lsearch -start $first $switching_modes vdd]
+    append text [${measure}::crossing vdd2_mode_begin PLATE 0.1*vdd_level fall \
+        [expr {($first - 1) * $period + $half + $lead}] [expr {$first * $period + $half + $lead}]]
+    append text [${measure}::crossing vdd2_mode_end PLATE 0.1*vdd_level rise \
+        [expr {$after * $period + $lead}] [expr {($after + 1) * $period + $lead}]]
+    set edges [list vdd2_mode_begin]
+    for {set cycle [expr {$first + 1}]} {$cycle < $after} {incr cycle} {
+        lappend edges [expr {$cycle * $period}]
+    }
+    lappend edges vdd2_mode_end
+    for {set index 1} {$index < [llength $edges]} {incr index} {
+        append text [${measure}::backflow backflow_$index vvdd [lindex $edges $index-1] [lindex $edges $index]]
+        append text "echo \"backflow = \$&backflow_$index\"\n"
+    }
+    return [string trimright $text \n]
+}
+
+proc craftdrive::benches::switching_stop {period} {
+    variable switching_modes
+    return [expr {([llength $switching_modes] + 0.5) * $period + 0.4e-9}]
 }
 
 # Title line, origin and default supplies of every deck

@@ -21,10 +21,10 @@ namespace eval craftdrive::drive {
     # A kind of 1.8 V devices sits in the logic band, g5v0d10v5 in the driver band.
     variable gates {
         clock_bar      inv_lv   {CLK}              CLKB     DVDD VSS
-        enable1        nor2_lv  {CLKB E2D}         E1       DVDD VSS
+        enable1        nor2_lv  {E2D CLKB}         E1       DVDD VSS
         enable1_bar    inv_lv   {E1}               E1B      DVDD VSS
         enable1_late   inv_lv   {E1B}              E1D      DVDD VSS
-        enable2        nor3_lv  {CLK PDN_L E1D}    E2       DVDD VSS
+        enable2        nor3_lv  {E1D PDN CLK}      E2       DVDD VSS
         enable2_bar    inv_lv   {E2}               E2B      DVDD VSS
         enable2_late   inv_lv   {E2B}              E2D      DVDD VSS
         latch1_en      latch    {EN E1 E1B}        EN1B     DVDD VSS
@@ -32,12 +32,13 @@ namespace eval craftdrive::drive {
         latch2_en      latch    {EN1B E2 E2B}      EN2      DVDD VSS
         latch2_mode    latch    {MODE1B E2 E2B}    MODE2    DVDD VSS
         mode_bar       inv_lv   {MODE2}            MODE2B   DVDD VSS
-        gate           nand2_lv {CLK EN2}          GB       DVDD VSS
+        gate           nand2_lv {EN2 CLK}          GB       DVDD VSS
+        gate_bar       inv_lv   {GB}               G        DVDD VSS
         pull_down      nand2_lv {GB PUI}           PDN      DVDD VSS
-        pull_down_late inv_lv   {PDN}              PDI      DVDD VSS
-        pull_up        nor2_lv  {GB PDI}           PU       DVDD VSS
+        pull_up_bar    nand2_lv {G PDN}            PUN      DVDD VSS
+        pull_up        inv_lv   {PUN}              PU       DVDD VSS
         pull_up_late   inv_lv   {PU}               PUI      DVDD VSS
-        z_phase        nand2_lv {GB MODE2B}        ZLN      DVDD VSS
+        z_phase        nand2_lv {MODE2B GB}        ZLN      DVDD VSS
         shift_d_in     inv_lv   {PDN}              PDN_B    DVDD VSS
         shift_u_in     inv_lv   {PU}               PU_B     DVDD VSS
         shift_z_in     inv_lv   {ZLN}              ZLN_B    DVDD VSS
@@ -48,34 +49,37 @@ namespace eval craftdrive::drive {
         shift_m        shifter  {MODE2 MODE2_B}    LSM      VDD2 VSS
         mode_b         inv_hv   {LSM}              MB       VDD2 VSS
         mode_m         inv_hv   {MB}               M        VDD2 VSS
-        well_v         inv_hv   {MB}               GWV      VDD2 VSS
-        well_h         inv_hv   {M}                GWH      VDD2 VSS
-        down_select    nand2_hv {LSD VDD2}         D1       VDD2 VSS
-        down_replica   inv_hv   {LSD}              PDREP    VDD2 VSS
-        replica_return inv_ret  {PDREP}            PDN_L    DVDD VSS
+        mode_delay1    inv_hv   {M}                MLB      VDD2 VSS
+        mode_delay     inv_hv   {MLB}              MD       VDD2 VSS
+        mode_b_delay1  inv_hv   {MB}               MBL      VDD2 VSS
+        mode_b_delay   inv_hv   {MBL}              MBD      VDD2 VSS
+        well_h         nand2_hv {MD M}             GWH      VDD2 VSS
+        well_v         nand2_hv {MBD MB}           GWV      VDD2 VSS
+        mode_gn3       inv_hv   {MB}               MG       VDD2 VSS
+        gn3_driver     inv_gn3  {MG}               GN3      VDD2 DVDD
+        down_select    nand2_hv {VDD2 LSD}         D1       VDD2 VSS
         down_mid       inv_hv   {D1}               D2       VDD2 VSS
         down_last      inv_hv   {D2}               GN1      VDD2 VSS
-        up_select      nand3_hv {LSU M VDD2}       SEL2N    VDD2 VSS
+        up_select      nand3_hv {VDD2 M LSU}       SEL2N    VDD2 VSS
         up_mid         inv_hv   {SEL2N}            U1       VDD2 VSS
         up_last        inv_hv   {U1}               GP1      VDD2 VSS
-        y_select       nand2_hv {LSU MB}           SELYN    VDD2 VSS
+        y_select       nand2_hv {MB LSU}           SELYN    VDD2 VSS
         y_last         inv_hv   {SELYN}            Y        VDD2 VSS
-        z_select       nand2_hv {LSZ VDD2}         Z1       VDD2 VSS
-        z_dummy        nand2_hv {LSZ VDD2}         ZD       VDD2 VSS
+        z_select       nand2_hv {VDD2 LSZ}         Z1       VDD2 VSS
+        z_dummy        nand2_hv {VDD2 LSZ}         ZD       VDD2 VSS
         z_mid          inv_hv   {Z1}               Z2       VDD2 VSS
         z_last         inv_hv   {Z2}               Z        VDD2 VSS
         gp3_down       nmos_hv  {Y VSS}            GP3      VDD2 VSS
         gp3_up         nmos_hv  {Z GP3}            DVDD     VDD2 VSS
-        gp3_hold       pmos_hv  {MB VDD2}          GP3      VDD2 VSS
-        gn3_driver     inv_gn3  {M}                GN3      VDD2 DVDD
+        gp3_hold       pmos_hv  {GWH VDD2}         GP3      VDD2 VSS
     }
 
     # Switch ports, in the order of scpa_switch's subcircuit
     variable switch_nets {PLATE VDD VDD2 VSS GN1 GP1 GN3 GP3 GWV GWH DVDD}
 
     variable kinds {
-        inv_lv   {lv 1} nor2_lv {lv 2} nor3_lv {lv 3} nand2_lv {lv 2} latch {lv 3}
-        shifter  {mv 2} inv_hv  {mv 1} inv_ret {mv 1} nand2_hv {mv 2} nand3_hv {mv 3}
+        inv_lv   {lv 1} nor2_lv {lv 2} nor3_lv {lv 3} nand2_lv {lv 2} nand3_lv {lv 3} latch {lv 3}
+        pmos_lv  {lv 2} shifter {mv 2} inv_hv  {mv 1} inv_ret {mv 1} nand2_hv {mv 2} nand3_hv {mv 3}
         nmos_hv  {mv 2} pmos_hv {mv 2} inv_gn3 {mv 1}
     }
 }
@@ -104,9 +108,9 @@ proc craftdrive::drive::gate_devices {gate} {
             lappend devices [list N n $output $a $ground $ground_body] [list P p $output $a $supply $body_p]
         }
         inv_ret {
-            # Output on DVDD, input from the VDD2 domain; the PMOS sits in the VDD2 well
+            # Back to DVDD from the VDD2 domain; the PMOS sits in the VDD2 well
             lassign $inputs a
-            lappend devices [list N n $output $a $ground $ground_body] [list P p $output $a $supply VDD2]
+            lappend devices [list N n $output $a $ground VSS] [list P p $output $a $supply VDD2]
         }
         inv_gn3 {
             # Between VDD2 and DVDD: the NMOS source is DVDD, its body the substrate
@@ -118,7 +122,7 @@ proc craftdrive::drive::gate_devices {gate} {
             lappend devices [list NA n [string toupper $name]_S $a $ground $ground_body] [list NB n $output $b [string toupper $name]_S $ground_body] \
                 [list PA p $output $a $supply $body_p] [list PB p $output $b $supply $body_p]
         }
-        nand3_hv {
+        nand3_lv - nand3_hv {
             lassign $inputs a b c
             lappend devices [list NA n ${inner}_S1 $a $ground $ground_body] \
                 [list NB n ${inner}_S2 $b ${inner}_S1 $ground_body] [list NC n $output $c ${inner}_S2 $ground_body] \
@@ -156,7 +160,7 @@ proc craftdrive::drive::gate_devices {gate} {
             lassign $inputs g s
             lappend devices [list N n $output $g $s VSS]
         }
-        pmos_hv {
+        pmos_lv - pmos_hv {
             lassign $inputs g s
             lappend devices [list P p $output $g $s $supply]
         }

@@ -125,6 +125,7 @@ proc craftdrive::layout::mos {x y options} {
     set stub_source 0
     set stub_drain 0
     set ring_width 0.0
+    set with_ring 1
     dict with options {}
     at $x $y $flip
     set names [dict get $layers $class $type]
@@ -205,12 +206,16 @@ proc craftdrive::layout::mos {x y options} {
     }
     rect m2 {*}$plate_box
 
-    # tap ring
+    # tap ring, or for a device in a row only its outline
     set inner_left -0.45
     set inner_right [expr {$length + 0.45}]
     set inner_bottom -1.05
     set inner_top [expr {max($width, $ring_width) + 0.8}]
-    set ring [ring $names $inner_left $inner_bottom $inner_right $inner_top]
+    if {$with_ring} {
+        set ring [ring $names $inner_left $inner_bottom $inner_right $inner_top]
+    } else {
+        set ring [dict create outer [list -0.4 $bus_bottom [expr {$length + 0.4}] [expr {$width + 0.53}]] metal {}]
+    }
 
     set middle [expr {round(($bar_left + $bar_right) * 100.0) / 200.0}]
     if {$stub_source || $stub_drain} {

@@ -1,5 +1,5 @@
 namespace eval craftdrive::measure {
-    namespace export level rise fall delay gap skew energy charge backflow capacitance \
+    namespace export level rise fall delay gap skew energy charge backflow crossing capacitance \
         peak_above peak_below peak_over crossings
 }
 
@@ -120,13 +120,52 @@ proc craftdrive::measure::charge {name source from to} {
 # Charge in fC that flows back into one voltage source, counting only the
 # times when its current is positive
 proc craftdrive::measure::backflow {name source from to} {
-    set lines [window $name $from $to]
+    set lines [bounds $name $from $to]
     set current "i([node $source])"
     lappend lines "let ${name}_inflow = ($current + abs($current))/2"
-    lappend lines "meas tran ${name}_coulomb integ ${name}_inflow from=[seconds $from] to=[seconds $to]"
+    lappend lines "meas tran ${name}_coulomb integ ${name}_inflow from=[edge_time $from] to=[edge_time $to]"
     lappend lines "let $name = ${name}_coulomb*1e15"
     lappend lines [show $name]
     return [join $lines \n]\n
+}
+
+# Time in s of the first crossing of a level in a window, kept as a vector
+# for later windows to start or end on
+proc craftdrive::measure::crossing {name node level sense from to} {
+    set lines [window $name $from $to]
+    lappend lines {*}[threshold ${name}_threshold $level]
+    lappend lines "meas tran $name when v([node $node])=${name}_threshold [sense $sense]=1 from=[seconds $from] to=[seconds $to]"
+    return [join $lines \n]\n
+}
+
+# A window edge is a time in s or the name of a crossing measured before
+proc craftdrive::measure::edge_time {edge} {
+    if {[string is double -strict $edge]} {
+        return [seconds $edge]
+    }
+    return "\$&[identifier $edge]"
+}
+
+# Window guard for edges that may be measured crossings: each must be one
+# number, and the window must lie inside the run and run forwards
+proc craftdrive::measure::bounds {name from to} {
+    identifier $name
+    if {[string is double -strict $from] && [string is double -strict $to]} {
+        return [window $name $from $to]
+    }
+    set lines {}
+    foreach edge [list $from $to] {
+        if {![string is double -strict $edge]} {
+            lappend lines {*}[figure $edge]
+        } else {
+            seconds $edge
+        }
+    }
+    set start [expr {[string is double -strict $from] ? [seconds $from] : $from}]
+    set stop [expr {[string is double -strict $to] ? [seconds $to] : $to}]
+    lappend lines "if $start >= $stop" "echo \"Error: the window of $name runs backwards\"" "end"
+    lappend lines "if time\[length(time)-1\] < $stop" "echo \"Error: the window of $name ends after the run\"" "end"
+    return $lines
 }
 
 # Window guard and the integral of one source's current, as ${name}_coulomb

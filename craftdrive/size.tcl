@@ -23,33 +23,39 @@ namespace eval craftdrive::size {
     # gate, path it scales with, and NMOS and PMOS width in um (or per role)
     variable balanced {
         down_select    D {n 1.5 p 2}     down_mid     D {n 2 p 4}      down_last   D {n 4 p 8}
-        down_replica   D {n 1 p 2}       z_dummy      Z {n 1.5 p 2}
+        z_dummy        Z {n 1.5 p 2}
         up_select      V {n 2 p 2}       up_mid       V {n 2 p 4}      up_last     V {n 5 p 14}
         y_select       Y {n 1.5 p 2}     y_last       Y {n 6 p 10}     gp3_down    Y {n 30}
         z_select       Z {n 1.5 p 2}     z_mid        Z {n 2 p 4}      z_last      Z {n 4 p 6}
-        gp3_up         Z {n 20}          gp3_hold     Y {p 8}
-        shift_d        D {n 6 p 1}       shift_u      U {n 6 p 1}      shift_z     Z {n 6 p 1}
-        shift_m        - {n 6 p 1}
-        shift_d_in     D {n 1 p 2}       shift_u_in   U {n 1 p 2}      shift_z_in  Z {n 1 p 2}
-        shift_m_in     - {n 1 p 2}
-        replica_return - {n 1 p 2}
-        mode_b         - {n 2 p 4}       mode_m       - {n 2 p 4}
-        well_v         - {n 2 p 4}       well_h       - {n 2 p 4}
-        gn3_driver     Y {n 10 p 4}
+        gp3_up         Z {n 20}          gp3_hold     Y {p 16}
+        shift_d        D {n 8 p 1.5}     shift_u      U {n 8 p 1.5}    shift_z     Z {n 8 p 1.5}
+        shift_m        - {n 12 p 2.5}
+        shift_d_in     D {n 2 p 4}       shift_u_in   U {n 2 p 4}      shift_z_in  Z {n 2 p 4}
+        shift_m_in     - {n 3 p 6}
+        mode_b         - {n 4 p 8}       mode_m       - {n 2 p 4}
+        mode_gn3       Y {n 3 p 6}
+        mode_delay1    - {n 0.5 p 1}     mode_delay   - {n 0.5 p 1}
+        mode_b_delay1  - {n 0.5 p 1}     mode_b_delay - {n 0.5 p 1}
+        well_h         Y {n 4 p 6}       well_v       Y {n 3 p 4}
+        gn3_driver     Y {n 20 p 8}
     }
     variable balanced_at {MN1 12 MP1 28 MP3 140}
 
     # Logic on DVDD, which does not scale with the switch
     variable logic {
-        clock_bar 0.5 1  enable1 0.5 2  enable1_bar 0.5 1  enable1_late 0.5 1
-        enable2 0.5 3  enable2_bar 0.5 1  enable2_late 0.5 1  mode_bar 0.5 1
-        gate 2 2  pull_down 3 2  pull_down_late 4 8  pull_up 1.5 12  pull_up_late 0.42 0.84
-        z_phase 3 2
+        clock_bar 1 2  enable1 1 4  enable1_bar 1 2  enable1_late 1 2
+        enable2 1 6  enable2_bar 1 2  enable2_late 1 2  mode_bar 1 2
+        gate 4 4  gate_bar 2 4  pull_down 6 4  pull_up_bar 4 4  pull_up 4 8  pull_up_late 1 2
+        z_phase 4 3
     }
-    variable latch {tn 0.5 tp 0.5 in 0.5 ip 1 fna 0.42 fnb 0.42 fpa 0.42 fpb 0.42}
+    variable latch {tn 1 tp 1 in 1 ip 2 fna 0.5 fnb 0.5 fpa 0.5 fpb 0.5}
 
     # Well switch over MP3, as drawn in the balanced set (20 um for 140 um)
     variable well_ratio 0.143
+
+    # The drawn cell's wiring slows every stage about twice against the
+    # schematic, so the drive path is drawn this much wider than balanced
+    variable wiring_factor 1.4
 }
 
 proc craftdrive::size::round_width {value} {
@@ -95,6 +101,7 @@ proc craftdrive::size::switch_widths {request} {
 }
 
 proc craftdrive::size::first_cut {request} {
+    variable wiring_factor
     variable balanced
     variable balanced_at
     variable logic
@@ -125,7 +132,9 @@ proc craftdrive::size::first_cut {request} {
     # more than 100 ps on the schematic.
     set growth [expr {($mn1 / [dict get $balanced_at MN1] + $mp1 / [dict get $balanced_at MP1] \
         + $mp3 / [dict get $balanced_at MP3]) / 3.0}]
-    set scale [dict create D $growth V $growth Y $growth Z $growth U $growth - 1.0]
+    set scale [dict create D [expr {$growth * $wiring_factor}] V [expr {$growth * $wiring_factor}] \
+        Y [expr {$growth * $wiring_factor}] Z [expr {$growth * $wiring_factor}] \
+        U [expr {$growth * $wiring_factor}] - $wiring_factor]
     set drive [dict create]
     foreach {name path size} $balanced {
         dict for {type width} $size {
@@ -138,12 +147,17 @@ proc craftdrive::size::first_cut {request} {
         }
     }
     foreach {name n p} $logic {
-        dict set drive $name [dict create n [shape $n lv] p [shape $p lv]]
+        dict set drive $name [dict create n [shape [expr {$n * $wiring_factor}] lv] p [shape [expr {$p * $wiring_factor}] lv]]
     }
     foreach name {latch1_en latch1_mode latch2_en latch2_mode} {
         dict for {role width} $latch {
-            dict set drive $name $role [shape $width lv]
+            dict set drive $name $role [shape [expr {$width * $wiring_factor}] lv]
         }
+    }
+
+    # MODE2 drives the mode shifter, so its latch has a stronger output
+    foreach role {in ip} {
+        dict set drive latch2_mode $role [shape [expr {3 * [dict get $latch $role] * $wiring_factor}] lv]
     }
     return [dict create switch $switch drive $drive widths $widths scale $scale]
 }

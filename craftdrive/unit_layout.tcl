@@ -12,6 +12,23 @@ namespace eval craftdrive::layout {
     variable column_pitch 1.0
     variable trunk_width 0.5
     variable band_gap 2.5
+
+    # Gate order in each band, left to right. The non-overlap generator sits
+    # under the shifters, and the last stages sit next to the switch.
+    variable band_order {
+        logic {
+            gate gate_bar pull_down pull_up_bar pull_up pull_up_late shift_d_in shift_u_in
+            z_phase shift_z_in mode_bar shift_m_in clock_bar
+            enable2 enable2_bar enable2_late enable1 enable1_bar enable1_late
+            latch2_en latch2_mode latch1_en latch1_mode
+        }
+        drivers {
+            shift_d down_select z_dummy down_mid shift_u up_select y_select up_mid
+            shift_z z_select z_mid shift_m mode_b mode_m mode_delay1 mode_delay
+            mode_b_delay1 mode_b_delay well_h well_v down_last up_last y_last
+            gp3_down z_last gp3_up gp3_hold mode_gn3 gn3_driver
+        }
+    }
 }
 
 # Extent of a device about its origin, and the x ranges of its stubs
@@ -27,13 +44,14 @@ proc craftdrive::layout::device_frame {device} {
     if {[dict get $device source] ne [dict get $device body]} {
         dict set stubs source {-0.37 -0.03}
     }
-    return [dict create length $length span [expr {$length + 1.31}] \
+    return [dict create length $length span [expr {$length + 0.9}] \
         height [expr {double([dict get $device w]) / $fingers}] stubs $stubs]
 }
 
 # Rows of a band. Each gate's NMOS and PMOS devices start near the same x,
-# but a device moves right until none of its stubs faces a stub of another
-# net from the other row, so that the channel needs no order between tracks.
+# but a device moves right until none of its stubs faces a stub from the
+# other row, so that the channel needs no order between tracks. Devices in a
+# row have no tap ring of their own; a tap strip runs along the row's rail.
 proc craftdrive::layout::plan_rows {devices} {
     variable stub_gap
     set columns {}
@@ -57,12 +75,11 @@ proc craftdrive::layout::plan_rows {devices} {
             set x [expr {max($start, [dict get $cursor $type])}]
             foreach device [dict get $column $type] {
                 set frame [device_frame $device]
-                set abut [expr {max($start, [dict get $cursor $type])}]
                 for {set tries 0} {$tries < 200} {incr tries} {
                     set move 0.0
                     dict for {terminal range} [dict get $frame stubs] {
-                        set a [expr {$x + 0.86 + [lindex $range 0]}]
-                        set b [expr {$x + 0.86 + [lindex $range 1]}]
+                        set a [expr {$x + 0.4 + [lindex $range 0]}]
+                        set b [expr {$x + 0.4 + [lindex $range 1]}]
                         foreach stub [dict get $taken $other] {
                             lassign $stub stub_net u1 u2
                             if {$a < $u2 + $stub_gap && $u1 < $b + $stub_gap} {
@@ -70,20 +87,16 @@ proc craftdrive::layout::plan_rows {devices} {
                             }
                         }
                     }
-                    # A ring either shares its neighbour's side or stands clear of it
-                    if {$move == 0.0 && $x > $abut + 1e-6 && $x < $abut + 1.0} {
-                        set move [expr {$abut + 1.0 - $x}]
-                    }
                     if {$move == 0.0} break
                     set x [expr {$x + $move}]
                 }
                 set x [expr {round($x * 100.0) / 100.0}]
-                dict set device origin_x [expr {$x + 0.86}]
+                dict set device origin_x [expr {$x + 0.4}]
                 dict set device frame $frame
                 dict lappend rows $type $device
                 dict for {terminal range} [dict get $frame stubs] {
                     dict lappend taken $type [list [dict get $device $terminal] \
-                        [expr {$x + 0.86 + [lindex $range 0]}] [expr {$x + 0.86 + [lindex $range 1]}]]
+                        [expr {$x + 0.4 + [lindex $range 0]}] [expr {$x + 0.4 + [lindex $range 1]}]]
                 }
                 set x [expr {$x + [dict get $frame span]}]
             }
@@ -117,8 +130,8 @@ proc craftdrive::layout::row_extent {rows} {
     foreach type {n p} {
         foreach device [dict get $rows $type] {
             set x [dict get $device origin_x]
-            set left [expr {min($left, $x - 0.86)}]
-            set right [expr {max($right, $x + [dict get $device frame length] + 0.86)}]
+            set left [expr {min($left, $x - 0.6)}]
+            set right [expr {max($right, $x + [dict get $device frame length] + 0.6)}]
         }
     }
     return [list $left $right]
@@ -145,16 +158,28 @@ proc craftdrive::layout::plan_unit {devices switch} {
     variable track_gap
     variable stub_gap
 
-    set logic {}
-    set drivers {}
-    foreach device $devices {
-        if {[dict get $device class] eq "lv"} {
-            lappend logic $device
-        } else {
-            lappend drivers $device
+    variable band_order
+    set bands [dict create]
+    foreach band {logic drivers} {
+        set class [expr {$band eq "logic" ? "lv" : "mv"}]
+        set ordered {}
+        foreach gate [dict get $band_order $band] {
+            foreach device $devices {
+                if {[dict get $device gate_name] eq $gate} {
+                    if {[dict get $device class] ne $class} {
+                        error "layout: gate $gate of the $band band has a [dict get $device class] device"
+                    }
+                    lappend ordered $device
+                }
+            }
         }
+        foreach device $devices {
+            if {[dict get $device class] eq $class && [dict get $device gate_name] ni [dict get $band_order $band]} {
+                error "layout: gate [dict get $device gate_name] has no place in the $band band"
+            }
+        }
+        dict set bands $band [plan_rows $ordered]
     }
-    set bands [dict create logic [plan_rows $logic] drivers [plan_rows $drivers]]
     set pins [dict create logic [row_pins [dict get $bands logic]] drivers [row_pins [dict get $bands drivers]]]
 
     # Switch to the right of both bands, its top pins under the driver channel
@@ -182,6 +207,7 @@ proc craftdrive::layout::plan_unit {devices switch} {
             dict set channel_nets $band [dict get $pin net] 1
         }
     }
+    # Ports and supply spines go in a column left of the bands
     set column {}
     foreach port {CLK EN MODE} {
         lappend column [list port $port logic]
@@ -189,34 +215,68 @@ proc craftdrive::layout::plan_unit {devices switch} {
     foreach net {VSS DVDD VDD2} {
         lappend column [list spine $net]
     }
-    foreach net [lsort [dict keys [dict get $channel_nets logic]]] {
-        if {$net in {VSS DVDD VDD2}} continue
-        if {[dict exists $channel_nets drivers $net]} {
-            lappend column [list trunk $net]
-        }
-    }
     set x [expr {-[llength $column] * $column_pitch}]
     set placed_column {}
     foreach item $column {
         lassign $item kind net
-        switch -- $kind {
-            port {
+        if {$kind eq "port"} {
+            dict lappend pins logic [point $net $x]
+        } else {
+            # Supplies reach the driver channel for its own stubs and the switch
+            dict lappend pins drivers [point $net $x]
+            if {[dict exists $channel_nets logic $net]} {
                 dict lappend pins logic [point $net $x]
-            }
-            spine {
-                # Supplies reach the driver channel for its own stubs and the switch
-                dict lappend pins drivers [point $net $x]
-                if {[dict exists $channel_nets logic $net]} {
-                    dict lappend pins logic [point $net $x]
-                }
-            }
-            trunk {
-                dict lappend pins logic [point $net $x]
-                dict lappend pins drivers [point $net $x]
             }
         }
         lappend placed_column [list $kind $net $x]
         set x [expr {$x + $column_pitch}]
+    }
+
+    # A net in both channels crosses between them on a metal4 trunk, placed
+    # where its pins in the two channels overlap or come closest
+    set spans [dict create]
+    foreach band {logic drivers} {
+        foreach pin [dict get $pins $band] {
+            set net [dict get $pin net]
+            set key [list $band $net]
+            if {[dict exists $spans $key]} {
+                lassign [dict get $spans $key] a b
+                dict set spans $key [list [expr {min($a, [dict get $pin x1])}] [expr {max($b, [dict get $pin x2])}]]
+            } else {
+                dict set spans $key [list [dict get $pin x1] [dict get $pin x2]]
+            }
+        }
+    }
+    set taken {}
+    foreach net [lsort [dict keys [dict get $channel_nets logic]]] {
+        if {$net in {VSS DVDD VDD2} || ![dict exists $channel_nets drivers $net]} continue
+        lassign [dict get $spans [list logic $net]] a1 b1
+        lassign [dict get $spans [list drivers $net]] a2 b2
+        set low [expr {max($a1, $a2)}]
+        set high [expr {min($b1, $b2)}]
+        if {$low <= $high} {
+            set x [expr {($low + $high) / 2.0}]
+        } elseif {$b1 < $a2} {
+            set x [expr {($b1 + $a2) / 2.0}]
+        } else {
+            set x [expr {($b2 + $a1) / 2.0}]
+        }
+        set x [on_grid $x]
+        for {set tries 0} {$tries < 400} {incr tries} {
+            set clear 1
+            foreach other $taken {
+                if {abs($other - $x) < $column_pitch} {
+                    set clear 0
+                    break
+                }
+            }
+            if {$clear} break
+            set x [expr {$x + ($tries % 2 ? -1 : 1) * ($tries + 1) * $column_pitch / 2.0}]
+        }
+        lappend taken $x
+        dict lappend pins logic [point $net $x]
+        dict lappend pins drivers [point $net $x]
+        lappend placed_column [list trunk $net $x]
     }
 
     set tracks [dict create]
@@ -235,13 +295,13 @@ proc craftdrive::layout::plan_heights {plan} {
     foreach band {logic drivers} {
         set rows [dict get $plan bands $band]
         set count [craftdrive::route::tracks [dict get $plan tracks $band]]
-        set n_y [expr {$y + 1.46}]
-        set channel_bottom [expr {$n_y + [tallest $rows n] + 1.21 + 0.3}]
+        set n_y [expr {$y + 1.8}]
+        set channel_bottom [expr {$n_y + [tallest $rows n] + 0.53 + 0.4}]
         set channel_top [expr {$channel_bottom + 1.0 + ($count - 1) * $track_pitch}]
-        set p_y [expr {$channel_top + 0.3 + [tallest $rows p] + 1.21}]
-        set well_top [expr {$p_y + 1.46 + 0.33}]
+        set p_y [expr {$channel_top + 0.4 + [tallest $rows p] + 0.53}]
+        set well_top [expr {$p_y + 1.8}]
         dict set plan heights $band [dict create n_y $n_y p_y $p_y channel_bottom $channel_bottom \
-            channel_top $channel_top well_bottom [expr {$p_y - [tallest $rows p] - 1.21 - 0.33}] \
+            channel_top $channel_top well_bottom [expr {$p_y - [tallest $rows p] - 0.73}] \
             well_top $well_top]
         set y [expr {$well_top + $band_gap}]
     }
@@ -264,20 +324,44 @@ proc craftdrive::layout::via_at {cut x y size} {
     wire $cut [list [on_grid [expr {$x - $half}]] [on_grid [expr {$y - $half}]] [on_grid [expr {$x + $half}]] [on_grid [expr {$y + $half}]]]
 }
 
-# Draw the rows of one band with their rings, rails and well
+# Tap strip along a row, under its metal1 rail: diffusion contacted every
+# 2 um, so that the extracted supply net stays small
+proc craftdrive::layout::tap_strip {class type left right y1 y2} {
+    variable layers
+    set names [dict get $layers $class $type]
+    wire [dict get $names tap] [list $left $y1 $right $y2]
+    wire li [list $left [expr {$y1 + 0.04}] $right [expr {$y2 - 0.04}]]
+    wire m1 [list $left [expr {$y1 + 0.02}] $right [expr {$y2 - 0.02}]]
+    set middle [expr {($y1 + $y2) / 2.0}]
+    for {set x [expr {$left + 0.3}]} {$x + 0.3 < $right} {set x [expr {$x + 2.0}]} {
+        set box [list [on_grid $x] [on_grid [expr {$middle - 0.085}]] [on_grid [expr {$x + 0.17}]] [on_grid [expr {$middle + 0.085}]]]
+        wire [dict get $names tapc] $box
+        wire mcon $box
+    }
+}
+
+# Draw the rows of one band, their tap strips, rails and well
 proc craftdrive::layout::draw_rows {plan band} {
     set rows [dict get $plan bands $band]
     set heights [dict get $plan heights $band]
+    lassign [row_extent $rows] left right
     set drawn {}
     foreach {type flip y} [list n 0 [dict get $heights n_y] p 1 [dict get $heights p_y]] {
+        set sign [expr {$flip ? 1 : -1}]
+        set rail [lsort -real [list [expr {$y + $sign * 1.45}] [expr {$y + $sign * 1.04}]]]
+        set class ""
         foreach device [dict get $rows $type] {
+            set class [dict get $device class]
             set tied [expr {[dict get $device source] eq [dict get $device body]}]
-            set options [dict create type $type class [dict get $device class] w [dict get $device w] \
+            set options [dict create type $type class $class w [dict get $device w] \
                 l [dict get $device l] fingers [dict get $device fingers] flip $flip \
-                stub_source [expr {!$tied}] stub_drain 1 ring_width [tallest $rows $type]]
+                stub_source [expr {!$tied}] stub_drain 1 with_ring 0]
             set shape [mos [dict get $device origin_x] $y $options]
+
+            # A source on the body joins the rail on metal1
             if {$tied} {
-                tie $shape
+                lassign [dict get $shape source] a b c d
+                wire m1 [list $a [expr {min($b, [lindex $rail 0] + 0.02)}] $c [expr {max($d, [lindex $rail 1] - 0.02)}]]
             }
 
             # The planned stubs must be the drawn ones
@@ -290,15 +374,11 @@ proc craftdrive::layout::draw_rows {plan band} {
             }
             lappend drawn [dict merge $device [dict create shape $shape]]
         }
+        if {$class ne ""} {
+            tap_strip $class $type $left $right {*}$rail
+        }
     }
-
-    # Rails along the far side of each row, well over the PMOS row
-    lassign [row_extent $rows] left right
-    set n_y [dict get $heights n_y]
-    set p_y [dict get $heights p_y]
-    wire m1 [list $left [expr {$n_y - 1.40}] $right [expr {$n_y - 1.11}]]
-    wire m1 [list $left [expr {$p_y + 1.11}] $right [expr {$p_y + 1.40}]]
-    wire nwell [list [expr {$left - 0.33}] [dict get $heights well_bottom] [expr {$right + 0.33}] [dict get $heights well_top]]
+    wire nwell [list [expr {$left - 0.4}] [dict get $heights well_bottom] [expr {$right + 0.4}] [dict get $heights well_top]]
     return $drawn
 }
 
@@ -386,8 +466,8 @@ proc craftdrive::layout::draw_unit {record switch probed} {
     # Left column
     set bottom [expr {[dict get $plan heights logic n_y] - 1.25}]
     set top [expr {[dict get $plan heights drivers p_y] + 1.25}]
-    set rails [dict create VSS [list [expr {[dict get $plan heights logic n_y] - 1.40}] [expr {[dict get $plan heights drivers n_y] - 1.40}]] \
-        DVDD [list [expr {[dict get $plan heights logic p_y] + 1.11}]] VDD2 [list [expr {[dict get $plan heights drivers p_y] + 1.11}]]]
+    set rails [dict create VSS [list [expr {[dict get $plan heights logic n_y] - 1.43}] [expr {[dict get $plan heights drivers n_y] - 1.43}]] \
+        DVDD [list [expr {[dict get $plan heights logic p_y] + 1.06}]] VDD2 [list [expr {[dict get $plan heights drivers p_y] + 1.06}]]]
     set labels {}
     foreach item [dict get $plan column] {
         lassign $item kind net x
@@ -414,9 +494,9 @@ proc craftdrive::layout::draw_unit {record switch probed} {
                 set spine [list [on_grid [expr {$x - $half}]] [on_grid [expr {$low - $half}]] [on_grid [expr {$x + $half}]] [on_grid [expr {$high + $half}]]]
                 wire m4 $spine
                 foreach y [dict get $rails $net] {
-                    wire m1 [list [on_grid [expr {$x - 0.35}]] [on_grid [expr {$y - 0.21}]] [on_grid [expr {$x + 0.35}]] [on_grid [expr {$y + 0.5}]]]
-                    wire m1 [list [on_grid [expr {$x - 0.35}]] $y 0.0 [on_grid [expr {$y + 0.29}]]]
-                    stack $x [expr {$y + 0.145}]
+                    wire m1 [list [on_grid [expr {$x - 0.35}]] [on_grid [expr {$y - 0.16}]] [on_grid [expr {$x + 0.35}]] [on_grid [expr {$y + 0.54}]]]
+                    wire m1 [list [on_grid [expr {$x - 0.35}]] $y 0.0 [on_grid [expr {$y + 0.37}]]]
+                    stack $x [expr {$y + 0.19}]
                 }
                 lappend labels [list $net m4 $spine]
             }

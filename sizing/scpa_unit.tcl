@@ -28,52 +28,56 @@ caps {
 
 # Drive path: width and fingers of each device, by gate
 drive {
-    down_select     {n {2.27 1} p {3.03 1}}
-    down_mid        {n {3.03 1} p {6.06 2}}
-    down_last       {n {6.06 2} p {12.12 4}}
-    down_replica    {n {1.52 1} p {3.03 1}}
-    z_dummy         {n {2.27 1} p {3.03 1}}
-    up_select       {n {3.03 1} p {3.03 1}}
-    up_mid          {n {3.03 1} p {6.06 2}}
-    up_last         {n {7.59 3} p {21.21 7}}
-    y_select        {n {2.27 1} p {3.03 1}}
-    y_last          {n {9.09 3} p {15.15 5}}
-    gp3_down        {n {45.5 13}}
-    z_select        {n {2.27 1} p {3.03 1}}
-    z_mid           {n {3.03 1} p {6.06 2}}
-    z_last          {n {6.06 2} p {9.09 3}}
-    gp3_up          {n {30.33 9}}
-    gp3_hold        {p {12.12 4}}
-    shift_d         {n {9.09 3} p {1.52 1}}
-    shift_u         {n {9.09 3} p {1.52 1}}
-    shift_z         {n {9.09 3} p {1.52 1}}
-    shift_m         {n {6.0 2} p {1.0 1}}
-    shift_d_in      {n {1.52 1} p {3.04 2}}
-    shift_u_in      {n {1.52 1} p {3.04 2}}
-    shift_z_in      {n {1.52 1} p {3.04 2}}
-    shift_m_in      {n {1.0 1} p {2.0 1}}
-    replica_return  {n {1.0 1} p {2.0 1}}
-    mode_b          {n {2.0 1} p {4.0 2}}
-    mode_m          {n {2.0 1} p {4.0 2}}
-    well_v          {n {2.0 1} p {4.0 2}}
-    well_h          {n {2.0 1} p {4.0 2}}
-    gn3_driver      {n {15.15 5} p {6.06 2}}
-    clock_bar       {n {0.5 1} p {1.0 1}}
-    enable1         {n {0.5 1} p {2.0 1}}
-    enable1_bar     {n {0.5 1} p {1.0 1}}
-    enable1_late    {n {0.5 1} p {1.0 1}}
-    enable2         {n {0.5 1} p {3.0 2}}
-    enable2_bar     {n {0.5 1} p {1.0 1}}
-    enable2_late    {n {0.5 1} p {1.0 1}}
-    mode_bar        {n {0.5 1} p {1.0 1}}
-    gate            {n {2.0 1} p {2.0 1}}
-    pull_down       {n {3.0 2} p {2.0 1}}
-    pull_down_late  {n {4.0 2} p {8.0 4}}
-    pull_up         {n {1.5 1} p {12.0 6}}
-    pull_up_late    {n {0.42 1} p {0.84 1}}
-    z_phase         {n {3.0 2} p {2.0 1}}
-    latch1_en       {tn {0.5 1} tp {0.5 1} in {0.5 1} ip {1.0 1} fna {0.42 1} fnb {0.42 1} fpa {0.42 1} fpb {0.42 1}}
-    latch1_mode     {tn {0.5 1} tp {0.5 1} in {0.5 1} ip {1.0 1} fna {0.42 1} fnb {0.42 1} fpa {0.42 1} fpb {0.42 1}}
-    latch2_en       {tn {0.5 1} tp {0.5 1} in {0.5 1} ip {1.0 1} fna {0.42 1} fnb {0.42 1} fpa {0.42 1} fpb {0.42 1}}
-    latch2_mode     {tn {0.5 1} tp {0.5 1} in {0.5 1} ip {1.0 1} fna {0.42 1} fnb {0.42 1} fpa {0.42 1} fpb {0.42 1}}
+    down_select     {n {3.18 1} p {4.24 2}}
+    down_mid        {n {4.24 2} p {8.49 3}}
+    down_last       {n {8.49 3} p {17.0 5}}
+    z_dummy         {n {3.18 1} p {4.24 2}}
+    up_select       {n {4.24 2} p {4.24 2}}
+    up_mid          {n {4.24 2} p {8.49 3}}
+    up_last         {n {10.6 4} p {29.7 9}}
+    y_select        {n {3.18 1} p {4.24 2}}
+    y_last          {n {12.72 4} p {21.21 7}}
+    gp3_down        {n {63.65 19}}
+    z_select        {n {3.18 1} p {4.24 2}}
+    z_mid           {n {4.24 2} p {8.49 3}}
+    z_last          {n {8.49 3} p {12.72 4}}
+    gp3_up          {n {42.51 13}}
+    gp3_hold        {p {34.0 10}}
+    shift_d         {n {17.0 5} p {3.18 1}}
+    shift_u         {n {17.0 5} p {3.18 1}}
+    shift_z         {n {17.0 5} p {3.18 1}}
+    shift_m         {n {16.8 5} p {3.5 1}}
+    shift_d_in      {n {4.23 3} p {8.5 5}}
+    shift_u_in      {n {4.23 3} p {8.5 5}}
+    shift_z_in      {n {4.23 3} p {8.5 5}}
+    shift_m_in      {n {4.2 3} p {8.4 5}}
+    mode_b          {n {5.6 2} p {11.2 4}}
+    mode_m          {n {2.8 1} p {5.6 2}}
+    mode_gn3        {n {6.36 2} p {12.72 4}}
+    mode_delay1     {n {0.7 1} p {1.4 1}}
+    mode_delay      {n {0.7 1} p {1.4 1}}
+    mode_b_delay1   {n {0.7 1} p {1.4 1}}
+    mode_b_delay    {n {0.7 1} p {1.4 1}}
+    well_h          {n {8.49 3} p {12.72 4}}
+    well_v          {n {6.36 2} p {8.49 3}}
+    gn3_driver      {n {42.51 13} p {17.0 5}}
+    clock_bar       {n {1.4 1} p {2.8 2}}
+    enable1         {n {1.4 1} p {5.61 3}}
+    enable1_bar     {n {1.4 1} p {2.8 2}}
+    enable1_late    {n {1.4 1} p {2.8 2}}
+    enable2         {n {1.4 1} p {8.4 5}}
+    enable2_bar     {n {1.4 1} p {2.8 2}}
+    enable2_late    {n {1.4 1} p {2.8 2}}
+    mode_bar        {n {1.4 1} p {2.8 2}}
+    gate            {n {5.61 3} p {5.61 3}}
+    gate_bar        {n {2.8 2} p {5.61 3}}
+    pull_down       {n {8.4 5} p {5.61 3}}
+    pull_up_bar     {n {5.61 3} p {5.61 3}}
+    pull_up         {n {5.61 3} p {11.22 6}}
+    pull_up_late    {n {1.4 1} p {2.8 2}}
+    z_phase         {n {5.61 3} p {4.2 3}}
+    latch1_en       {tn {1.4 1} tp {1.4 1} in {1.4 1} ip {2.8 2} fna {0.7 1} fnb {0.7 1} fpa {0.7 1} fpb {0.7 1}}
+    latch1_mode     {tn {1.4 1} tp {1.4 1} in {1.4 1} ip {2.8 2} fna {0.7 1} fnb {0.7 1} fpa {0.7 1} fpb {0.7 1}}
+    latch2_en       {tn {1.4 1} tp {1.4 1} in {1.4 1} ip {2.8 2} fna {0.7 1} fnb {0.7 1} fpa {0.7 1} fpb {0.7 1}}
+    latch2_mode     {tn {1.4 1} tp {1.4 1} in {4.2 3} ip {8.4 5} fna {0.7 1} fnb {0.7 1} fpa {0.7 1} fpb {0.7 1}}
 }
