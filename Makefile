@@ -29,6 +29,7 @@ views: build
 	cp build/cells/*.spice build/cells/*.nets cells/
 	cp build/benches/*.sp benches/
 	cp build/lef/*.lef lef/
+	cp build/sizing/*.tcl sizing/
 
 signoff:
 	signoff run $(CONFIG)

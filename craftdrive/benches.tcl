@@ -17,6 +17,7 @@ proc craftdrive::benches::write_all {record_path outdir} {
     set record [craftdrive::record::read $record_path]
     set source [source_name $record_path]
     craftdrive::util::write_file [file join $outdir switching_unit.sp] [switching $record $source]
+    craftdrive::util::write_file [file join $outdir energy_unit.sp] [energy $record $source]
     craftdrive::util::write_file [file join $outdir switch_bare.sp] [switch_bare $record $source]
     craftdrive::util::write_file [file join $outdir switch_idle.sp] [switch_array $record $source idle]
     craftdrive::util::write_file [file join $outdir switch_vdd_cell.sp] [switch_array $record $source vdd]
@@ -25,11 +26,19 @@ proc craftdrive::benches::write_all {record_path outdir} {
 
 # Carrier cycles of the switching bench. Cycle 0 loads the latches with EN
 # low, EN rises in the high phase of cycle 1, and a code takes effect one
-# cycle after the high phase it arrives in. Three cycles in each mode leave a
-# steady middle one for the energy.
+# cycle after the high phase it arrives in. Three VDD2-mode cycles leave a
+# steady middle one for energy_vdd2; of the two VDD-mode cycles the first
+# gives energy_vdd and the second, whose low phase takes the mode change,
+# the edges.
 namespace eval craftdrive::benches {
     variable switching_modes {idle idle vdd vdd vdd2 vdd2 vdd2 vdd}
     variable switching_inputs {EN {1 1} MODE {3 1 6 0}}
+
+    # Largest time step of the unit cell's decks, in ps. On the extracted
+    # cell at ss, a 100 ps step read rise_vdd2 at 274 ps and a 50 ps step at
+    # 265 ps, where 20 ps and 10 ps steps read 255 and 254 ps (review row
+    # R5-9, doc/unit_cell.rst).
+    variable unit_step 20
 }
 
 # Switching testbench of the unit cell: plate edges, skew, gaps, energy and
@@ -37,6 +46,7 @@ namespace eval craftdrive::benches {
 proc craftdrive::benches::switching {record source} {
     variable switching_modes
     variable switching_inputs
+    variable unit_step
     if {![dict exists $record load]} {
         error "$source: sizing record has no load"
     }
@@ -71,7 +81,7 @@ proc craftdrive::benches::switching {record source} {
     }
     # A step of at most 100 ps between edges keeps one extracted run within
     # its time budget; ngspice still cuts the step on every edge.
-    lappend lines "" ".control" "tran 20p [seconds $stop] 0 100p"
+    lappend lines "" ".control" "tran 20p [seconds $stop] 0 ${unit_step}p"
     lappend lines [switching_measures $period] ".endc" "" ".end"
     return [join $lines \n]\n
 }
@@ -91,18 +101,12 @@ proc craftdrive::benches::switching_measures {period} {
         append text [${measure}::level $name $node 0 $stop]
     }
 
-    # Last cycle of each run of a mode, and the middle cycle of each run
     set last [dict create]
     set steady [dict create]
     foreach mode {vdd vdd2} {
-        set cycles [lsearch -all $switching_modes $mode]
-        set first_run [list [lindex $cycles 0]]
-        foreach cycle [lrange $cycles 1 end] {
-            if {$cycle != [lindex $first_run end] + 1} break
-            lappend first_run $cycle
-        }
-        dict set last $mode [lindex $first_run end]
-        dict set steady $mode [lindex $first_run [expr {[llength $first_run] / 2}]]
+        lassign [mode_cycles $mode] last_cycle steady_cycle
+        dict set last $mode $last_cycle
+        dict set steady $mode $steady_cycle
     }
 
     append text "\n* Plate edges on the last high phase of each mode\n"
@@ -125,10 +129,10 @@ proc craftdrive::benches::switching_measures {period} {
     append text [${measure}::skew skew_fall delay_fall_vdd delay_fall_vdd2]
 
     append text "\n* Gap at every plate edge, from the off-going gate to the on-coming one\n"
-    set index 0
+    set index -1
     foreach mode $switching_modes {
-        set begin [expr {$index * $period}]
         incr index
+        set begin [expr {$index * $period}]
         if {$mode eq "idle"} continue
         if {$mode eq "vdd2"} {
             set pull_up xunit.GP1
@@ -175,9 +179,115 @@ proc craftdrive::benches::switching_measures {period} {
     return [string trimright $text \n]
 }
 
+# Last cycle of the first run of a mode, and a steady cycle of that run: the
+# middle one, never the last, whose low phase takes the next mode change
+proc craftdrive::benches::mode_cycles {mode} {
+    variable switching_modes
+    set cycles [lsearch -all $switching_modes $mode]
+    set run [list [lindex $cycles 0]]
+    foreach cycle [lrange $cycles 1 end] {
+        if {$cycle != [lindex $run end] + 1} break
+        lappend run $cycle
+    }
+    return [list [lindex $run end] [lindex $run [expr {([llength $run] - 1) / 2}]]]
+}
+
+# A deck of this package run at one corner of the specification on the
+# schematic cells, in its own folder; returns the figures it printed
+proc craftdrive::benches::schematic_run {record_path deck corner folder args} {
+    set record [craftdrive::record::read $record_path]
+    set corners [craftdrive::spice::corners [file join $craftdrive::root signoff scpa_cells.limits.toml]]
+    if {![dict exists $corners $corner]} {
+        error "no corner $corner in the specification (corners: [join [dict keys $corners] {, }])"
+    }
+    set cells [craftdrive::netlist::unit_cell $record]
+    append cells [craftdrive::netlist::switch_cell $record]
+    dict for {name options} [dict get $record caps] {
+        append cells [craftdrive::netlist::capacitor_cell $record $name [dict get $options side]]
+    }
+    set title [lindex [split $deck \n] 0]
+    set body [join [lrange [split $deck \n] 1 end] \n]
+    set header [craftdrive::spice::corner_header [dict get $record request kit] [dict get $corners $corner]]
+    return [craftdrive::spice::run "$title\n$header.options klu method=gear\n$cells\n$body" $folder {*}$args]
+}
+
+proc craftdrive::benches::energy_run {record_path corner outdir} {
+    set record [craftdrive::record::read $record_path]
+    return [schematic_run $record_path [energy $record [source_name $record_path]] $corner \
+        [file join $outdir $corner] -expect {total_vdd total_vdd2 load_vdd2}]
+}
+
 proc craftdrive::benches::switching_stop {period} {
     variable switching_modes
     return [expr {([llength $switching_modes] + 0.5) * $period + 0.4e-9}]
+}
+
+# Energy deck: the switching stimulus on a schematic copy of the unit cell
+# whose blocks draw DVDD and VDD2 from supplies of their own. It prints each
+# supply's energy over the steady VDD2-mode and VDD-mode cycles, their sums,
+# and the energy that charges the load in the VDD2-mode cycle.
+proc craftdrive::benches::energy {record source} {
+    variable switching_modes
+    variable switching_inputs
+    variable unit_step
+    set request [dict get $record request]
+    set period [expr {1e-6 / [dict get $request carrier_MHz]}]
+    set half [expr {$period / 2}]
+    set edge 50e-12
+    set stop [switching_stop $period]
+
+    set lines [header $record $source "energy of the unit cell by block and supply (schematic)"]
+    lappend lines "vvdd VDD 0 {vdd}" "vvss VSS 0 0"
+    set sources {vvdd VDD}
+    foreach supply [craftdrive::netlist::split_supplies] {
+        set level [expr {[string match DVDD* $supply] ? "vdd" : "vdd2"}]
+        set name v[string tolower $supply]
+        lappend lines "$name $supply 0 {$level}"
+        lappend sources $name $supply
+    }
+    lappend lines "" "xunit CLK EN MODE PLATE VDD VSS [join [craftdrive::netlist::split_supplies]] scpa_unit_split" \
+        "vload PLATE LOAD 0" \
+        "xcap VSS LOAD [dict get $record load]" \
+        "cwire LOAD VSS [number [dict get $request wiring_fF]]f" "" \
+        "vclk CLK 0 pulse(0 {vdd} 0 [picoseconds $edge]p [picoseconds $edge]p [picoseconds [expr {$half - $edge}]]p [picoseconds $period]p)"
+    foreach {input changes} $switching_inputs {
+        set ramps {}
+        foreach {cycle value} $changes {
+            lappend ramps [expr {$cycle * $period + 0.4e-9}] [expr {$value ? "vdd" : 0}]
+        }
+        lappend lines [pwl v[string tolower $input] $input 0 $ramps]
+    }
+    lappend lines "" [string trimright [craftdrive::netlist::unit_cell $record 1] \n] ""
+
+    set text "\n* Supplies\n"
+    append text [craftdrive::measure::level vdd2_level VDD2_SWITCH 0 $stop]
+    foreach mode {vdd vdd2} {
+        set begin [expr {[lindex [mode_cycles $mode] 1] * $period}]
+        append text "\n* Shares over the steady $mode-mode cycle\n"
+        set names {}
+        foreach {name node} $sources {
+            set figure share_[string tolower [string range $name 1 end]]_$mode
+            append text [craftdrive::measure::energy $figure [list $name $node] $begin [expr {$begin + $period}]]
+            lappend names $figure
+        }
+        append text "let total_$mode = [join $names { + }]\n[craftdrive::measure::show total_$mode]\n"
+    }
+
+    # The load's share is the charge into the load over the VDD2-mode rise,
+    # divided by the plate's swing over the same window and scaled to a full
+    # swing, so that the overshoot and the undershoot of the edges cancel
+    set begin [expr {[lindex [mode_cycles vdd2] 1] * $period}]
+    append text "\n* Load's share of the VDD2-mode cycle, C VDD2^2\n"
+    append text [craftdrive::measure::crossing load_from PLATE 0.1*vdd2_level rise $begin [expr {$begin + $period}]]
+    append text [craftdrive::measure::crossing load_to PLATE 0.9*vdd2_level fall $begin [expr {$begin + 1.5 * $period}]]
+    append text "let load_start = load_from - 0.2e-9\nlet load_stop = load_to - 0.1e-9\n"
+    append text "meas tran load_coulomb integ i(vload) from=\$&load_start to=\$&load_stop\n"
+    append text "meas tran load_low find v(PLATE) at=\$&load_start\nmeas tran load_high find v(PLATE) at=\$&load_stop\n"
+    append text "let load_vdd2 = load_coulomb/(load_high - load_low)*vdd2_level*vdd2_level*1e12\n"
+    append text "[craftdrive::measure::show load_vdd2]\n"
+
+    lappend lines ".control" "tran 20p [seconds $stop] 0 ${unit_step}p" [string trimright $text \n] ".endc" "" ".end"
+    return [join $lines \n]\n
 }
 
 # Title line, origin and default supplies of every deck
@@ -365,6 +475,7 @@ proc craftdrive::benches::switch_array {record source watched} {
     set lines [header $record $source "bare switch, [dict get $title $watched], under the array's top plate"]
     lappend lines \
         "vvdd VDD 0 {vdd}" \
+        "vdvdd DVDD 0 {vdd}" \
         "vvdd2 VDD2 0 {vdd2}" \
         "vvss VSS 0 0" \
         "" \

@@ -15,6 +15,8 @@ namespace eval craftdrive::drive {
         GN1   "MN1 gate"
         GP1   "MP1 gate"
         GP3   "MP3 gate"
+        E1    "first latch enable, high while it is transparent"
+        E2    "second latch enable, high while it is transparent"
     }
 
     # Gates in signal order: name, kind, inputs, output, supply, ground, band.
@@ -82,6 +84,24 @@ namespace eval craftdrive::drive {
         pmos_lv  {lv 2} shifter {mv 2} inv_hv  {mv 1} inv_ret {mv 1} nand2_hv {mv 2} nand3_hv {mv 3}
         nmos_hv  {mv 2} pmos_hv {mv 2} inv_gn3 {mv 1}
     }
+}
+
+# Block of a gate, for the energy deck that feeds each block on its own
+proc craftdrive::drive::block {gate} {
+    set name [dict get $gate name]
+    set kind [dict get $gate kind]
+    if {[string match *_lv $kind] || $kind eq "latch"} {
+        return logic
+    }
+    if {$kind eq "shifter"} {
+        return shift
+    }
+    foreach {pattern block} {mode_* mode well_* mode gn3_* mode down_* down up_* up y_* vdd z_* vdd gp3_* vdd} {
+        if {[string match $pattern $name]} {
+            return $block
+        }
+    }
+    error "drive: gate $name belongs to no block"
 }
 
 proc craftdrive::drive::gate_list {} {
@@ -215,6 +235,7 @@ proc craftdrive::drive::devices {record} {
             dict set device l $length
             dict set device fingers $fingers
             dict set device gate_name $name
+            dict set device block [block $gate]
             lappend devices $device
         }
     }

@@ -63,21 +63,50 @@ proc craftdrive::netlist::switch_cell {record} {
     return [join $lines \n]
 }
 
-# The unit cell: the drive path device by device, with the switch as a subcell
-proc craftdrive::netlist::unit_cell {record} {
-    set lines [list [header scpa_unit $record "class-G SCPA unit cell: latches, non-overlap generator, level shifters, drivers and switch"]]
-    lappend lines ".subckt scpa_unit [join $craftdrive::drive::ports]"
+# The unit cell: the drive path device by device, with the switch as a subcell.
+# With split set, every block draws DVDD and VDD2 through supplies of its own
+# (DVDD_LOGIC, VDD2_SHIFT, ...), for the energy deck; that copy is never drawn.
+proc craftdrive::netlist::unit_cell {record {split 0}} {
+    set name [expr {$split ? "scpa_unit_split" : "scpa_unit"}]
+    set ports $craftdrive::drive::ports
+    if {$split} {
+        set ports [concat [lsearch -all -inline -not -regexp $ports {^(DVDD|VDD2)$}] [split_supplies]]
+    }
+    set lines [list [header $name $record "class-G SCPA unit cell: latches, non-overlap generator, level shifters, drivers and switch"]]
+    lappend lines ".subckt $name [join $ports]"
     set gate ""
     foreach device [craftdrive::drive::devices $record] {
         if {[dict get $device gate_name] ne $gate} {
             set gate [dict get $device gate_name]
             lappend lines "* $gate"
         }
-        lappend lines [device [dict get $device name] $device \
-            [list [dict get $device drain] [dict get $device gate] [dict get $device source] [dict get $device body]]]
+        set terminals {}
+        foreach terminal {drain gate source body} {
+            set net [dict get $device $terminal]
+            if {$split && $net in {DVDD VDD2}} {
+                set net ${net}_[string toupper [dict get $device block]]
+            }
+            lappend terminals $net
+        }
+        lappend lines [device [dict get $device name] $device $terminals]
     }
-    lappend lines "* switch" "XSW [join $craftdrive::drive::switch_nets] scpa_switch" ".ends scpa_unit" ""
+    set switch_nets $craftdrive::drive::switch_nets
+    if {$split} {
+        set switch_nets [string map {VDD2 VDD2_SWITCH DVDD DVDD_SWITCH} $switch_nets]
+    }
+    lappend lines "* switch" "XSW [join $switch_nets] scpa_switch" ".ends $name" ""
     return [join $lines \n]
+}
+
+# Supplies of the split copy, block by block
+proc craftdrive::netlist::split_supplies {} {
+    set supplies {}
+    foreach supply {DVDD VDD2} {
+        foreach block {logic shift mode down up vdd switch} {
+            lappend supplies ${supply}_[string toupper $block]
+        }
+    }
+    return $supplies
 }
 
 proc craftdrive::netlist::capacitor_cell {record name side} {

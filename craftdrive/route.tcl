@@ -81,7 +81,7 @@ proc craftdrive::route::channel {pins track_gap stub_gap} {
             }
         }
         if {![llength $used]} {
-            error "route: the stubs of [join [lsort $rest] {, }] block each other in a cycle"
+            error "route: the stubs of [join [lsort [cycle $below $rest]] {, }] block each other in a cycle"
         }
         set left $rest
         incr track
@@ -95,4 +95,21 @@ proc craftdrive::route::tracks {placed} {
         set count [expr {max($count, [lindex $entry 0] + 1)}]
     }
     return $count
+}
+
+# Nets of one cycle among the unplaced ones, found by following the order
+# "must lie below" until a net repeats
+proc craftdrive::route::cycle {below rest} {
+    set net [lindex $rest 0]
+    set path {}
+    while {$net ni $path} {
+        lappend path $net
+        foreach lower [dict get $below $net] {
+            if {$lower in $rest} {
+                set net $lower
+                break
+            }
+        }
+    }
+    return [lrange $path [lsearch $path $net] end]
 }

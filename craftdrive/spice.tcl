@@ -225,3 +225,69 @@ proc craftdrive::spice::take_options {words names} {
     }
     return $options
 }
+
+# Corners of the specification, read from the locked limits file: process,
+# temperature, resistor and capacitor corner and the supply parameters
+proc craftdrive::spice::corners {limits} {
+    if {![file readable $limits]} {
+        error "$limits: no limits file"
+    }
+    set channel [open $limits r]
+    set text [read $channel]
+    close $channel
+    set corners [dict create]
+    foreach block [lrange [regexp -all -inline -indices {\[\[corner\]\]} $text] 0 end] {
+        lassign $block start
+        set rest [string range $text [expr {$start + 10}] end]
+        set next [string first {[[} $rest]
+        if {$next >= 0} {
+            set rest [string range $rest 0 [expr {$next - 1}]]
+        }
+        set corner [dict create res nom cap nom]
+        foreach line [split $rest \n] {
+            if {[regexp {^\s*(name|process|res|cap)\s*=\s*"([a-z]+)"} $line -> key value]} {
+                dict set corner $key $value
+            } elseif {[regexp {^\s*(vdd|temp)\s*=\s*(-?[0-9.]+)\s*$} $line -> key value]} {
+                dict set corner $key $value
+            } elseif {[regexp {^\s*params\s*=\s*\{\s*vdd2\s*=\s*([0-9.]+)\s*\}} $line -> value]} {
+                dict set corner vdd2 $value
+            }
+        }
+        foreach key {name process vdd temp vdd2} {
+            if {![dict exists $corner $key]} {
+                error "$limits: a corner has no $key"
+            }
+        }
+        dict set corners [dict get $corner name] $corner
+    }
+    if {![dict size $corners]} {
+        error "$limits: no corner"
+    }
+    return $corners
+}
+
+# Model and corner lines for one corner, as the sign-off runs load them
+proc craftdrive::spice::corner_header {kit corner} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set, so the models of $kit cannot be found"
+    }
+    set folder [file join $::env(PDK_ROOT) $kit libs.tech combined]
+    dict with corner {}
+    set rescap [dict get {nom typical high high low low} $res]
+    set capcorner [dict get {nom typical high high low low} $cap]
+    set lines {".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1"
+        ".param process_mc_factor=1" ".param mismatch_factor=1"}
+    foreach file [list continuous/parameters_fet_$process.spice continuous/parameters_res_$res.spice \
+        continuous/parameters_cap_$cap.spice continuous/models_global.spice continuous/models_fet.spice \
+        continuous/models_bjt.spice continuous/models_diodes.spice continuous/models_resistors.spice \
+        continuous/models_capacitors.spice corners/$process.spice corners/$process/specialized_cells.spice \
+        rescap/res_${rescap}__cap_${capcorner}.spice rescap/res_${rescap}__cap_${capcorner}__lin.spice] {
+        set path [file join $folder $file]
+        if {![file readable $path]} {
+            error "$path: model file missing for corner $name"
+        }
+        lappend lines ".include $path"
+    }
+    lappend lines ".temp $temp" ".param vdd=$vdd" ".param vdd2=$vdd2"
+    return [join $lines \n]\n
+}

@@ -518,7 +518,16 @@ proc craftdrive::layout::draw_unit {record switch probed} {
     }
     foreach net $probed {
         if {$net in $craftdrive::drive::ports} continue
-        set band drivers
+        set band ""
+        foreach name {drivers logic} {
+            if {[dict exists $plan tracks $name $net]} {
+                set band $name
+                break
+            }
+        }
+        if {$band eq ""} {
+            error "probed net $net has no track in either channel"
+        }
         lassign [dict get $plan tracks $band $net] track x1 x2
         set y [track_y $plan $band $net]
         pin $net m3 [list [on_grid [expr {$x1 - 0.05}]] [on_grid [expr {$y - 0.22}]] [on_grid [expr {$x1 + 0.3}]] [on_grid [expr {$y + 0.22}]]]

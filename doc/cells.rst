@@ -29,12 +29,14 @@ the fingers, and the gates meet on a poly bar above the diffusion, contacted
 along its length to local interconnect and metal1. A device can be mirrored
 about x so that its source bus faces up.
 
-A tap ring 0.41 um wide, contacted on all four sides and strapped in local
-interconnect and metal1, surrounds each device. A PMOS also gets its n-well
-0.33 um beyond the ring. Where the source sits on the body (MN1, MP1, MWH and
-the inverter's devices), ``tie`` joins the source bus to the ring in metal1.
-The schematic writes each device as one instance per finger with ``m`` set to
-the finger count, which LVS matches against the extracted fingers.
+In the switch, a tap ring 0.41 um wide, contacted on all four sides and
+strapped in local interconnect and metal1, surrounds each device, and a PMOS
+also gets its n-well 0.33 um beyond the ring. Where the source sits on the
+body (MN1, MP1 and MWH), ``tie`` joins the source bus to the ring in metal1.
+The devices of the unit cell's drive path have no ring of their own (see
+below). The schematic writes each device as one instance per finger with
+``m`` set to the finger count, which LVS matches against the extracted
+fingers, and gives each finger its junction areas and perimeters.
 
 Cells
 -----
@@ -42,12 +44,11 @@ Cells
 ============  ==========================================  =======
 Cell          Contents                                    Ports
 ============  ==========================================  =======
-scpa_switch   MN1, MP1, MN3, MP3 and the well switch      PLATE VDD VDD2 VSS GN1 GP1 GN3 GP3 GWV GWH
+scpa_unit     the drive path and scpa_switch as a          CLK EN MODE PLATE VDD DVDD VDD2 VSS
+              subcell (GN1, GP1 and GP3 labelled)
+scpa_switch   MN1, MP1, MN3, MP3 and the well switch      PLATE VDD VDD2 VSS GN1 GP1 GN3 GP3 GWV GWH DVDD
               MWV, MWH of rail W (inner nets X and W
               labelled)
-scpa_inv      VDD-domain inverter on nfet_01v8 and        A Y VDD VSS
-              pfet_01v8, the first piece of the drive
-              path
 scpa_cap_100f cap_mim_m3_1, 6.9 um square                 TOP BOT
 scpa_cap_50f  cap_mim_m3_1, 4.9 um square                 TOP BOT
 scpa_cap_25f  cap_mim_m3_1, 3.45 um square                TOP BOT
@@ -60,7 +61,39 @@ bottom plate is the one the switch drives, because its wiring to the
 substrate then loads the switch and not the array's output.
 
 The switch layout is described with its figures in
-``doc/switch_characterisation.rst``.
+``doc/switch_characterisation.rst``. Its top row is MP1 and MWH in the VDD2
+well, then MP3 and MWV in the W well, MWV last so that its source (DVDD) can
+leave upwards. The gates of MP1, MWH, MP3 and MWV, DVDD and VDD2 leave at the
+top edge, and the gates of MN1 and MN3 and VSS at the bottom edge.
+
+Unit cell
+---------
+
+``craftdrive/unit_layout.tcl`` plans and draws ``scpa_unit``. The drive path
+sits in two bands: the 1.8 V logic below, the g5v0d10v5 shifters and drivers
+above. Each band is an NMOS row, a routing channel and a mirrored PMOS row,
+so that every device's gate, drain and source reach the channel on metal2
+stubs (source at the left of the diffusion, gate in the middle of its bar,
+drain at the right). Devices in a row have no tap ring: a tap strip runs
+under each row's metal1 rail, contacted every 2 um, and a source on the body
+joins the rail directly. One n-well covers each PMOS row (DVDD for the logic,
+VDD2 for the drivers). A device moves right in its row until none of its
+stubs faces a stub from the other row, so that the channel router can put
+the nets on metal3 tracks by the left-edge rule with no order between tracks.
+
+Gates are placed in the order of ``band_order``: the non-overlap generator
+under the shifters, the mode buffers in the middle and the last stages at
+the right, next to the switch. The switch sits right of both bands under the
+driver channel. Its top pins reach the channel on metal2 and its bottom pins
+(GN1, GN3, VSS) come down on metal4 from their tracks. Nets in both channels
+cross on metal4 trunks, placed where their pins in the two channels meet.
+The input ports and the three supply spines (VSS, DVDD, VDD2, metal4) stand
+in a column at the left, and the supply spines join the row rails and the
+channel tracks of their nets.
+
+The sign-off extraction keeps every resistor, so the drawn cell is built for
+a small extracted network: no rings in the drive path, sparse tap contacts,
+and short tracks for the nets that carry the clock edge.
 
 Figures
 -------

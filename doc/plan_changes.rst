@@ -33,11 +33,20 @@ W falls by 1.65 V, and its charge (the W well, MP3's junctions and the well
 switch drains) would flow into VDD and fail the backflow row. Review row R3-4
 proposed to discharge W to VSS first, but X sits between VDD minus a threshold
 and VDD at that moment, so W at VSS would forward-bias MP3's source junction by
-most of a volt. With MWV on DVDD, VDD feeds only MN3, so the charge that leaves
-the cell into VDD is the plate's alone. DVDD and VDD are both at the VDD level
-in every corner. MWV and MWH are 20 um each, where the first cut had 4 um,
-because W carries the plate's coupling through MP3's drain junction at every
-edge.
+most of a volt. With MWV on DVDD, VDD feeds only MN3, so W's charge no longer
+reaches VDD. DVDD and VDD are both at the VDD level in every corner. MWV and
+MWH are scaled with the switch (24.3 um each in ``sizing/scpa_unit.tcl``),
+where the first cut of the review had 4 um, because W carries the plate's
+coupling through MP3's drain junction at every edge.
+
+The plan expects X to float between VDD minus a threshold and VDD in VDD2
+mode. The drawn cell does not hold that: the MODE and EN timing sweep (see
+``doc/unit_cell.rst``) shows X at 2.0 to 2.4 V in VDD2 mode at ss, charged
+from the plate through MP3 while MN3, with its gate at DVDD, blocks the way
+back. At the change back to VDD mode MN3 turns on and returns that charge
+into VDD, so the charge that leaves the cell into VDD is not the plate's
+alone, and the backflow row is unmet. Keeping X at or below VDD in VDD2 mode
+is left to the forward-bias and energy work that follows.
 
 MP3's gate stage
 ----------------
@@ -51,26 +60,31 @@ Device    Model           Drain   Gate    Source  Role
 ========  ==============  ======  ======  ======  =====================================
 MNY       nfet_g5v0d10v5  GP3     Y       VSS     pulls GP3 to VSS, MP3 on (VDD mode)
 MNZ       nfet_g5v0d10v5  DVDD    Z       GP3     pulls GP3 up to DVDD, MP3 off (VDD mode)
-MPH       pfet_g5v0d10v5  GP3     MB      VDD2    holds GP3 at VDD2 in VDD2 mode
+MPH       pfet_g5v0d10v5  GP3     GWH     VDD2    holds GP3 at VDD2 in VDD2 mode
 ========  ==============  ======  ======  ======  =====================================
 
 MNZ is an NMOS with its gate at VDD2, so it pulls GP3 all the way to DVDD and
 never conducts when GP3 sits at VDD2 in VDD2 mode. Y and Z must not be high
 together, or DVDD shorts to VSS through MNZ and MNY. Z therefore has its own
-phase signal, ZLN = NAND(GB, MODE2B), which is low while CLK is low in VDD mode.
-At the plate's rising edge Z falls with the pull-down request, a whole gap
-before Y rises. At the falling edge Z rises one stage after Y falls, because
-its chain has one stage more. This needs a third level shifter.
+phase signal, ZLN = NAND(MODE2B, GB), which is low while CLK is low in VDD
+mode. At the plate's rising edge Z falls with the pull-down request, a whole
+gap before Y rises. At the falling edge Z rises at about the time Y falls, and
+the two overlap (finding R4-4, still open). This needs a third level shifter.
 
 Drive path as designed
 ----------------------
 
-The logic runs from DVDD on nfet_01v8 and pfet_01v8. GB = NAND(CLK, EN2) is
-low while the cell is enabled and CLK is high. The non-overlap generator is a
-NAND and a NOR with a delay inverter in each feedback path:
+The logic runs from DVDD on nfet_01v8 and pfet_01v8. GB = NAND(EN2, CLK) is
+low while the cell is enabled and CLK is high, and G is its inverse. The
+non-overlap generator is a pair of NANDs with a delay inverter on the pull-up
+side:
 
 - PDN = NAND(GB, PUI), where PUI is PU inverted (low: pull-down on);
-- PU = NOR(GB, PDI), where PDI is PDN inverted (high: pull-up on).
+- PUN = NAND(G, PDN) and PU = NOT PUN (high: pull-up on).
+
+At the rising edge PDN rises as soon as CLK does, and PU rises only once PDN
+is high. At the falling edge PU falls first and PDN falls one inverter later.
+Neither gate is a NOR, whose series pull-up would load GB with a wide PMOS.
 
 Four identical level shifters follow, each a cross-coupled pfet_g5v0d10v5 pair
 over an nfet_g5v0d10v5 input pair, its input inverter on DVDD and its output
@@ -79,9 +93,9 @@ MODE2. PDN, PU and ZLN all rise at the plate's rising edge and fall at its
 falling edge, so the three timing shifters make the same transition at each
 edge (finding DR-4). A shifter's falling output is pulled down by its NMOS and
 is about twice as fast as its rising output, so the fast edge serves the
-falling plate edge, where the pull-down must return early in the low phase for
-the second latch to open (below). The plate's high time is therefore shorter
-than CLK's by the difference of the two shifter edges.
+falling plate edge, where the pull-down must return early in the low phase.
+The plate's high time is therefore shorter than CLK's by the difference of
+the two shifter edges.
 
 Each chain starts with a two- or three-input NAND, so that all chains have the
 same gates and track each other over the corners.
@@ -89,25 +103,33 @@ same gates and track each other over the corners.
 ========  ====================================================  ===========
 Chain     Stages                                                Drives
 ========  ====================================================  ===========
-Pull-down NAND(LSD, VDD2), inverter, inverter                   GN1 (MN1)
-VDD2      NAND(LSU, M, VDD2), inverter, inverter                GP1 (MP1)
-VDD       NAND(LSU, MB), inverter                               Y (MNY)
-Z         NAND(LSZ, VDD2), inverter, inverter                   Z (MNZ)
+Pull-down NAND(VDD2, LSD), inverter, inverter                   GN1 (MN1)
+VDD2      NAND(VDD2, M, LSU), inverter, inverter                GP1 (MP1)
+VDD       NAND(MB, LSU), inverter                               Y (MNY)
+Z         NAND(VDD2, LSZ), inverter, inverter                   Z (MNZ)
 ========  ====================================================  ===========
 
-The MODE select is the NAND at the head of the VDD2 and VDD chains (finding
-DR-10): in VDD2 mode the VDD chain holds Y low and in VDD mode the VDD2 chain
-holds GP1 high, so the other branch does not toggle. The Z chain is gated in
-the logic by ZLN. The offset of finding DR-3 is the third, series NMOS of the
-VDD2 chain's NAND, whose input is tied to VDD2. It slows only the falling edge
-of that NAND, which turns MP1 on, and leaves the turn-off edge as it is, so the
-offset adds to the VDD2-mode rising gap but not to the falling one. Its value
-is the width of that NAND's NMOS devices. A second NAND on LSZ is a dummy that
-gives the Z shifter the same load as the U shifter.
+The switching input of every NAND is the one nearest its output, so that the
+stack node below it does not float with a static input off. The MODE select
+is the NAND at the head of the VDD2 and VDD chains (finding DR-10): in VDD2
+mode the VDD chain holds Y low and in VDD mode the VDD2 chain holds GP1 high,
+so the other branch does not toggle. The Z chain is gated in the logic by ZLN
+= NAND(MODE2B, GB). The offset of finding DR-3 is the third, series NMOS of
+the VDD2 chain's NAND, whose input is tied to VDD2. It slows only the falling
+edge of that NAND, which turns MP1 on, and leaves the turn-off edge as it is,
+so the offset adds to the VDD2-mode rising gap but not to the falling one.
+Its value is the width of that NAND's NMOS devices. A second NAND on LSZ is a
+dummy that gives the Z shifter the same load as the U shifter.
 
-LSM drives MB and M through two inverters, and GWV and GWH through two more.
-The MN3 gate driver is an inverter between VDD2 and DVDD with its input on M,
-so GN3 sits at VDD2 in VDD mode and at DVDD in VDD2 mode (finding RV-1).
+LSM drives MB and M through two inverters. The MN3 gate driver is an inverter
+between VDD2 and DVDD whose input MG is an inverter of MB of its own, so GN3 sits
+at VDD2 in VDD mode and at DVDD in VDD2 mode (finding RV-1), and its large
+gate load does not slow M. The well switch and MPH switch on late and off
+early: GWH = NAND(M, MD) and GWV = NAND(MB, MBD), where MD and MBD are M and MB
+after two inverters. At a change to VDD2 mode MWV opens at once while MWH and
+MPH close only after the delay, so GN3 has a head start in falling before W
+and GP3 rise. At a change to VDD mode MWH and MPH open at once and MWV closes
+after the delay. MPH's gate is GWH.
 
 Mode and enable latch
 ---------------------
@@ -116,31 +138,31 @@ A single latch that is transparent while the pull-down gate is asserted opens
 for the whole low phase and, in a disabled cell, for every phase. Two latches
 in series replace it.
 
-1. The first latch is transparent while E1 = NOR(CLKB, E2D) is high, that is
+1. The first latch is transparent while E1 = NOR(E2D, CLKB) is high, that is
    while CLK is high and the second latch is closed.
-2. The second latch is transparent while E2 = NOR(CLK, PDN_L, E1D) is high,
-   that is while CLK is low, the pull-down replica is asserted and the first
-   latch is closed.
+2. The second latch is transparent while E2 = NOR(E1D, PDN, CLK) is high, that
+   is while CLK is low, the pull-down is requested and the first latch is
+   closed.
 
 E1D and E2D are E1 and E2 after two inverters, so each latch opens only once
 the other's transmission gate is fully off (finding R3-3).
 
-PDN_L comes from a replica of the first stage of the pull-down chain, not of
-its last stage, through a g5v0d10v5 inverter on DVDD (finding RV-2). The path
-from CLK to GN1 takes about 0.9 ns at ss, so a replica at the end of the chain
-would leave the second latch open for only about 0.1 ns before CLK rises. The
-first stage leaves about 0.35 ns. A new code still reaches the switch only
-after MN1 is on, because MODE2 then passes LSM and two inverters (about 0.6 ns
-at ss) before M moves, while GN1 rises two stages (about 0.2 ns) after the
-replica. The MODE and EN timing sweep checks this at ss and ff.
+The plan takes the second latch's enable from a replica of MN1's gate. In the
+drawn cell the path from CLK to GN1 takes 1.2 to 1.7 ns, longer than the
+1.25 ns half period, so a replica at any point after the level shifter
+leaves no window before CLK rises, and no mode change ever passes at ss. The
+enable therefore uses PDN, the pull-down request in the logic, which falls
+about 0.5 ns after CLK. A new code then reaches the switch only after MN1 is
+on, because MODE2 still has to pass LSM and two inverters (about 1 ns in the
+drawn cell), while GN1 rises a shifter and three stages after PDN. This is a
+timing argument, and the MODE and EN timing sweep checks it at ss and ff. With
+no VDD2-swing replica in the logic, finding RV-2 no longer applies.
 
 A code that arrives during a low phase waits in the first latch. It passes
-the second latch in the next low phase, and the MN3 gate driver, the well
-switch and the MODE select then have the rest of that low phase and the path
-of the next rising edge to settle. A disabled cell keeps its pull-down
-asserted, but its second latch still opens only while CLK is low, so an EN that
-rises during a high phase gives a full first pulse in the next high phase
-rather than a short one at once.
+the second latch in the next low phase. A disabled cell keeps its pull-down
+asserted, but its second latch still opens only while CLK is low, so an EN
+that rises during a high phase gives a full first pulse in the next high
+phase rather than a short one at once.
 
 An idle carrier parks CLK low, so the first latch holds the last code. The
 static bench therefore loads a code with one high phase and then the 2 ns low

@@ -504,4 +504,83 @@ test measure-crossings-8 {a name that ngspice would fold to lower case is refuse
     crossings Count WAVE 0.5*sup_level 1e-9 3e-9
 } -returnCodes error -result {measure name "Count" must be a lower-case identifier}
 
+# Crossings kept for later windows, in s
+test measure-crossing-1 {a falling and a rising ideal ramp cross half and a tenth of the supply on time} -body {
+    set control [crossing off_half OFF 0.5*sup_level fall 0.5e-9 2e-9]
+    append control [crossing on_tenth ON 0.1*sup_level rise 0.5e-9 2e-9]
+    set figures [ramps crossing_1 80 $control]
+    list [near [expr {[dict get $figures off_half] * 1e12}] 1025 1] \
+        [near [expr {[dict get $figures on_tenth] * 1e12}] 1085 1]
+} -result {ok ok}
+
+test measure-crossing-2 {the first crossing inside the window is taken, not an earlier one} -body {
+    set control [crossing on_fall ON 0.5*sup_level fall 2e-9 4e-9]
+    append control [crossing off_rise OFF 0.5*sup_level rise 0 4e-9]
+    set figures [ramps crossing_2 80 $control]
+    list [near [expr {[dict get $figures on_fall] * 1e12}] 3025 1] \
+        [near [expr {[dict get $figures off_rise] * 1e12}] 3105 1]
+} -result {ok ok}
+
+test measure-crossing-3 {a crossing that never happens fails the run} -body {
+    ramps crossing_3 80 [crossing never FLAT 0.5*sup_level rise 0.5e-9 2e-9]
+} -returnCodes error -match glob -result {*never*out of interval*}
+
+test measure-crossing-4 {a crossing window that ends after the run fails} -body {
+    ramps crossing_4 80 [crossing late ON 0.5*sup_level rise 0.5e-9 5e-9]
+} -returnCodes error -match glob -result {*window of late ends at 5e-09 s, after the run*}
+
+test measure-crossing-5 {a sense other than rise or fall is refused} -body {
+    crossing edge ON 0.5*sup_level either 0.5e-9 2e-9
+} -returnCodes error -result {sense "either" must be rise or fall}
+
+test measure-crossing-6 {a crossing window the wrong way round is refused} -body {
+    crossing edge ON 0.5*sup_level rise 2e-9 0.5e-9
+} -returnCodes error -result {measure edge: window from 2e-09 to 5e-10 is empty}
+
+# Windows that open or close on a measured crossing
+proc marked {name control} {
+    simulate $name measure_window.sp 1n \
+        "[level sup_level SUP 0 1e-9][crossing mark_rise MARK 0.5*sup_level rise 0 0.5e-9][crossing mark_fall MARK 0.9*sup_level fall 0.5e-9 1e-9]$control"
+}
+
+test measure-bounds-1 {backflow from a measured crossing to a fixed time counts only what follows it} -body {
+    set figures [marked bounds_1 [backflow back vin mark_rise 1e-9]]
+    list [near [expr {[dict get $figures mark_rise] * 1e12}] 150 1] [within [dict get $figures back] 5.05 0.01]
+} -result {ok ok}
+
+test measure-bounds-2 {backflow from a fixed time to a measured crossing counts only what goes before it} -body {
+    set figures [marked bounds_2 [backflow back vin 0 mark_rise]]
+    within [dict get $figures back] 4.95 0.01
+} -result ok
+
+test measure-bounds-3 {backflow between two measured crossings} -body {
+    set figures [marked bounds_3 [backflow back vin mark_rise mark_fall]]
+    list [near [expr {[dict get $figures mark_fall] * 1e12}] 702 1] [within [dict get $figures back] 5.05 0.01]
+} -result {ok ok}
+
+test measure-bounds-4 {a window that runs backwards, the crossing after the fixed end, fails} -body {
+    marked bounds_4 [backflow back vin mark_rise 1e-10]
+} -returnCodes error -match glob -result {*window of back runs backwards*}
+
+test measure-bounds-5 {a fixed end after the run fails although the start is measured} -body {
+    marked bounds_5 [backflow back vin mark_rise 2e-9]
+} -returnCodes error -match glob -result {*window of back ends after the run*}
+
+test measure-bounds-6 {a window edge named after a crossing that was never measured fails} -body {
+    marked bounds_6 [backflow back vin mark_begin 1e-9]
+} -returnCodes error -match glob -result {*mark_begin is not available*}
+
+test measure-bounds-7 {a window edge on a crossing that never happens fails the run} -body {
+    marked bounds_7 "[crossing never FLAT 0.5*sup_level rise 0 1e-9][backflow back vin never 1e-9]"
+} -returnCodes error -match glob -result {*never*out of interval*}
+
+test measure-bounds-8 {an edge named in upper case is refused} -body {
+    backflow back vin Mark_rise 1e-9
+} -returnCodes error -result {measure name "Mark_rise" must be a lower-case identifier}
+
+test measure-bounds-9 {a crossing edge is read as its vector, a number as a time} -body {
+    list [craftdrive::measure::edge_time begin_time] [craftdrive::measure::edge_time 2e-9] \
+        [regexp -line {^meas tran b_coulomb integ b_inflow from=\$&begin_time to=2e-09$} [backflow b vvdd begin_time 2e-9]]
+} -result {{$&begin_time} 2e-09 1}
+
 cleanupTests

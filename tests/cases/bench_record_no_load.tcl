@@ -9,3 +9,5 @@ switch {
 caps {
     scpa_cap_100f {side 6.9}
 }
+
+drive {}

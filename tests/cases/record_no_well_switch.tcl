@@ -9,3 +9,4 @@ switch {
     MP3 {model pfet_g5v0d10v5 w 140 l 0.5 fingers 20}
 }
 caps {scpa_cap_100f {side 6.9}}
+drive {}

@@ -1,16 +1,16 @@
 # craftdrive
 
-craftdrive sizes, draws and proves the unit cell of a class-G switched-capacitor power amplifier (SCPA) on SKY130. The cell drives the bottom plate of one array capacitor between ground, VDD (1.65 V) and VDD2 (3.3 V) at a 400 MHz carrier. From a short request, the tool writes the cell's SPICE subcircuits, its ngspice testbenches and the Magic Tcl that draws the layout, and the `signoff` tool judges the result.
+craftdrive sizes, draws and proves the unit cell of a class-G switched-capacitor power amplifier (SCPA) on SKY130. The cell drives the bottom plate of one array capacitor between ground, VDD (1.65 V) and VDD2 (3.3 V) at a 400 MHz carrier. From a short request, the tool writes the cell's sizing record, SPICE subcircuits, ngspice testbenches and the Magic Tcl that draws the layout, and the `signoff` tool judges the result.
 
-The tool is a Tcl package (`craftdrive/`) that runs in tclsh and, for the layout, inside Magic. The data flows one way: request, sizing record, netlist and probed-net list, testbenches and layout, then the sign-off report. Netlists, testbenches and LEF are generated and committed, and CI checks that they equal a fresh build. The sizing record holds the first-cut switch widths of the design review until the sizing sweeps exist. GDS, Magic views and extraction results are always rebuilt under `build/`.
+The tool is a Tcl package (`craftdrive/`) that runs in tclsh and, for the layout, inside Magic. The data flows one way: request, sizing record, netlist and probed-net list, testbenches and layout, then the sign-off report. The sizing record, netlists, the probed-net list, testbenches and LEF are generated and committed, and CI checks that they equal a fresh build. The sizing record is an analytic first cut until the sizing sweeps exist. GDS, Magic views and extraction results are always rebuilt under `build/`.
 
-So far the bottom-plate switch (`scpa_switch`) and the three capacitor cells are drawn and signed off for DRC, LVS, extraction and LEF, and the bare switch is characterised after extraction (`doc/switch_characterisation.rst`). What is still open stands in `signoff/pending`.
+The unit cell `scpa_unit` (latches, non-overlap generator, level shifters, drivers and the bottom-plate switch `scpa_switch` as a subcell) and the three capacitor cells are drawn and pass DRC, LVS, extraction and LEF. The switching testbench runs on the extracted unit cell at every corner and in the 30 mismatch samples. Its figures, and most rows of the specification, are not met yet (`doc/unit_cell.rst`). What is still open stands in `signoff/pending`.
 
 ## Running
 
 | Command | Does |
 |---|---|
-| `make` | The main job for the unit cell from its committed sizing record: netlists, testbenches, layout and sign-off |
+| `make` | The main job for the unit cell from its committed sizing record: first cut for comparison, netlists, testbenches, layout and sign-off |
 | `make check` | What CI runs: the unit tests, a rebuild of every netlist and layout from the committed sources, `signoff run signoff/scpa_cells.toml` whole, and then a print of `signoff/pending` |
 | `make views` | Rebuilds the committed views (`cells/`, `benches/`, `lef/`) after a change to a generator or a sizing record |
 
@@ -41,11 +41,14 @@ The PDK is sky130A under `$PDK_ROOT` (`/opt/pdk` when unset).
 | Command | Does |
 |---|---|
 | `craftdrive request requests/scpa_unit.tcl` | Reads and checks a request |
-| `craftdrive netlist sizing/scpa_unit.tcl` | Writes the subcircuits of the record's cells (`scpa_switch` and the three capacitor cells) |
-| `craftdrive benches sizing/scpa_unit.tcl` | Writes the bare-switch testbenches (`switch_bare`, `switch_idle`, `switch_vdd_cell`) |
-| `craftdrive layout sizing/scpa_unit.tcl` | Runs Magic, draws the cells, and writes their GDS and LEF under `build/` |
+| `craftdrive size requests/scpa_unit.tcl` | Writes the analytic first cut `sizing/scpa_unit.tcl` (no sweep yet) |
+| `craftdrive netlist sizing/scpa_unit.tcl` | Writes the subcircuits of the record's cells (`scpa_unit`, `scpa_switch` and the three capacitor cells) and `scpa_unit.nets`, the nets that testbenches probe |
+| `craftdrive benches sizing/scpa_unit.tcl` | Writes the testbenches: `switching_unit`, the energy deck `energy_unit`, and the bare-switch and capacitor benches |
+| `craftdrive layout sizing/scpa_unit.tcl -nets cells/scpa_unit.nets` | Runs Magic, draws the cells with the probed nets labelled, and writes their GDS and LEF under `build/` |
+| `craftdrive energy sizing/scpa_unit.tcl -corner tt` | Runs the energy deck on the schematic at one corner and prints each block's share |
+| `craftdrive sweep sizing/scpa_unit.tcl ...` | The MODE and EN timing sweep on an extracted netlist (`doc/unit_cell.rst`) |
 
-The netlist, benches and layout commands take `-out DIR` to write somewhere else.
+The size, netlist, benches, layout and energy commands take `-out` to write somewhere else.
 
 A request is a Tcl list of field and value pairs, with whole-line `#` comments. Every field is required and no other field is accepted.
 
