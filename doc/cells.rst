@@ -41,18 +41,30 @@ fingers, and gives each finger its junction areas and perimeters.
 Cells
 -----
 
-============  ==========================================  =======
-Cell          Contents                                    Ports
-============  ==========================================  =======
-scpa_unit     the drive path and scpa_switch as a          CLK EN MODE PLATE VDD DVDD VDD2 VSS
-              subcell (GN1, GP1 and GP3 labelled)
-scpa_switch   MN1, MP1, MN3, MP3 and the well switch      PLATE VDD VDD2 VSS GN1 GP1 GN3 GP3 GWV GWH DVDD
-              MWV, MWH of rail W (inner nets X and W
-              labelled)
-scpa_cap_100f cap_mim_m3_1, 6.9 um square                 TOP BOT
-scpa_cap_50f  cap_mim_m3_1, 4.9 um square                 TOP BOT
-scpa_cap_25f  cap_mim_m3_1, 3.45 um square                TOP BOT
-============  ==========================================  =======
+.. list-table::
+   :header-rows: 1
+   :widths: 14 46 40
+
+   * - Cell
+     - Contents
+     - Ports
+   * - scpa_unit
+     - the drive path and scpa_switch as a subcell (GN1, GP1, GP3, E1 and
+       E2 labelled)
+     - CLK EN MODE PLATE VDD DVDD VDD2 VSS
+   * - scpa_switch
+     - MN1, MP1, MN3, MP3 and the well switch MWV, MWH of rail W (inner nets
+       X and W labelled)
+     - PLATE VDD VDD2 VSS GN1 GP1 GN3 GP3 GWV GWH DVDD
+   * - scpa_cap_100f
+     - cap_mim_m3_1, 6.9 um square
+     - TOP BOT
+   * - scpa_cap_50f
+     - cap_mim_m3_1, 4.9 um square
+     - TOP BOT
+   * - scpa_cap_25f
+     - cap_mim_m3_1, 3.45 um square
+     - TOP BOT
 
 The capacitor's bottom plate is metal3, 0.14 um larger than the capm top plate
 on every side, with a further 1 um tab on one side that carries the BOT pin. The
@@ -98,20 +110,25 @@ and short tracks for the nets that carry the clock edge.
 Figures
 -------
 
-Run: ``taskset -c 0,1 signoff run signoff/scpa_cells.toml`` at commit 71aef5e,
+Run: ``taskset -c 0,1 signoff run signoff/scpa_cells.toml`` at commit ff048ce,
 ending SIGNOFF OPEN. DRC (KLayout deck and Magic's full rules), LVS, extraction
 and LEF pass for all five cells. Capacitance is the ``caps`` bench, a 0 to VDD2
 ramp on the bottom plate with the top plate at VSS.
 
-=============  =========  ==========  =========================
-Cell           Area       Wiring      Capacitance at ff, tt, ss
-=============  =========  ==========  =========================
-scpa_switch    700 um2    145.3 fF
-scpa_inv       34.2 um2   7.35 fF
-scpa_cap_100f  58.7 um2   7.51 fF     92.6, 105.9, 120.4 fF
-scpa_cap_50f   32.0 um2   4.43 fF     47.4, 54.7, 62.8 fF
-scpa_cap_25f   17.6 um2   2.67 fF     24.1, 28.1, 32.6 fF
-=============  =========  ==========  =========================
+=============  =============  =========  ==========  =========================
+Cell           Size (um)      Area       Wiring      Capacitance at ff, tt, ss
+=============  =============  =========  ==========  =========================
+scpa_unit      276.63x43.54   12044 um2  1472 fF
+scpa_switch    43.03x20.95    901 um2    191.0 fF
+scpa_cap_100f  8.18x7.18      58.7 um2   7.51 fF     92.6, 105.9, 120.4 fF
+scpa_cap_50f   6.18x5.18      32.0 um2   4.43 fF     47.4, 54.7, 62.8 fF
+scpa_cap_25f   4.73x3.73      17.6 um2   2.67 fF     24.1, 28.1, 32.6 fF
+=============  =============  =========  ==========  =========================
+
+The unit cell's extracted network holds 11082 resistors, the switch's 2495.
+The unit cell is 30 times the stretch row's 400 um2: the drive path is drawn
+at the first cut's widths with a routing channel in each band, and no effort
+has gone into its area yet.
 
 The 100 fF cell reads about 6 fF above the plan's figures for the capacitor
 alone (86, 100 and 116 fF once its 8 fF of wiring is taken off), because the

@@ -51,8 +51,10 @@ First review
        with 50 ps ramps.
      - A MODE-selected delay in the VDD2 branch, set by sizing from all three
        corners.
-     - Not covered yet: skew_rise and skew_fall come with the drive path and
-       the switching bench, the mismatch samples after it.
+     - skew_rise and skew_fall of ``switching_unit`` on the extracted unit
+       cell at three corners and in the 30 mismatch samples
+       (``doc/unit_cell.rst``). The offset is the third NMOS of the VDD2
+       chain's select NAND.
    * - DR-4
      - The skew offset and the non-overlap spread squeeze the gap window.
      - major
@@ -60,8 +62,8 @@ First review
        takes the VDD2-mode gap to 97 to 128 ps against 120 ps.
      - The sizing record budgets gap and skew together per corner, edge and
        mode, and both shifters make the same transition at each plate edge.
-     - Not covered yet: every gap printed by the switching bench, which comes
-       with the drive path.
+     - Every gap of ``switching_unit`` (both edges of every cycle in both
+       modes) at three corners and in the 30 mismatch samples. Not met yet.
    * - DR-5
      - The stress measures miss a swapped device and void every planted
        layout fault.
@@ -90,8 +92,8 @@ First review
        while MP1 is released only after about 350 ps.
      - The latch is transparent only while the pull-down gate replica is
        asserted. See also R2-1 and R2-2, which change this again.
-     - Not covered yet: the MODE and EN sweep at ss and ff and the own row
-       backflow come with the drive path.
+     - The own row unit_backflow of ``switching_unit`` at three corners, and
+       the MODE and EN timing sweep (``craftdrive sweep``) at ss and ff.
    * - DR-8
      - The floating plate is kicked past the rails and forward-biases
        junctions, and no figure looks.
@@ -117,7 +119,9 @@ First review
      - major
      - At 200 um, MP3's last stage input costs about 0.75 pJ per VDD2 cycle.
      - MODE selects the branch ahead of its taper.
-     - Not covered yet: the diagnostic energy deck comes with the drive path.
+     - The energy deck (``benches/energy_unit.sp``, ``craftdrive energy``):
+       the VDD-branch share (VDD2_VDD) of a VDD2-mode cycle is under
+       0.02 pJ at every corner.
    * - DR-11
      - The CI time budgets contradicted the run count.
      - major
@@ -125,7 +129,9 @@ First review
      - CI starts from committed sizing records. One run is budgeted at 25 s,
        signoff run at 45 min and .ci/run at 55 min on 2 cores.
      - ``signoff run`` and ``.ci/run`` timed under ``taskset -c 0,1`` for each
-       closing note, with the run count from the report.
+       closing note, with the run count from the report. The unit cell's
+       switching run on its extracted netlist is timed in
+       ``doc/unit_cell.rst``.
    * - DR-12
      - EN low does not act while CLK is parked high.
      - minor
@@ -205,6 +211,45 @@ changes are in ``doc/plan_changes.rst``.
        the array model.
      - Partly: switch_bare prints energy_vdd. The switching bench and the
        array model come later.
+
+Review of the second turn
+-------------------------
+
+The plan's own design review records five findings of its second turn,
+RV-1 to RV-5. They are kept here with what covers them in the drawn cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - Row
+     - Finding
+     - Covered by
+   * - RV-1
+     - The backflow row fails on a correct cell, because MN3's gate charge
+       would flow into VDD.
+     - The logic and the MN3 gate driver run from DVDD, and the energy deck
+       shows that VDD feeds only the switch. The own row unit_backflow is
+       printed for every VDD2-mode cycle and both mode changes.
+   * - RV-2
+     - The latch replica puts VDD2 on 1.8 V gates.
+     - The second latch's enable uses PDN, so no VDD2-swing signal enters
+       the logic (``doc/plan_changes.rst``). stress_lv comes with the stress
+       bench.
+   * - RV-3
+     - The static bench never loads its code.
+     - Not covered yet: the static bench.
+   * - RV-4
+     - ``make size`` cannot rewrite its record on a clean checkout.
+     - The first cut reads only the request and committed constants, and
+       the sign-off's ``rebuilt`` check compares the committed record with
+       one written in the same run.
+   * - RV-5
+     - The run-time budget may not hold for the whole cell.
+     - One switching run on the extracted unit cell, timed at one thread,
+       and the sign-off time on two cores, in ``doc/unit_cell.rst``. The
+       run takes about 89 s against 25 s and stands on
+       ``signoff/pending``.
 
 Review of the changed plan
 --------------------------
@@ -319,3 +364,256 @@ this table are the reviewer's.
        rates as the means.
      - Partly: switch_bare prints plate_over_vdd2. The binding row comes with
        the stress bench.
+
+Review of the drive path
+------------------------
+
+The drive path as first designed (``doc/plan_changes.rst``) was given, with
+the specification alone, to a reviewer who worked cases through a schematic
+copy of it with short ngspice runs at tt, ss and ff. The figures in the
+failing cases are the reviewer's, from that schematic copy. The drive path
+was then changed as the fix column says, and the changed plan went to a
+second review (the next table).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 28 20 22
+
+   * - Row
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R4-1
+     - A mode change reaches the switch after the next rising edge has
+       started at ss.
+     - blocker
+     - The second latch opened about 0.85 ns after CLK fell, from a replica
+       of the pull-down chain, and M arrived after LSU. The first VDD2-mode
+       gap was 185 ps. Going back to VDD mode, Z never rose and GP3 stayed
+       near 2.5 V, so the first VDD-mode gap was 168 ps.
+     - The second latch's enable uses PDN, the logic's pull-down request.
+       MN3's gate driver has an inverter of its own (MG), so M only drives
+       selects and the well-switch NANDs, and the mode shifter is stronger.
+     - The gaps of the first cycle in each mode (gap_rise_4 and gap_rise_7
+       of ``switching_unit``) at three corners, and the MODE and EN timing
+       sweep at ss and ff. Not met yet: see ``doc/unit_cell.rst``.
+   * - R4-2
+     - The VDD-mode rising edge pulls the floating plate below VSS and W
+       below DVDD.
+     - blocker
+     - Plate at -0.39 V (tt) in a steady VDD-mode cycle, DVDD above W by up
+       to 0.38 V, X above W by up to 0.35 V.
+     - Not fixed in the drive path yet. The gap has to open at MP3's
+       threshold rather than at half of GP3's swing, or the plate held
+       through it.
+     - Not covered yet: forward_bias in the stress bench.
+   * - R4-3
+     - The steady gap exceeds 120 ps at ss because the chains do not track.
+     - major
+     - VDD2 rising gap 123 ps (149 ps with junction areas) at ss, and the U
+       chain 106 ps slower than the D chain.
+     - Partly: a NAND pair replaces the NOR in the non-overlap generator,
+       and the drive path is drawn wider than balanced. Balancing the chains
+       on the drawn cell is left to the sizing refinement.
+     - Every gap of ``switching_unit`` at three corners and in the 30
+       mismatch samples. Not met yet.
+   * - R4-4
+     - Y and Z are high together at every VDD-mode falling edge.
+     - major
+     - Z rose 77 to 125 ps before Y fell, about 200 fC of DVDD shoot-through
+       per cycle.
+     - Open. A Z phase taken from PU instead of CLK was tried on the
+       schematic and moved MP3's turn-off after MN1's turn-on (falling gap
+       of -97 ps at tt), so it was not kept.
+     - The energy deck's DVDD_VDD share in the VDD-mode cycle.
+   * - R4-5
+     - The DVDD return of the pull-down replica overshoots DVDD, and the
+       1.8 V NOR on it sees more than 1.95 V.
+     - major
+     - PDN_L swung -0.40 to 2.03 V, 2.05 V gate to body on the NOR.
+     - No VDD2-swing signal enters the logic any longer: the second latch's
+       enable uses PDN.
+     - Not covered yet: stress_lv in the stress bench.
+   * - R4-6
+     - The level shifters' inner nodes go below VSS.
+     - major
+     - OB 0.48 to 0.61 V below VSS at every edge.
+     - Open.
+     - Not covered yet: forward_bias in the stress bench.
+   * - R4-7
+     - The stack node of a NAND whose series input is static goes below
+       VSS.
+     - major
+     - The unselected select NAND's stack node 0.43 to 0.49 V below VSS.
+     - Every NAND has its switching input nearest the output. The reviewer
+       found that this brings the worst case to 0.21 to 0.45 V.
+     - Not covered yet: forward_bias in the stress bench.
+   * - R4-8
+     - GP3 overshoots VDD2 in VDD2 mode.
+     - major
+     - GP3 0.33 to 0.37 V over VDD2 with MPH at 8 um.
+     - MPH is twice as wide.
+     - Not covered yet: forward_bias in the stress bench.
+   * - R4-9
+     - An idle cell's MN1 cannot hold the plate when the array's top plate
+       falls.
+     - major
+     - Plate at -0.33 to -0.37 V with MN1 at 12 um.
+     - MN1 grew to 19 um with the first cut. Whether it is enough is open.
+     - Own row switch_idle_under_vss now, forward_bias in the stress bench
+       later.
+   * - R4-10
+     - The drive path costs more energy than the whole row allows.
+     - major
+     - energy_vdd 6.2 pJ against energy_vdd2 5.4 pJ at tt, a shifter with
+       its load about 0.65 pJ, so the quarter cell cannot meet 2.2 pJ.
+     - Open, for the energy study.
+     - The energy deck (``craftdrive energy``) and ``doc/unit_cell.rst``.
+   * - R4-11
+     - Supplies short briefly at the mode changes.
+     - minor
+     - MPH on 323 ps before Z fell, MWV on 193 ps before MWH off.
+     - The well switch and MPH switch on late and off early (GWH =
+       NAND(M, MD), GWV = NAND(MB, MBD)).
+     - The backflow windows over both mode changes in ``switching_unit``.
+   * - R4-12
+     - GN3 falls after W and GP3 rise, so charge flows into VDD at the
+       change to VDD2 mode.
+     - minor
+     - 102 fC (tt) into VDD before GN3 fell.
+     - W and GP3 rise only after the delay of MD, and GN3's driver has its
+       own inverter (MG).
+     - The first backflow window of ``switching_unit``. Not met yet.
+   * - R4-13
+     - The latch state at power-up is undefined.
+     - minor
+     - The operating point gave EN2 = MODE2 = 1 with EN and MODE low.
+     - Every bench loads a code in cycle 0 and measures nothing in it. The
+       datasheet will state the power-up order.
+     - ``switching_unit`` (cycle 0 loads).
+
+Review of the drawn cell
+------------------------
+
+The changed drive path (``doc/plan_changes.rst``) and the specification were
+then given to a second reviewer, who ran the switching bench's stimulus and
+variants of it on the extracted unit cell at ss and ff, saving the inner
+nets. The figures in the failing cases are the reviewer's, from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 28 20 22
+
+   * - Row
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R5-1
+     - The first VDD2-mode pulse after a mode change comes before W and GP3
+       have reached VDD2.
+     - blocker
+     - W floats for 1.26 ns at ss (GWV rises at 11.25 ns, GWH falls at
+       12.51 ns) and the plate rises at 12.21 ns inside it: PLATE above W by
+       0.45 V at ss and 0.34 V at ff. GP3 floats near 1.2 V until MPH turns
+       on, so MP3 conducts the plate into X.
+     - Open. The reviewer's proposal, tried with a behavioural stand-in
+       only, holds the cell in its pull-down (GB gated by a READY signal,
+       MODE2 = M = MD and MB = MBD) while a mode change is in flight, at
+       the cost of the first pulse of the new mode. It changes the plan
+       and goes through review with the forward-bias work.
+     - Not covered yet: forward_bias in the stress bench, with the mode
+       changes of the switching stimulus.
+   * - R5-2
+     - At the change to VDD mode, W and GP3 swing while the plate floats.
+     - blocker
+     - GN1 falls at 18.50 ns at ff, then GWV falls and W drops from 3.3 to
+       1.4 V, and GP3 falls from VDD2: the plate goes to -0.80 V (ff) and
+       -0.66 V (ss), against the 0.3 V forward-bias limit.
+     - Open, as R5-1.
+     - Not covered yet: forward_bias in the stress bench.
+   * - R5-3
+     - The second latch is open while the plate is high, so the argument
+       that a new code reaches the switch only after MN1 is on does not
+       hold as written.
+     - major
+     - At ss the second latch opens 0.92 ns after CLK falls and closes
+       0.12 to 0.14 ns after CLK rises, all of it inside the plate's high
+       time; MODE2 lands 0.26 ns after CLK rises. The mode signals (MB) move
+       at least 0.34 ns after the plate's fall at both corners, so the
+       switch still sees the change only in a low phase.
+     - ``doc/plan_changes.rst`` now states the timing as measured. The
+       mode change still overruns the low phase (R5-1, R5-2).
+     - The MODE and EN timing sweep at ss and ff (``doc/unit_cell.rst``):
+       two plate crossings in every switching cycle of every placement.
+   * - R5-4
+     - The backflow row cannot be met by this switch: MN3's gate swing and
+       the charge of X both go into VDD at the change back to VDD mode.
+     - blocker
+     - 344 fC (ss) and 318 fC (ff) at the change to VDD mode, 70 and 79 fC
+       at the change to VDD2 mode. A bare MN3 of the first cut sends 209 fC
+       (ss) into VDD when its gate rises and takes it back when it falls. X
+       sits at 1.8 to 2.4 V in VDD2 mode, not at or below VDD as the plan
+       says.
+     - Open. The reviewer proposed counting net charge; that is not taken,
+       because the row counts the charge into VDD. Keeping MN3 on in VDD2
+       mode (X held at VDD, no gate swing, MP3 alone blocking) is the
+       candidate for the energy and forward-bias work; its cost is MP3's
+       off-state leakage into VDD, which ivdd_high bounds.
+     - The own row unit_backflow of ``switching_unit`` (on
+       ``signoff/pending``) and the sweep's backflow per cycle.
+   * - R5-5
+     - The NAND-pair non-overlap generator alone exceeds the 120 ps gap.
+     - blocker
+     - PDN to PU takes 239 ps (rise) and 268 ps (fall) at ss and 196 and
+       217 ps at ff on the extracted cell, 134 and 142 ps at ss on the
+       schematic.
+     - Open, for the sizing sweeps: one small, lightly loaded delay per
+       branch, and PDN and PU buffered alike so that the shifter inputs, the
+       second latch and ZLN do not load the timing nodes.
+     - Every gap of ``switching_unit`` at three corners and in the 30
+       mismatch samples (on ``signoff/pending``).
+   * - R5-6
+     - Every VDD-mode rising edge pulls the plate below VSS.
+     - major
+     - -0.34 V (ss) and -0.38 V (ff) with GP3 swinging 1.65 V; the same as
+       R4-2.
+     - Open: a shorter gap (R5-5), a slower GP3 fall or a clamp.
+     - Not covered yet: forward_bias in the stress bench.
+   * - R5-7
+     - A falling EN reaches GB after CLK has risen.
+     - minor
+     - EN falling 0.4 ns into the high phase at ss: EN2 falls 247 ps after
+       CLK rises, GB dips to 0.20 V for about 250 ps and PDN makes a 0.83 V
+       runt, which the shifters filtered in that run. A rising EN2 has 59 ps
+       of setup at ss.
+     - Open: EN2's setup against CLK goes into the sizing budget.
+     - Not covered yet: the sweep moves EN only upwards.
+   * - R5-8
+     - The placement 20 ps before the second latch closes does not exercise
+       a latch, because the first latch is closed then.
+     - minor
+     - MODE 20 ps before the first latch closes settles 0.40 ns (ss) before
+       the second latch opens.
+     - The sweep gains ``before_first_close``, MODE 20 ps before the first
+       latch's enable E1 falls, beside the issue's ``before_close``.
+     - The sweep at ss and ff (``doc/unit_cell.rst``); sweep-deck-3 and
+       sweep-run-4 of ``tests/sweep.test`` place it.
+   * - R5-9
+     - The bench's 100 ps largest step is coarse for its own rows.
+     - minor
+     - With the step capped at 20 ps, gap_rise_8 at ss reads 482 against
+       517 ps and rise_vdd2 255 against 272 ps.
+     - The unit cell's decks take a 20 ps largest step, which reads within
+       3 ps of a 10 ps step on every edge at ss.
+     - The step study in ``doc/unit_cell.rst``; sweep-deck-1 of
+       ``tests/sweep.test`` reads the step back.
+   * - R5-10
+     - MG is an inverter of MB, not a buffer.
+     - minor
+     - ``mode_gn3`` makes MG = NOT MB, which gives GN3 the right sense.
+     - The wording of R4-1 and ``doc/plan_changes.rst`` says inverter.
+     - drive-gate-9b of ``tests/drive.test``.

@@ -100,14 +100,14 @@ the two shifter edges.
 Each chain starts with a two- or three-input NAND, so that all chains have the
 same gates and track each other over the corners.
 
-========  ====================================================  ===========
-Chain     Stages                                                Drives
-========  ====================================================  ===========
-Pull-down NAND(VDD2, LSD), inverter, inverter                   GN1 (MN1)
-VDD2      NAND(VDD2, M, LSU), inverter, inverter                GP1 (MP1)
-VDD       NAND(MB, LSU), inverter                               Y (MNY)
-Z         NAND(VDD2, LSZ), inverter, inverter                   Z (MNZ)
-========  ====================================================  ===========
+=========  ====================================================  ===========
+Chain      Stages                                                Drives
+=========  ====================================================  ===========
+Pull-down  NAND(VDD2, LSD), inverter, inverter                   GN1 (MN1)
+VDD2       NAND(VDD2, M, LSU), inverter, inverter                GP1 (MP1)
+VDD        NAND(MB, LSU), inverter                               Y (MNY)
+Z          NAND(VDD2, LSZ), inverter, inverter                   Z (MNZ)
+=========  ====================================================  ===========
 
 The switching input of every NAND is the one nearest its output, so that the
 stack node below it does not float with a static input off. The MODE select
@@ -148,29 +148,41 @@ E1D and E2D are E1 and E2 after two inverters, so each latch opens only once
 the other's transmission gate is fully off (finding R3-3).
 
 The plan takes the second latch's enable from a replica of MN1's gate. In the
-drawn cell the path from CLK to GN1 takes 1.2 to 1.7 ns, longer than the
-1.25 ns half period, so a replica at any point after the level shifter
-leaves no window before CLK rises, and no mode change ever passes at ss. The
-enable therefore uses PDN, the pull-down request in the logic, which falls
-about 0.5 ns after CLK. A new code then reaches the switch only after MN1 is
-on, because MODE2 still has to pass LSM and two inverters (about 1 ns in the
-drawn cell), while GN1 rises a shifter and three stages after PDN. This is a
-timing argument, and the MODE and EN timing sweep checks it at ss and ff. With
-no VDD2-swing replica in the logic, finding RV-2 no longer applies.
+drawn cell the path from CLK to GN1 takes 1.5 ns at ss (1.0 ns at ff, both
+from the timing sweep's reference runs), longer than the 1.25 ns half period
+at ss, so a replica at any point after the level shifter leaves no window
+before CLK rises, and no mode change ever passes at ss. The
+enable therefore uses PDN, the pull-down request in the logic. With no
+VDD2-swing replica in the logic, finding RV-2 no longer applies.
 
-A code that arrives during a low phase waits in the first latch. It passes
-the second latch in the next low phase. A disabled cell keeps its pull-down
-asserted, but its second latch still opens only while CLK is low, so an EN
-that rises during a high phase gives a full first pulse in the next high
-phase rather than a short one at once.
+In the drawn cell at ss the second latch opens about 0.9 ns after CLK falls,
+when PDN has fallen, and closes about 0.15 ns after CLK rises, all of it
+while the plate is still high, because CLK reaches the plate 1.3 to 2.1 ns
+late (review row R5-3, ``doc/unit_cell.rst``). So the latch does not wait
+for MN1, as the plan wants. What keeps a new code off the switch until the
+plate has fallen is the path after the latch: MODE2 still passes LSM and two
+inverters, and the reviewer's runs put MB at least 0.34 ns after the plate's
+fall at ss and ff. The MODE and EN timing sweep finds two plate crossings in
+every switching cycle of every placement at both corners. This is a timing
+margin, not an interlock; the hold proposed in review row R5-1 would make it
+one.
+
+A code that arrives during a low phase waits in the first latch and passes
+the second latch at the end of the next low phase. A disabled cell keeps its
+pull-down asserted, and its second latch still opens only around the end of
+a low phase, so an EN that rises during a high phase gives a full first pulse
+one cycle later (``en_with_mode`` of the sweep) rather than a short one at
+once.
 
 An idle carrier parks CLK low, so the first latch holds the last code. The
 static bench therefore loads a code with one high phase and then the 2 ns low
 phase before the 10 ns high phase in which ivdd_high is taken.
 
-The switching and stress stimulus gains an EN rise during a high phase, with
-MODE changing at the same time, and a MODE change 20 ps before the second latch
-closes.
+The MODE and EN timing sweep (``craftdrive sweep``) places an EN rise during
+a high phase with MODE changing at the same time, a MODE change 20 ps before
+the second latch closes and one 20 ps before the first latch closes (review
+row R5-8), beside the placements around the CLK edges. The stress stimulus
+is to take the same cases.
 
 Load of the stress bench
 ------------------------

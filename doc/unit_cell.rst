@@ -1,0 +1,341 @@
+The unit cell
+=============
+
+``scpa_unit`` is the whole cell of the plan: the two EN/MODE latches, the
+decoder and non-overlap generator on 1.8 V devices at DVDD, four level
+shifters, the tapered g5v0d10v5 chains and ``scpa_switch`` as a subcell. Its
+drive path as built, and where it departs from the plan, is in
+``doc/plan_changes.rst``; its layout is in ``doc/cells.rst``. Every width
+comes from the analytic first cut of ``craftdrive size`` (``sizing/scpa_unit.tcl``).
+The sizing sweeps and the refinement come later, so this page records what
+the first cut does after extraction, not a finished design.
+
+Benches
+-------
+
+``benches/switching_unit.sp`` (``craftdrive benches``) loads the cell with the
+extracted ``scpa_cap_100f`` cell and 8 fF, top plate at VSS, at a 400 MHz
+carrier with ideal 50 ps edges on CLK, EN and MODE. The eight cycles are idle,
+idle with EN rising 0.4 ns into the high phase of cycle 1, two VDD-mode
+cycles, three VDD2-mode cycles (MODE rises 0.4 ns into cycle 3) and one
+VDD-mode cycle (MODE falls 0.4 ns into cycle 6). The second latch passes a new
+code in the next low phase, so each code takes effect one cycle after it is
+applied. Every threshold is a fraction of a supply level measured in the run.
+
+* rise and fall: 10-90 % of the mode's supply on the last high phase of each
+  mode (cycles 3 and 6);
+* delays from CLK at VDD/2 to the plate at half its supply, and skew_rise and
+  skew_fall as their differences between the two modes;
+* gap: at both edges of each of the six switching cycles, from GN1 to GP1 in
+  VDD2 mode and from GN1 to GP3 in VDD mode, each at half its swing;
+* energy_vdd2 over cycle 5 and energy_vdd over cycle 2, from one CLK rising
+  edge to the next, from VDD, DVDD and VDD2 together;
+* backflow: the positive part of the current into VDD, integrated from the
+  plate's fall at the end of the last VDD-mode pulse before VDD2 mode to the
+  plate's rise at the first VDD-mode pulse after it, in windows split at the
+  CLK rising edges (both mode changes and each VDD2-mode cycle).
+
+Each window opens 0.3 ns after a CLK edge and spans a whole period, so an
+edge that comes up to 2.5 ns after CLK is still measured; the extracted cell
+takes 1.3 to 2.1 ns from CLK to the plate (below).
+
+Switching figures after extraction
+----------------------------------
+
+Run: ``taskset -c 0,1 signoff run signoff/scpa_cells.toml`` at commit
+ff048ce, ending SIGNOFF OPEN after 25 min 58 s while the timing sweep ran
+on four other cores, with 45 ngspice runs (the
+switching bench at three corners and in 30 mismatch samples at tt, and the
+bare-switch, array and capacitor benches at three corners). The figures come
+from its ``spec/values.csv`` and the switching runs' logs. DRC, LVS, extraction
+and LEF pass for ``scpa_unit``: 276.63 by 43.54 um, 12044 um2, with 1472 fF
+and 11082 resistors of wiring.
+
+=====================  =======  =======  =======  ==========  =====
+Figure                 tt       ss       ff       Limit       Unit
+=====================  =======  =======  =======  ==========  =====
+rise_vdd               213.3    262.2    175.1    200         ps
+fall_vdd               158.1    206.4    128.2    200         ps
+rise_vdd2              197.5    255.2    158.9    200         ps
+fall_vdd2              195.5    255.5    161.3    200         ps
+delay_rise_vdd         1662     2067     1390                 ps
+delay_rise_vdd2        1616     1992     1308                 ps
+delay_fall_vdd         1454     1710     1270                 ps
+delay_fall_vdd2        1473     1733     1284                 ps
+skew_rise              46.0     74.7     81.6     40          ps
+skew_fall              18.8     23.0     14.3     40          ps
+gap, least             166.1    207.2    151.3    30 to 120   ps
+gap, greatest          349.6    550.5    285.2    30 to 120   ps
+energy_vdd2            14.99    16.58    14.99    2.2         pJ
+energy_vdd             16.92    14.86    18.95                pJ
+backflow_1             78.6     71.4     79.3     10          fC
+backflow_2             12.6     18.3     13.2     10          fC
+backflow_3             328.1    360.0    310.6    10          fC
+=====================  =======  =======  =======  ==========  =====
+
+backflow_1 runs from the change to VDD2 mode through cycle 4, backflow_2 over
+cycle 5, and backflow_3 from cycle 6 through the change back to VDD mode.
+
+Over the 30 mismatch samples at tt, skew_rise is 41.6 to 48.6 ps, skew_fall
+18.3 to 19.5 ps and the gaps 158.7 to 358.9 ps. The two greatest gaps at
+every corner are on the rising edges of the first cycle after each mode
+change, gap_rise_4 (VDD2 mode) and gap_rise_7 (VDD mode): 349.6 and 336.0 ps
+at tt, 550.5 and 482.3 ps at ss, 236.5 and 285.2 ps at ff. The other gaps
+are 195 to 343 ps on rising edges and 151 to 300 ps on falling edges.
+
+Only skew_fall and its mismatch row are met.
+
+Run time
+--------
+
+One switching run on the extracted cell is over the project's 25 s budget at
+one thread by more than three times, and the stimulus is already as short as
+its measures allow (the eight cycles above; the run stops 0.1 ns after the
+last measuring window closes).
+
+Run: the tt deck and netlist of the sign-off at commit ff048ce
+(``build/signoff/scpa_cells/spec/switching_unit/tt``), copied and run alone
+with ``taskset -c 7 ngspice -b run.sp`` while four other single-thread jobs
+ran on other cores: 89.4 s wall, 87.5 s of it user time. A second run of the
+same deck with ``.options acct`` and ``rusage all`` took 81.6 s and split as:
+
+==================================  =========
+Part                                Seconds
+==================================  =========
+netlist loading                     3.2
+subcircuit and parameter expansion  10.7
+netlist parsing                     4.0
+transient (1257 time points,        64.4
+4526 iterations)
+of which matrix factoring           38.5
+of which matrix loading             19.0
+==================================  =========
+
+So about 18 s go to reading the 500 devices with the kit's models before any
+time step, and the transient costs about 8.5 ms of factoring an iteration.
+The extracted cell holds 11082 resistors and 3470 capacitors; 7108 of the
+resistors (64 %) lie inside VSS, VDD2 and DVDD, and 2959 are above 100 kohm.
+The way down is a smaller extracted network, above all on the supply nets
+(fewer tap contacts and wider, straighter rails), which belongs to the layout
+refinement. The row stands on ``signoff/pending`` (``craftdrive:budget:switching_run``).
+
+Time step
+~~~~~~~~~
+
+The switching deck's largest time step was 100 ps. Run at ss on the
+extracted netlist of a sign-off run of the tree just before commit ff048ce,
+whose layout differs from ff048ce's only in the labels of E1 and E2, with
+``tran 20p 21.65n 0 STEP``, the plate edges and gaps move with the step:
+
+==========  ========  ========  =========  =========  =========  =========
+Step        rise_vdd  fall_vdd  rise_vdd2  fall_vdd2  skew_rise  worst gap
+==========  ========  ========  =========  =========  =========  =========
+100 ps      268.0     222.1     274.0      277.5      71.1       567.0
+50 ps       266.2     218.0     265.2      267.7      70.0       568.0
+20 ps       262.2     206.4     255.2      255.6      74.6       550.4
+10 ps       262.3     205.5     253.8      254.1      75.0       546.7
+==========  ========  ========  =========  =========  =========  =========
+
+(ps.) The 20 ps step reads within 3 ps of the 10 ps step on every edge and
+within 4 ps on the worst gap, where 100 ps read up to 23 ps slow. The unit
+cell's decks (switching, energy and sweep) now take a 20 ps largest step,
+which costs about 1.5 times the run time of the 100 ps step (review row
+R5-9).
+
+Energy by block
+---------------
+
+``benches/energy_unit.sp`` (``craftdrive energy sizing/scpa_unit.tcl -corner
+C``) runs the switching stimulus on a schematic copy of the cell,
+``scpa_unit_split``, in which each block draws DVDD and VDD2 from a source of
+its own: the logic (latches, decoder, non-overlap generator), the four level
+shifters, the mode buffers and well-switch gates, the pull-down chain, the
+VDD2-mode pull-up chain (``up``), the VDD-mode chain to MP3's gate stage
+(``vdd``) and the switch. It prints each share over the steady VDD2-mode
+cycle (5) and VDD-mode cycle (2). It is a diagnostic deck on the schematic,
+without wiring, so its totals are below the extracted energy_vdd2.
+
+Run: ``craftdrive energy sizing/scpa_unit.tcl -corner C`` for tt, ss and ff
+at commit ff048ce (20 ps largest step). Energy in pJ over one carrier cycle;
+rows under 0.005 pJ at every corner are left out.
+
+=====================================  ======  ======  ======
+VDD2-mode cycle (5)                    tt      ss      ff
+=====================================  ======  ======  ======
+DVDD, logic                            1.31    1.35    1.28
+VDD2, level shifters                   2.15    2.17    2.22
+VDD2, pull-down chain                  1.57    1.57    1.61
+VDD2, VDD2-mode pull-up chain          2.48    2.47    2.54
+VDD2, switch                           2.53    2.72    2.37
+of which the load, C VDD2 squared      1.18    1.32    1.04
+VDD2, VDD-mode chain (DR-10)           -0.001  0.004   0.000
+Total (total_vdd2)                     10.04   10.27   10.03
+=====================================  ======  ======  ======
+
+VDD, the mode buffers and the chains' DVDD shares stay under 0.002 pJ in the
+VDD2-mode cycle at every corner.
+
+=====================================  ======  ======  ======
+VDD-mode cycle (2)                     tt      ss      ff
+=====================================  ======  ======  ======
+VDD (switch only)                      0.75    0.81    0.69
+DVDD, logic                            1.61    1.65    1.59
+DVDD, VDD-mode chain and MP3's stage   2.22    1.83    2.89
+VDD2, level shifters                   3.36    3.36    3.52
+VDD2, pull-down chain                  1.54    1.54    1.61
+VDD2, VDD-mode chain                   4.09    4.02    4.01
+Total (total_vdd)                      13.58   13.21   14.31
+=====================================  ======  ======  ======
+
+The load's share is the charge that the plate and its 8 fF take from VDD2
+times VDD2. ``tests/energy.test`` runs the energy deck, the switching deck and
+the capacitor bench on the schematic at tt and checks that total_vdd2 equals
+the switching deck's energy_vdd2 within 5 % (10.037 against 10.029 pJ) and
+total_vdd its energy_vdd (13.584 pJ both), and that the load's share is
+within 5 % of C VDD2 squared with C from the capacitor bench plus 8 fF
+(1.179 against 1.170 pJ, with 99.4 fF from the bench). These figures are from
+``tclsh tests/all.tcl`` on the tree of commit ff048ce; CI runs the test again.
+The extracted cell takes 15.0 to 16.6 pJ in the same cycle (above), 5.0 to
+6.3 pJ more than the schematic at each corner: the drawn wiring, which the
+schematic copy does not carry.
+
+MODE and EN timing sweep
+------------------------
+
+``craftdrive sweep`` runs the switching stimulus with MODE moved, on an
+extracted netlist and a corner header, one deck a placement in its own
+folder. The reference placement is the switching bench's own stimulus;
+it also measures GN1's fall, the pull-up gate's fall and the closing of both
+latch enables (E2 and E1), from which ``in_gap``, ``before_close`` and
+``before_first_close`` are placed. The other placements put MODE's ramp at
+CLK's fall plus 0, 100, 200 and 400 ps, 200 and 50 ps before CLK rises, a
+quarter period into the high phase (``mid_high``), in the middle of the
+rising-edge gap, 20 ps before the second latch closes, 20 ps before the
+first latch closes (added after review row R5-8), and with EN rising
+together with MODE in the high phase of cycle 3 (``en_with_mode``). Each
+deck runs one carrier cycle past the switching bench, so that a code taken a
+cycle late still lands in a counted window. Each cycle is counted from 1 ns
+after its CLK rise over one period, against half of VDD: the number of plate
+crossings, and the charge into VDD (the positive part of the current).
+
+Run: ``craftdrive sweep sizing/scpa_unit.tcl -netlist CELLS -corner C
+-header HEADER`` at commit ff048ce, with CELLS the extracted ``scpa_unit``
+and ``scpa_cap_100f`` of that commit's sign-off run and HEADER the corner's
+model lines from the same run. The MODE columns give where MODE's ramp
+starts, in ns after CLK starts to rise in cycles 3 and 6; the last column is
+each run's wall time, with the sign-off run on two other cores.
+
+::
+
+   scpa_unit MODE and EN timing sweep at ss, times in ns after the CLK rise of the cycle
+   reference cycle 3: GN1 falls at 1.526, GP3 at 1.836, gap middle 1.681, E2 falls at 0.144, E1 at 1.526
+   reference cycle 6: GN1 falls at 1.503, GP1 at 1.846, gap middle 1.675, E2 falls at 0.146, E1 at 1.525
+                         MODE    MODE  crossings by cycle  backflow by cycle (fC)                                              run
+   placement          cycle 3 cycle 6  0 1 2 3 4 5 6 7 8        0      1      2      3      4      5      6      7      8      (s)
+   reference            0.400   0.400  0 0 2 2 2 2 2 2 2     0.67   0.88 166.44 175.06  73.34  11.26  11.43 457.88 176.02    100.4
+   after_fall_0         1.250   1.250  0 0 2 2 2 2 2 2 2     0.67   0.88 166.42 174.97  73.28  11.25  11.49 456.36 176.02     92.8
+   after_fall_100       1.350   1.350  0 0 2 2 2 2 2 2 2     0.67   0.88 166.42 174.93  73.23  11.25  11.45 455.83 176.02    101.3
+   after_fall_200       1.450   1.450  0 0 2 2 2 2 2 2 2     0.67   0.88 166.42 174.66  73.30  11.25  11.26  11.43 457.73    108.7
+   after_fall_400       1.650   1.650  0 0 2 2 2 2 2 2 2     0.67   0.88 166.42 175.73 175.04  73.35  11.29  11.43 457.78    111.8
+   before_rise_200      2.300   2.300  0 0 2 2 2 2 2 2 2     0.67   0.88 166.42 175.89 175.26  73.38  11.28  11.44 457.77    104.9
+   before_rise_50       2.450   2.450  0 0 2 2 2 2 2 2 2     0.67   0.88 166.42 176.39 175.63  73.38  11.31  11.45 457.77    106.9
+   mid_high             0.625   0.625  0 0 2 2 2 2 2 2 2     0.67   0.88 166.28 175.15  73.35  11.22  11.43 457.91 176.02     90.5
+   in_gap               1.656   1.650  0 0 2 2 2 2 2 2 2     0.67   0.88 166.42 175.56 175.02  73.38  11.29  11.43 457.78     88.7
+   before_close         0.099   0.101  0 0 2 2 2 2 2 2 2     0.67   0.88 164.82 175.52  73.35  11.29  11.44 457.87 176.02     85.6
+   before_first_close   1.481   1.480  0 0 2 2 2 2 2 2 2     0.67   0.88 166.42 174.50  73.29  11.25  11.28  11.43 458.07     98.3
+   en_with_mode         0.625   0.625  0 0 0 0 2 2 2 2 2     0.60   0.60   0.82  11.74  59.02  11.24  11.45 435.52 176.01    102.1
+   worst cycle 2 crossings (reference cycle 2), largest backflow 458.07 fC (before_first_close cycle 8)
+
+   scpa_unit MODE and EN timing sweep at ff, times in ns after the CLK rise of the cycle
+   reference cycle 3: GN1 falls at 1.024, GP3 at 1.219, gap middle 1.121, E2 falls at 0.108, E1 at 1.471
+   reference cycle 6: GN1 falls at 1.005, GP1 at 1.218, gap middle 1.112, E2 falls at 0.109, E1 at 1.471
+                         MODE    MODE  crossings by cycle  backflow by cycle (fC)                                              run
+   placement          cycle 3 cycle 6  0 1 2 3 4 5 6 7 8        0      1      2      3      4      5      6      7      8      (s)
+   reference            0.400   0.400  0 0 2 2 2 2 2 2 2     0.85   2.10 199.12 240.96  21.67  13.37 262.92 240.23 199.07    100.5
+   after_fall_0         1.250   1.250  0 0 2 2 2 2 2 2 2     0.85   2.10 199.01 242.06  21.73  13.34 260.68 242.20 199.07     96.5
+   after_fall_100       1.350   1.350  0 0 2 2 2 2 2 2 2     0.85   2.10 199.01 240.88  21.70  13.34 259.10 243.76 199.07    105.9
+   after_fall_200       1.450   1.450  0 0 2 2 2 2 2 2 2     0.85   2.10 199.01 199.15 241.68  21.67  13.16 262.71 240.39    112.7
+   after_fall_400       1.650   1.650  0 0 2 2 2 2 2 2 2     0.85   2.10 199.01 198.75 241.68  21.67  13.34 262.70 240.38    116.1
+   before_rise_200      2.300   2.300  0 0 2 2 2 2 2 2 2     0.85   2.10 199.01 198.00 241.70  21.67  13.28 262.71 240.39    108.3
+   before_rise_50       2.450   2.450  0 0 2 2 2 2 2 2 2     0.85   2.10 199.01 198.87 241.34  21.67  13.17 263.00 240.24    107.3
+   mid_high             0.625   0.625  0 0 2 2 2 2 2 2 2     0.85   2.10 199.07 241.60  21.67  13.33 263.00 240.22 199.07     94.7
+   in_gap               1.096   1.087  0 0 2 2 2 2 2 2 2     0.85   2.10 199.01 241.43  21.67  13.34 263.54 239.63 199.07     88.9
+   before_close         0.063   0.064  0 0 2 2 2 2 2 2 2     0.85   2.10 198.35 241.34  21.67  13.21 262.99 240.24 199.07     89.0
+   before_first_close   1.426   1.426  0 0 2 2 2 2 2 2 2     0.85   2.10 199.01 241.63  21.66  13.34  13.19 262.94 240.26    103.7
+   en_with_mode         0.625   0.625  0 0 0 0 2 2 2 2 2     0.75   0.75   1.07  48.00  23.95  13.34 261.37 237.36 199.07    105.2
+   worst cycle 2 crossings (reference cycle 2), largest backflow 263.54 fC (in_gap cycle 6)
+
+What the sweep shows:
+
+* Every switching cycle of every placement crosses half of VDD exactly
+  twice and every idle cycle not at all, at both corners: no placement gives
+  a glitch, a runt or a lost pulse.
+* A MODE edge in the high phase (the reference, ``mid_high``,
+  ``before_close``) is taken at the next low phase. Up to 100 ps after CLK
+  falls both edges of MODE are still taken at both corners. At 200 ps the
+  rising edge is still taken at ss but not at ff, and the falling edge waits
+  a cycle at both; 20 ps before the first latch closes the rising edge is
+  taken and the falling one waits, at both corners. From 400 ps after the
+  fall to the next rise (``after_fall_400``, ``before_rise_200``,
+  ``before_rise_50``) both edges wait a cycle; ``in_gap`` waits at ss and is
+  taken at ff, where the gap ends before CLK falls.
+* The charge into VDD does not depend on where MODE moves: 73 fC (ss) and
+  22 fC (ff) in the first VDD2-mode cycle, 11.2 to 13.4 fC in every steady
+  VDD2-mode cycle, and 436 to 458 fC (ss) and 259 to 264 fC (ff) in the
+  cycle that returns to VDD mode. The 10 fC row is missed in every VDD2-mode
+  cycle.
+* ``en_with_mode`` sends 12 fC (ss) and 48 fC (ff) into VDD in cycle 3,
+  while the cell is still disabled, as W and GN3 change under a plate held
+  at ground.
+* The VDD-mode cycles take 165 to 176 fC (ss) and 198 to 244 fC (ff) of
+  positive current into VDD each. The switching bench leaves them out of
+  backflow.
+
+What the figures say
+--------------------
+
+The first cut, drawn, meets only the falling-edge skew. In order of what it
+would take to fix:
+
+* Latency. CLK to the plate takes 1.3 to 2.1 ns, more than the 1.25 ns half
+  period. At ss the second latch is open only while the plate is high
+  (review row R5-3), so the safety of a mode change rests on the mode
+  signals reaching the switch after the plate has fallen, which the sweep
+  and the reviewer's runs show with at least 0.34 ns to spare, and not on
+  MN1 holding the plate when the latch opens.
+* Edges. The bare switch with ideal 50 ps gate ramps gives rise_vdd 201 ps
+  and rise_vdd2 191 ps at ss (``doc/switch_characterisation.rst``), at the
+  limit already. In the drawn cell every edge at ss is 56 to 64 ps slower.
+* Gap. The NAND-pair non-overlap generator alone gives about 200 to 270 ps
+  between PDN and PU after extraction (review row R5-5), so no gap is under
+  151 ps. The first rising edge after each mode change is worse still,
+  because the mode change is still in flight (review rows R5-1, R5-2).
+* Skew. The VDD-mode rise is the later one at every corner, by 46 to 82 ps,
+  so the offset in the VDD2 branch (the third NMOS of the select NAND) is
+  too small by that much. The falling edges are within 23 ps.
+* Energy. The extracted cell takes 15.0 to 16.6 pJ per VDD2-mode cycle
+  against 2.2 pJ. On the schematic the switch alone takes 2.5 pJ, of which
+  the load is 1.2 pJ, and the four blocks of the drive path take 7.5 pJ,
+  the level shifters 2.2 pJ of it; the extracted wiring adds 5.0 to
+  6.3 pJ. This is review
+  rows DR-1 and R4-10 on the drawn cell.
+* Backflow. The charge into VDD at the change back to VDD mode, 310 to
+  360 fC in the switching bench, has two parts (review row R5-4): MN3's
+  gate swing from DVDD to VDD2, which sends 210 to 230 fC into VDD through
+  its own channel and takes it back at the next change to VDD2 mode, and
+  node X, which sits at 2.05 to 2.40 V in the steady VDD2-mode cycles
+  rather than at or below VDD as the plan assumed. A probe run of the
+  sweep's reference deck at ss on the netlist of the step study (100 ps
+  step), with X, W and GN3 saved, shows X there and GN3 rising 0.49 ns before W falls in the
+  cycle that returns to VDD mode (425 fC into VDD in that cycle).
+  Holding MN3 on in VDD2 mode would remove both parts, at the cost of
+  MP3's off-state leakage into VDD; it changes the plan and is left to the
+  forward-bias and energy work.
+* VDD-mode charge. The same probe run shows VDD giving 759 to 772 fC and
+  taking back 164 to 177 fC in each VDD-mode cycle at ss, while the plate
+  swings from -0.32 to 2.0 V. The plate's 128 fF at ss (with its wiring)
+  needs about 250 fC to go from -0.32 V to VDD; the rest is not yet
+  accounted for. The energy study takes it up.
+
+The run time of the switching bench is the other open point for the next
+issues: every sizing sweep on the extracted cell pays about 90 s a run.

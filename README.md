@@ -46,7 +46,7 @@ The PDK is sky130A under `$PDK_ROOT` (`/opt/pdk` when unset).
 | `craftdrive benches sizing/scpa_unit.tcl` | Writes the testbenches: `switching_unit`, the energy deck `energy_unit`, and the bare-switch and capacitor benches |
 | `craftdrive layout sizing/scpa_unit.tcl -nets cells/scpa_unit.nets` | Runs Magic, draws the cells with the probed nets labelled, and writes their GDS and LEF under `build/` |
 | `craftdrive energy sizing/scpa_unit.tcl -corner tt` | Runs the energy deck on the schematic at one corner and prints each block's share |
-| `craftdrive sweep sizing/scpa_unit.tcl ...` | The MODE and EN timing sweep on an extracted netlist (`doc/unit_cell.rst`) |
+| `craftdrive sweep sizing/scpa_unit.tcl -netlist CELLS -corner ss -header HEADER` | The MODE and EN timing sweep on an extracted netlist (CELLS) with a corner's model lines (HEADER), one run a placement; `-placements` picks some (`doc/unit_cell.rst`) |
 
 The size, netlist, benches, layout and energy commands take `-out` to write somewhere else.
 
