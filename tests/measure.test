@@ -60,6 +60,18 @@ test measure-fall-1 {90-10 % fall of an ideal RC is RC ln 9} -body {
     within [dict get $figures edge] [expr {$rc * log(9) * 1e12}] 0.01
 } -result ok
 
+test measure-rise-1b {edges of 203.2 ps and 196.7 ps read either side of the 200 ps row} -body {
+    set control [level supply_level SUP 0 2e-9]
+    foreach node {SLOW QUICK} {
+        set name [string tolower $node]
+        append control [rise ${name}_rise $node supply_level 0 1e-9]
+        append control [fall ${name}_fall $node supply_level 1e-9 2e-9]
+    }
+    set figures [simulate rise_1b measure_limits.sp 2n $control]
+    list [within [dict get $figures slow_rise] 203.2 0.005] [within [dict get $figures quick_rise] 196.7 0.005] \
+        [within [dict get $figures slow_fall] 203.2 0.005] [within [dict get $figures quick_fall] 196.7 0.005]
+} -result {ok ok ok ok}
+
 test measure-rise-2 {a rise asked for where only a fall happens fails} -body {
     simulate rise_2 measure_rc.sp 2n "[level supply_level SUP 0 2e-9][rise edge OUT supply_level 1e-9 2e-9]"
 } -returnCodes error -match glob -result {*ngspice reported an error*}
@@ -109,6 +121,14 @@ test measure-energy-1 {a source charging 100 fF to 3.3 V delivers C V^2} -body {
     set figures [simulate energy_1 measure_energy.sp 4n [energy delivered {vvdd2 VDD2} 0 2e-9]]
     within [dict get $figures delivered] [expr {100e-15 * 3.3 ** 2 * 1e12}] 0.01
 } -result ok
+
+test measure-energy-1b {2.232 pJ and 2.167 pJ read either side of the 2.2 pJ row} -body {
+    set control [energy big {vbig BIG} 0 2e-9]
+    append control [energy small {vsmall SMALL} 0 2e-9]
+    set figures [simulate energy_1b measure_limits.sp 2n $control]
+    list [within [dict get $figures big] 2.232 0.005] [within [dict get $figures small] 2.167 0.005] \
+        [expr {[dict get $figures big] > 2.2 && [dict get $figures small] < 2.2}]
+} -result {ok ok 1}
 
 test measure-energy-2 {the energy delivered is twice the energy stored} -body {
     set control [energy delivered {vvdd2 VDD2} 0 2e-9]
@@ -413,6 +433,19 @@ test measure-skew-1 {delays of 80 and 100 ps are 20 ps apart in both orders} -bo
         [expr {[dict get $figures early_late] == [dict get $figures late_early]}]
 } -result {ok 1}
 
+# OFF and ON ramp over 50 ps, so each 0.01 of the supply is 0.5 ps of ramp
+test measure-skew-1b {41 ps and 39 ps of skew, just over and just under the 40 ps row, in both orders} -body {
+    set control [delay middle OFF 0.5*sup_level fall ON 0.5*sup_level rise 0.5e-9 2e-9]
+    append control [delay over OFF 0.91*sup_level fall ON 0.91*sup_level rise 0.5e-9 2e-9]
+    append control [delay under OFF 0.89*sup_level fall ON 0.89*sup_level rise 0.5e-9 2e-9]
+    append control [skew over_first over middle]
+    append control [skew over_last middle over]
+    append control [skew under_first under middle]
+    set figures [ramps skew_1b 80 $control]
+    list [near [dict get $figures over_first] 41 0.5] [near [dict get $figures over_last] 41 0.5] \
+        [near [dict get $figures under_first] 39 0.5]
+} -result {ok ok ok}
+
 test measure-skew-2 {a skew with one delay missing fails} -body {
     set control [delay early OFF 0.5*sup_level fall ON 0.5*sup_level rise 0.5e-9 2e-9]
     append control [skew spread early late]
@@ -438,6 +471,13 @@ test measure-backflow-1 {100 uA pushed into a source for 100 ps is 10 fC} -body 
     set figures [simulate backflow_1 measure_backflow.sp 1n [backflow back vin 0 1e-9]]
     within [dict get $figures back] 10.0 0.01
 } -result ok
+
+test measure-backflow-1b {10.1 fC and 9.9 fC, just over and just under the 10 fC row} -body {
+    set figures [simulate backflow_1b measure_backflow.sp 1n \
+        "[backflow over vover 0 1e-9][backflow under vunder 0 1e-9]"]
+    list [within [dict get $figures over] 10.1 0.002] [within [dict get $figures under] 9.9 0.002] \
+        [expr {[dict get $figures over] > 10 && [dict get $figures under] < 10}]
+} -result {ok ok 1}
 
 test measure-backflow-2 {a source that only delivers reads 0} -body {
     set figures [simulate backflow_2 measure_backflow.sp 1n [backflow back vout 0 1e-9]]
