@@ -129,9 +129,11 @@ First review
      - CI starts from committed sizing records. One run is budgeted at 25 s,
        signoff run at 45 min and .ci/run at 55 min on 2 cores.
      - ``signoff run`` and ``.ci/run`` timed under ``taskset -c 0,1`` for each
-       closing note, with the run count from the report. The unit cell's
+       closing note, with the run count from the report: at commit ff048ce
+       the sign-off made 45 ngspice runs in 25 min 58 s. The unit cell's
        switching run on its extracted netlist is timed in
-       ``doc/unit_cell.rst``.
+       ``doc/unit_cell.rst``: about 89 s against the 25 s budget, on
+       ``signoff/pending``.
    * - DR-12
      - EN low does not act while CLK is parked high.
      - minor

@@ -19,8 +19,8 @@ carrier with ideal 50 ps edges on CLK, EN and MODE. The eight cycles are idle,
 idle with EN rising 0.4 ns into the high phase of cycle 1, two VDD-mode
 cycles, three VDD2-mode cycles (MODE rises 0.4 ns into cycle 3) and one
 VDD-mode cycle (MODE falls 0.4 ns into cycle 6). The second latch passes a new
-code in the next low phase, so each code takes effect one cycle after it is
-applied. Every threshold is a fraction of a supply level measured in the run.
+code at the end of the next low phase, so each code takes effect one cycle
+after it is applied. Every threshold is a fraction of a supply level measured in the run.
 
 * rise and fall: 10-90 % of the mode's supply on the last high phase of each
   mode (cycles 3 and 6);
@@ -35,8 +35,8 @@ applied. Every threshold is a fraction of a supply level measured in the run.
   plate's rise at the first VDD-mode pulse after it, in windows split at the
   CLK rising edges (both mode changes and each VDD2-mode cycle).
 
-Each window opens 0.3 ns after a CLK edge and spans a whole period, so an
-edge that comes up to 2.5 ns after CLK is still measured; the extracted cell
+Each edge window opens 0.3 ns after a CLK edge and spans a whole period, so
+an edge that comes 0.3 to 2.8 ns after CLK is measured; the extracted cell
 takes 1.3 to 2.1 ns from CLK to the plate (below).
 
 Switching figures after extraction
