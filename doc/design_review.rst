@@ -132,8 +132,8 @@ First review
        closing note, with the run count from the report: at commit ff048ce
        the sign-off made 45 ngspice runs in 25 min 58 s. The unit cell's
        switching run on its extracted netlist is timed in
-       ``doc/unit_cell.rst``: about 89 s against the 25 s budget, on
-       ``signoff/pending``.
+       ``doc/unit_cell.rst``: about 89 s against the 25 s budget, written
+       in the sizing row of ``signoff/pending``.
    * - DR-12
      - EN low does not act while CLK is parked high.
      - minor
@@ -250,8 +250,8 @@ RV-1 to RV-5. They are kept here with what covers them in the drawn cell.
      - The run-time budget may not hold for the whole cell.
      - One switching run on the extracted unit cell, timed at one thread,
        and the sign-off time on two cores, in ``doc/unit_cell.rst``. The
-       run takes about 89 s against 25 s and stands on
-       ``signoff/pending``.
+       run takes about 89 s against 25 s; the miss is written in the
+       sizing row of ``signoff/pending``.
 
 Review of the changed plan
 --------------------------

@@ -117,7 +117,9 @@ The extracted cell holds 11082 resistors and 3470 capacitors; 7108 of the
 resistors (64 %) lie inside VSS, VDD2 and DVDD, and 2959 are above 100 kohm.
 The way down is a smaller extracted network, above all on the supply nets
 (fewer tap contacts and wider, straighter rails), which belongs to the layout
-refinement. The row stands on ``signoff/pending`` (``craftdrive:budget:switching_run``).
+refinement. The locked pending list admits no key of its own for a time
+budget, so the miss is written in the reason of the sizing row
+(``craftdrive:sizing:sweeps``), whose sweeps pay this time at every point.
 
 Time step
 ~~~~~~~~~
