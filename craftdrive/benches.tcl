@@ -34,6 +34,9 @@ namespace eval craftdrive::benches {
     variable switching_modes {idle idle vdd vdd vdd2 vdd2 vdd2 vdd}
     variable switching_inputs {EN {1 1} MODE {3 1 6 0}}
 
+    # EN and MODE move this long after CLK starts to rise
+    variable input_delay 0.4e-9
+
     # Largest time step of the unit cell's decks, in ps. On the extracted
     # cell at ss, a 100 ps step read rise_vdd2 at 274 ps and a 50 ps step at
     # 265 ps, where 20 ps and 10 ps steps read 255 and 254 ps (review row
@@ -47,13 +50,11 @@ proc craftdrive::benches::switching {record source} {
     variable switching_modes
     variable switching_inputs
     variable unit_step
-    if {![dict exists $record load]} {
-        error "$source: sizing record has no load"
-    }
+    variable input_delay
+    variable ramp
+    set load [load_of $record $source]
     set request [dict get $record request]
     set period [expr {1e-6 / [dict get $request carrier_MHz]}]
-    set half [expr {$period / 2}]
-    set edge 50e-12
     set stop [switching_stop $period]
 
     set lines [header $record $source "switching testbench of the unit cell"]
@@ -64,23 +65,18 @@ proc craftdrive::benches::switching {record source} {
         "vvss VSS 0 0" \
         "" \
         "xunit [join $craftdrive::drive::ports] scpa_unit" \
-        "xcap VSS PLATE [dict get $record load]" \
+        "xcap VSS PLATE $load" \
         "cwire PLATE VSS [number [dict get $request wiring_fF]]f" \
         "" \
-        "* Carrier and code inputs, ideal with [picoseconds $edge] ps edges" \
-        "vclk CLK 0 pulse(0 {vdd} 0 [picoseconds $edge]p [picoseconds $edge]p [picoseconds [expr {$half - $edge}]]p [picoseconds $period]p)"
+        "* Carrier and code inputs, ideal with [picoseconds $ramp] ps edges" \
+        [clock_source $period]
     foreach {input changes} $switching_inputs {
         set ramps {}
-        set level 0
         foreach {cycle value} $changes {
-            # Inputs move 0.4 ns into a high phase
-            set at [expr {$cycle * $period + 0.4e-9}]
-            lappend ramps $at [expr {$value ? "vdd" : 0}]
+            lappend ramps [expr {$cycle * $period + $input_delay}] [expr {$value ? "vdd" : 0}]
         }
         lappend lines [pwl v[string tolower $input] $input 0 $ramps]
     }
-    # A step of at most 100 ps between edges keeps one extracted run within
-    # its time budget; ngspice still cuts the step on every edge.
     lappend lines "" ".control" "tran 20p [seconds $stop] 0 ${unit_step}p"
     lappend lines [switching_measures $period] ".endc" "" ".end"
     return [join $lines \n]\n
@@ -217,6 +213,21 @@ proc craftdrive::benches::energy_run {record_path corner outdir} {
         [file join $outdir $corner] -expect {total_vdd total_vdd2 load_vdd2}]
 }
 
+# Load cell of a sizing record, or an error naming the record
+proc craftdrive::benches::load_of {record source} {
+    if {![dict exists $record load]} {
+        error "$source: sizing record has no load"
+    }
+    return [dict get $record load]
+}
+
+# CLK of the unit cell's decks: high from 0 for half a period, ideal ramps
+proc craftdrive::benches::clock_source {period} {
+    variable ramp
+    set half [expr {$period / 2}]
+    return "vclk CLK 0 pulse(0 {vdd} 0 [picoseconds $ramp]p [picoseconds $ramp]p [picoseconds [expr {$half - $ramp}]]p [picoseconds $period]p)"
+}
+
 proc craftdrive::benches::switching_stop {period} {
     variable switching_modes
     return [expr {([llength $switching_modes] + 0.5) * $period + 0.4e-9}]
@@ -230,10 +241,10 @@ proc craftdrive::benches::energy {record source} {
     variable switching_modes
     variable switching_inputs
     variable unit_step
+    variable input_delay
+    set load [load_of $record $source]
     set request [dict get $record request]
     set period [expr {1e-6 / [dict get $request carrier_MHz]}]
-    set half [expr {$period / 2}]
-    set edge 50e-12
     set stop [switching_stop $period]
 
     set lines [header $record $source "energy of the unit cell by block and supply (schematic)"]
@@ -247,13 +258,13 @@ proc craftdrive::benches::energy {record source} {
     }
     lappend lines "" "xunit CLK EN MODE PLATE VDD VSS [join [craftdrive::netlist::split_supplies]] scpa_unit_split" \
         "vload PLATE LOAD 0" \
-        "xcap VSS LOAD [dict get $record load]" \
+        "xcap VSS LOAD $load" \
         "cwire LOAD VSS [number [dict get $request wiring_fF]]f" "" \
-        "vclk CLK 0 pulse(0 {vdd} 0 [picoseconds $edge]p [picoseconds $edge]p [picoseconds [expr {$half - $edge}]]p [picoseconds $period]p)"
+        [clock_source $period]
     foreach {input changes} $switching_inputs {
         set ramps {}
         foreach {cycle value} $changes {
-            lappend ramps [expr {$cycle * $period + 0.4e-9}] [expr {$value ? "vdd" : 0}]
+            lappend ramps [expr {$cycle * $period + $input_delay}] [expr {$value ? "vdd" : 0}]
         }
         lappend lines [pwl v[string tolower $input] $input 0 $ramps]
     }
@@ -319,9 +330,7 @@ proc craftdrive::benches::switch_bare {record source} {
     variable bare_modes
     variable bare_start
 
-    if {![dict exists $record load]} {
-        error "$source: sizing record has no load"
-    }
+    load_of $record $source
     set request [dict get $record request]
     set period [expr {1e-6 / [dict get $request carrier_MHz]}]
     set changes [bare_changes $period]
@@ -461,11 +470,8 @@ proc craftdrive::benches::switch_array {record source watched} {
     if {$watched ni {idle vdd}} {
         error "switch_array: watched cell \"$watched\" is neither idle nor vdd"
     }
-    if {![dict exists $record load]} {
-        error "$source: sizing record has no load"
-    }
+    set load [load_of $record $source]
     set request [dict get $record request]
-    set load [dict get $record load]
     set wiring [number [dict get $request wiring_fF]]
     set period [expr {1e-6 / [dict get $request carrier_MHz]}]
     set half [expr {$period / 2}]

@@ -153,9 +153,7 @@ proc craftdrive::spice::library_section {library section} {
     if {![file readable $library]} {
         error "$library: no model library"
     }
-    set channel [open $library r]
-    set text [read $channel]
-    close $channel
+    set text [craftdrive::util::read_file $library]
 
     set lines {}
     set inside 0
@@ -203,10 +201,7 @@ proc craftdrive::spice::read_log {path} {
     if {![file readable $path]} {
         error "ngspice left no log"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [craftdrive::util::read_file $path]
 }
 
 proc craftdrive::spice::take_options {words names} {
@@ -232,9 +227,7 @@ proc craftdrive::spice::corners {limits} {
     if {![file readable $limits]} {
         error "$limits: no limits file"
     }
-    set channel [open $limits r]
-    set text [read $channel]
-    close $channel
+    set text [craftdrive::util::read_file $limits]
     set corners [dict create]
     foreach block [lrange [regexp -all -inline -indices {\[\[corner\]\]} $text] 0 end] {
         lassign $block start

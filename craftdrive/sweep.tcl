@@ -5,10 +5,6 @@ namespace eval craftdrive::sweep {
         en_with_mode
     }
 
-    # Input time of the switching bench, kept so that the reference run is
-    # its stimulus unchanged
-    variable input_delay 0.4e-9
-
     # A cycle's window opens 1 ns after its CLK rise, while the plate is low at
     # ss and at ff, so that it holds the whole pulse that CLK rise started. The
     # switching bench's 0.3 ns lead would split each pulse over two windows at ss.
@@ -37,9 +33,7 @@ proc craftdrive::sweep::stop {period} {
 proc craftdrive::sweep::setup {record_path cells header corner} {
     set record [craftdrive::record::read $record_path]
     set source [craftdrive::benches::source_name $record_path]
-    if {![dict exists $record load]} {
-        error "$source: sizing record has no load"
-    }
+    craftdrive::benches::load_of $record $source
     set corners [dict get $record request corners]
     if {$corner ni $corners} {
         error "$source: corner \"$corner\" is not one of the request's corners ([join $corners {, }])"
@@ -50,9 +44,7 @@ proc craftdrive::sweep::setup {record_path cells header corner} {
         }
     }
 
-    set channel [open $cells r]
-    set text [read $channel]
-    close $channel
+    set text [craftdrive::util::read_file $cells]
     set defined [lmap {match name} [regexp -all -inline -line -nocase {^\s*\.subckt\s+(\S+)} $text] {
         string tolower $name
     }]
@@ -82,7 +74,7 @@ proc craftdrive::sweep::anchor {placement} {
 # MODE crosses its midpoint, so against a CLK edge it is the offset between
 # the two ramps, and against a measured crossing the ramp starts half a ramp early.
 proc craftdrive::sweep::mode_start {placement cycle period reference} {
-    variable input_delay
+    set input_delay $craftdrive::benches::input_delay
     variable close_margin
     set ramp $craftdrive::benches::ramp
     set begin [expr {$cycle * $period}]
@@ -113,7 +105,7 @@ proc craftdrive::sweep::mode_cycles {} {
 
 # Ramps of EN and MODE, as a dict of input and a list of start times and levels
 proc craftdrive::sweep::inputs {placement period reference} {
-    variable input_delay
+    set input_delay $craftdrive::benches::input_delay
     set changes [dict create]
     foreach {input steps} $craftdrive::benches::switching_inputs {
         set ramps {}
@@ -142,7 +134,6 @@ proc craftdrive::sweep::deck {setup placement {reference {}}} {
     set record [dict get $setup record]
     set request [dict get $record request]
     set period [expr {1e-6 / [dict get $request carrier_MHz]}]
-    set half [expr {$period / 2}]
     set edge $craftdrive::benches::ramp
     set picoseconds craftdrive::benches::picoseconds
     set changes [inputs $placement $period $reference]
@@ -167,7 +158,7 @@ proc craftdrive::sweep::deck {setup placement {reference {}}} {
         "cwire PLATE VSS [craftdrive::benches::number [dict get $request wiring_fF]]f" \
         "" \
         "* Carrier and code inputs, ideal with [$picoseconds $edge] ps edges" \
-        "vclk CLK 0 pulse(0 {vdd} 0 [$picoseconds $edge]p [$picoseconds $edge]p [$picoseconds [expr {$half - $edge}]]p [$picoseconds $period]p)"]
+        [craftdrive::benches::clock_source $period]]
     dict for {input ramps} $changes {
         lappend lines [craftdrive::benches::pwl v[string tolower $input] $input 0 $ramps]
     }
@@ -213,7 +204,7 @@ proc craftdrive::sweep::cycle_measures {period} {
 # edge, the fall of the second latch's enable after its CLK rise, and the fall
 # of the first latch's enable after its CLK fall
 proc craftdrive::sweep::reference_measures {period} {
-    variable input_delay
+    set input_delay $craftdrive::benches::input_delay
     set measure craftdrive::measure
     set half [expr {$period / 2}]
 

@@ -27,6 +27,13 @@ proc craftdrive::util::read_pairs {path} {
     return $pairs
 }
 
+proc craftdrive::util::read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 proc craftdrive::util::write_file {path text} {
     file mkdir [file dirname $path]
     set channel [open $path w]
