@@ -18,9 +18,8 @@ proc craftdrive::benches::write_all {record_path outdir} {
     set source [source_name $record_path]
     craftdrive::util::write_file [file join $outdir switching_unit.sp] [switching $record $source]
     craftdrive::util::write_file [file join $outdir energy_unit.sp] [energy $record $source]
+    craftdrive::util::write_file [file join $outdir static_unit.sp] [static $record $source]
     craftdrive::util::write_file [file join $outdir switch_bare.sp] [switch_bare $record $source]
-    craftdrive::util::write_file [file join $outdir switch_idle.sp] [switch_array $record $source idle]
-    craftdrive::util::write_file [file join $outdir switch_vdd_cell.sp] [switch_array $record $source vdd]
     craftdrive::util::write_file [file join $outdir caps.sp] [capacitors $record $source]
 }
 
@@ -301,6 +300,78 @@ proc craftdrive::benches::energy {record source} {
     return [join $lines \n]\n
 }
 
+# Static testbench of the unit cell, on a carrier of its own: each code is
+# presented during a high phase, which loads the first latch, and passed by the
+# low phase after it. Times in ns, from 0.
+namespace eval craftdrive::benches {
+    variable static_clock {0 1 2 0 4 1 14 0 16 1 18 0 28 1 30 0}
+    variable static_inputs {EN {0.5 1 16.5 0} MODE {0.5 1 28.5 0}}
+    variable static_stop 40
+
+    # Windows of each figure: the last 2 ns of the 10 ns high phase, and the
+    # last 2 ns of each 10 ns idle low phase
+    variable static_windows {ivdd_high {12 14} leakage_mode_high {26 28} leakage_mode_low {38 40}}
+}
+
+proc craftdrive::benches::static {record source} {
+    variable static_clock
+    variable static_inputs
+    variable static_stop
+    variable static_windows
+    set load [load_of $record $source]
+    set request [dict get $record request]
+
+    set lines [header $record $source "static testbench of the unit cell"]
+    lappend lines \
+        "vvdd VDD 0 {vdd}" \
+        "vdvdd DVDD 0 {vdd}" \
+        "vvdd2 VDD2 0 {vdd2}" \
+        "vvss VSS 0 0" \
+        "" \
+        "xunit [join $craftdrive::drive::ports] scpa_unit" \
+        "xcap VSS PLATE $load" \
+        "cwire PLATE VSS [number [dict get $request wiring_fF]]f" \
+        "" \
+        "* Carrier and code inputs, ideal with [picoseconds $craftdrive::benches::ramp] ps edges"
+    set ramps {}
+    foreach {at value} [lrange $static_clock 2 end] {
+        lappend ramps [expr {$at * 1e-9}] [expr {$value ? "vdd" : 0}]
+    }
+    lappend lines [pwl vclk CLK [expr {[lindex $static_clock 1] ? "vdd" : 0}] $ramps]
+    foreach {input changes} $static_inputs {
+        set ramps {}
+        foreach {at value} $changes {
+            lappend ramps [expr {$at * 1e-9}] [expr {$value ? "vdd" : 0}]
+        }
+        lappend lines [pwl v[string tolower $input] $input 0 $ramps]
+    }
+    lappend lines "" ".control" "tran 100p [seconds [expr {$static_stop * 1e-9}]]" [static_measures] ".endc" "" ".end"
+    return [join $lines \n]\n
+}
+
+proc craftdrive::benches::static_measures {} {
+    variable static_stop
+    variable static_windows
+    set measure craftdrive::measure
+    set stop [expr {$static_stop * 1e-9}]
+
+    set text "\n* Supplies\n"
+    append text [${measure}::level vdd2_level VDD2 0 $stop]
+
+    lassign [lmap at [dict get $static_windows ivdd_high] {expr {$at * 1e-9}}] from to
+    append text "\n* VDD and DVDD current with the plate at VDD2, and the plate's level\n"
+    append text [${measure}::static_current ivdd_high {vvdd vdvdd} $from $to]
+    append text [${measure}::low_share plate_static PLATE vdd2_level $from $to]
+
+    append text "\n* Idle current from all supplies, EN and CLK low, each mode\n"
+    foreach state {leakage_mode_high leakage_mode_low} {
+        lassign [lmap at [dict get $static_windows $state] {expr {$at * 1e-9}}] from to
+        append text [${measure}::static_current $state {vvdd vdvdd vvdd2} $from $to]
+        append text "echo \"leakage = \$&$state\"\n"
+    }
+    return [string trimright $text \n]
+}
+
 # Title line, origin and default supplies of every deck
 proc craftdrive::benches::header {record source title} {
     set request [dict get $record request]
@@ -458,81 +529,6 @@ proc craftdrive::benches::last_cycle {mode} {
         incr cycle
     }
     return $cycle
-}
-
-# Bare switches under a top plate that moves like the array's: the common top
-# plate follows 15/16 of a VDD2-mode cell's plate, as when 15 of 16 cells switch
-# together. The cell watched is either idle with EN low or switching in VDD mode.
-proc craftdrive::benches::switch_array {record source watched} {
-    variable gap
-    variable switch_ports
-
-    if {$watched ni {idle vdd}} {
-        error "switch_array: watched cell \"$watched\" is neither idle nor vdd"
-    }
-    set load [load_of $record $source]
-    set request [dict get $record request]
-    set wiring [number [dict get $request wiring_fF]]
-    set period [expr {1e-6 / [dict get $request carrier_MHz]}]
-    set half [expr {$period / 2}]
-    set cycles 2
-    set title [dict create idle "an idle cell" vdd "a VDD-mode cell"]
-
-    set lines [header $record $source "bare switch, [dict get $title $watched], under the array's top plate"]
-    lappend lines \
-        "vvdd VDD 0 {vdd}" \
-        "vdvdd DVDD 0 {vdd}" \
-        "vvdd2 VDD2 0 {vdd2}" \
-        "vvss VSS 0 0" \
-        "" \
-        "* Common top plate, an ideal copy of the VDD2-mode plate scaled by 15/16" \
-        "btop TOP 0 v=0.9375*v(PLATE2)" \
-        ""
-
-    # cell 2 switches in VDD2 mode with its top plate at VSS, cell 1 is watched
-    foreach {cell top} {2 VSS 1 TOP} {
-        set ports [lmap port $switch_ports {
-            expr {$port in {VDD DVDD VDD2 VSS} ? $port : "$port$cell"}
-        }]
-        lappend lines "xsw$cell [join $ports] scpa_switch" \
-            "xcap$cell $top PLATE$cell $load" \
-            "cwire$cell PLATE$cell VSS ${wiring}f"
-    }
-
-    # Gate ramps: the same edges for both switching cells, 50 ps each
-    set pull_down {}
-    set pull_up {}
-    for {set cycle 1} {$cycle < $cycles} {incr cycle} {
-        set begin [expr {$cycle * $period}]
-        lappend pull_down $begin 0 [expr {$begin + $half + $gap}] vdd2
-        lappend pull_up [expr {$begin + $gap}] 0 [expr {$begin + $half}] high
-    }
-    lappend lines "" "* VDD2-mode cell, ideal gate ramps"
-    lappend lines [pwl vgn12 GN12 vdd2 $pull_down]
-    lappend lines [pwl vgp12 GP12 vdd2 [string map {high vdd2} $pull_up]]
-    lappend lines "vgn32 GN32 0 {vdd}" "vgp32 GP32 0 {vdd2}" "vgwv2 GWV2 0 {vdd2}" "vgwh2 GWH2 0 0"
-    if {$watched eq "vdd"} {
-        lappend lines "* VDD-mode cell"
-        lappend lines [pwl vgn11 GN11 vdd2 $pull_down]
-        lappend lines "vgp11 GP11 0 {vdd2}" "vgn31 GN31 0 {vdd2}"
-        lappend lines [pwl vgp31 GP31 vdd [string map {high vdd} $pull_up]]
-        lappend lines "vgwv1 GWV1 0 0" "vgwh1 GWH1 0 {vdd2}"
-    } else {
-        lappend lines "* Idle cell, EN low in VDD mode"
-        lappend lines "vgn11 GN11 0 {vdd2}" "vgp11 GP11 0 {vdd2}" "vgn31 GN31 0 {vdd2}" \
-            "vgp31 GP31 0 {vdd}" "vgwv1 GWV1 0 0" "vgwh1 GWH1 0 {vdd2}"
-    }
-
-    set stop [expr {$cycles * $period}]
-    lappend lines "" ".control" "tran 5p [seconds $stop] 0 5p" "" "* Junction peaks over the switching cycles"
-    if {$watched eq "vdd"} {
-        set text [craftdrive::measure::peak_below vdd_cell_under_vss PLATE1 $period $stop]
-        append text [craftdrive::measure::peak_over vdd_cell_over_w PLATE1 xsw1.W $period $stop]
-    } else {
-        set text [craftdrive::measure::peak_below idle_under_vss PLATE1 $period $stop]
-    }
-    lappend lines [string trimright $text \n] ".endc" "" ".end"
-    return [join $lines \n]\n
 }
 
 # Capacitance of each capacitor cell seen from its bottom plate, top plate at

@@ -6,7 +6,7 @@ namespace eval craftdrive {
     variable root [file dirname $home]
 }
 
-foreach part {util request record drive size route netlist spice measure benches sweep magic} {
+foreach part {util request record drive size route netlist spice measure benches sweep stress magic} {
     source [file join $craftdrive::home $part.tcl]
 }
 

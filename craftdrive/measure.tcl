@@ -1,6 +1,6 @@
 namespace eval craftdrive::measure {
     namespace export level rise fall delay gap skew energy charge backflow crossing capacitance \
-        peak_above peak_below peak_over crossings
+        peak_above peak_below peak_over crossings static_current low_share
 }
 
 # Each proc returns ngspice control lines for after `tran`. Times are given in
@@ -330,4 +330,29 @@ proc craftdrive::measure::seconds {time} {
         error "\"$time\" is not a time in seconds"
     }
     return [format %.12g $time]
+}
+
+# Sum of the magnitudes of the average currents of some sources over the
+# window, in uA
+proc craftdrive::measure::static_current {name sources from to} {
+    set lines [window $name $from $to]
+    set terms {}
+    set index 0
+    foreach source $sources {
+        incr index
+        lappend lines "meas tran ${name}_$index avg i([node $source]) from=[seconds $from] to=[seconds $to]"
+        lappend terms "abs(${name}_$index)"
+    }
+    lappend lines "let $name = ([join $terms { + }])*1e6"
+    lappend lines [show $name]
+    return [join $lines \n]\n
+}
+
+# Lowest value of a node over the window as a share of a level
+proc craftdrive::measure::low_share {name node supply from to} {
+    set lines [concat [window $name $from $to] [scalar $supply]]
+    lappend lines "meas tran ${name}_min min v([node $node]) from=[seconds $from] to=[seconds $to]"
+    lappend lines "let $name = ${name}_min/$supply"
+    lappend lines [show $name]
+    return [join $lines \n]\n
 }

@@ -284,3 +284,68 @@ proc craftdrive::spice::corner_header {kit corner} {
     lappend lines ".temp $temp" ".param vdd=$vdd" ".param vdd2=$vdd2"
     return [join $lines \n]\n
 }
+
+# A binary raw file of real vectors, as ngspice's write leaves it: the vector
+# names in order, the number of points and the data, one row of doubles a point
+proc craftdrive::spice::read_raw {path} {
+    if {![file readable $path]} {
+        error "$path: no raw file"
+    }
+    set channel [open $path rb]
+    set data [read $channel]
+    close $channel
+
+    set marker [string first "Binary:\n" $data]
+    if {$marker < 0} {
+        error "$path: not a binary raw file"
+    }
+    set header [string range $data 0 $marker-1]
+    set start [expr {$marker + 8}]
+    foreach {key pattern} {flags {\nFlags: ([^\n]*)} count {\nNo\. Variables: ([0-9]+)} points {\nNo\. Points: ([0-9]+)}} {
+        if {![regexp $pattern $header -> value]} {
+            error "$path: the header has no [string map {count {variable count} points {point count} flags flags} $key]"
+        }
+        set $key [string trim $value]
+    }
+    if {$flags ne "real"} {
+        error "$path: vectors are \"$flags\", not real"
+    }
+
+    set at [string first "\nVariables:" $header]
+    if {$at < 0} {
+        error "$path: the header has no variable list"
+    }
+    set names {}
+    foreach line [lrange [split [string range $header $at+11 end] \n] 0 end] {
+        if {[string trim $line] eq ""} continue
+        if {![regexp {^\s*([0-9]+)\s+(\S+)\s+\S+} $line -> index name] || $index != [llength $names]} {
+            error "$path: cannot read the variable line \"$line\""
+        }
+        lappend names [string tolower $name]
+    }
+    set index [dict create]
+    foreach name $names {
+        regexp {^v\((.*)\)$} $name -> name
+        dict set index $name [dict size $index]
+    }
+    if {[llength $names] != $count} {
+        error "$path: [llength $names] variables listed, $count announced"
+    }
+    set size [expr {$count * $points * 8}]
+    if {[string length $data] - $start != $size} {
+        error "$path: [expr {[string length $data] - $start}] bytes of data, $size expected"
+    }
+    return [dict create names $names index $index points $points data $data start $start]
+}
+
+# Column of a node's voltage in a raw file, or -1 for ground
+proc craftdrive::spice::raw_column {raw node} {
+    set node [string tolower $node]
+    if {$node eq "0"} {
+        return -1
+    }
+    if {![dict exists $raw index $node]} {
+        error "node $node is not in the raw file"
+    }
+    return [dict get $raw index $node]
+}

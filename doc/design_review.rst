@@ -72,9 +72,11 @@ First review
        built from the sizing record.
      - Stress is a command bench that classifies devices by model in the
        netlist it is handed. Other benches probe only labelled nets.
-     - Not covered yet: the stress command and its unit test with one swapped
-       device come with the stress bench. The switch already labels its inner
-       nets X and W in the top cell.
+     - The stress command (``craftdrive stress``, ``doc/stress_and_static.rst``)
+       classifies each device of ``$SIGNOFF_NETLIST`` by model, and
+       ``tests/stress.test`` swaps one device of a probe cell to pfet_01v8 and
+       finds it under stress_lv. The fault entry level_shifter_pfet_01v8 of
+       ``signoff/scpa_cells.toml`` plants the swap in the generator.
    * - DR-6
      - ivdd_high at a DC point behind a closed latch reads an undefined state.
      - major
@@ -82,8 +84,12 @@ First review
        reads picoamps and passes.
      - ivdd_high is taken in a transient after the latch is loaded, and the
        own row plate_static needs PLATE at 0.95 of VDD2 there.
-     - Not covered yet: the static bench and its test with EN held low come
-       with the stress and static benches.
+     - ``benches/static_unit.sp`` loads EN and MODE during a high phase and
+       measures ivdd_high and the own row unit_plate_static (at least 0.95)
+       at three corners. ``tests/static.test`` holds EN low in the latch, and
+       raises the code in the low phase only, and both fail plate_static. The
+       fault entry isolation_well_vdd ties MP3's well to VDD and must fail
+       unit_ivdd_high.
    * - DR-7
      - A CLK-low latch lets a MODE change reach the switch while the plate is
        still high.
@@ -103,9 +109,12 @@ First review
      - MP3's gate swings from VSS to VDD in VDD mode. The own row
        forward_bias holds every junction to 0.3 V, and W follows the higher
        of PLATE and VDD if that fails.
-     - Partly: the bare-switch bench prints plate_over_vdd and
-       plate_under_vss at three corners with ideal 50 ps ramps. The binding
-       forward_bias row comes with the stress bench.
+     - The own row unit_forward_bias of the stress bench at three corners
+       with VDD2 at 3.63 V, on a switching cell and on an idle and a VDD-mode
+       cell under the array's top plate. ``tests/stress.test`` puts an ideal
+       0.5 V overshoot above a well, which fails the row, and 0.29 V, which
+       passes. The row is unmet (``signoff/pending``), and the W-tracking
+       alternative is measured in ``doc/well_tracking.rst``.
    * - DR-9
      - The planned non-overlap fault cannot fail the energy row.
      - major
@@ -113,7 +122,10 @@ First review
        crowbar adds only 0.05 to 0.15 pJ.
      - The fault bypasses the whole generator. Its energy entry stays listed
        as a miss while the energy row is unmet.
-     - Not covered yet: the fault comes with the stress and static benches.
+     - The fault entries nonoverlap_bypass_gap and nonoverlap_bypass_energy
+       of ``signoff/scpa_cells.toml`` (one patch, two rows). Both rows are
+       unmet on the clean cell, so neither entry can show a catch yet, and
+       both stand in ``signoff/pending`` as misses.
    * - DR-10
      - The shared pull-up chain toggles the MP3 branch in VDD2 mode.
      - major
@@ -139,8 +151,9 @@ First review
      - minor
      - With the carrier parked high the latch never opens.
      - An idle carrier parks CLK low, and the datasheet says so.
-     - Not covered yet: the static bench's leakage state (CLK low) and the
-       datasheet.
+     - Partly: the static bench measures leakage with CLK parked low, once
+       for each MODE, after a high and a low phase load the code. The
+       datasheet does not exist yet.
    * - DR-13
      - The 400 um2 area row is out of reach at the widths the binding rows
        need.
@@ -201,9 +214,11 @@ changes are in ``doc/plan_changes.rst``.
      - Benches with the top plate driven by the array's waveform, for an
        idle cell and a VDD-mode cell. The limit stays at 0.3 V, so MN1 has
        to grow or its drive change; the sizing study decides.
-     - Own rows switch_idle_under_vss, switch_vdd_cell_under_vss and
-       switch_vdd_cell_over_w on the extracted switch at three corners. The
-       first two are unmet and on ``signoff/pending``.
+     - The own row unit_forward_bias of the stress bench, whose idle and
+       VDD-mode cells sit under a top plate that follows 15/16 of a
+       switching cell's plate, at three corners. It replaces the bare-switch
+       rows switch_idle_under_vss, switch_vdd_cell_under_vss and
+       switch_vdd_cell_over_w and their benches.
    * - R2-4
      - Array efficiency needs the VDD-mode energy, which no bench measured.
      - major
@@ -240,7 +255,10 @@ RV-1 to RV-5. They are kept here with what covers them in the drawn cell.
        bench.
    * - RV-3
      - The static bench never loads its code.
-     - Not covered yet: the static bench.
+     - ``benches/static_unit.sp`` raises EN and MODE during a high phase and
+       measures the high phase after the next low phase. plate_static at
+       three corners, and ``tests/static.test`` with the code raised during
+       the low phase only, which fails plate_static.
    * - RV-4
      - ``make size`` cannot rewrite its record on a clean checkout.
      - The first cut reads only the request and committed constants, and
@@ -280,9 +298,9 @@ this table are the reviewer's.
      - In VDD mode the MP3 last stage runs from VDD, and W is only the well
        and the VDD2-mode hold level. Otherwise about 1 pF on W and a much
        wider MWV.
-     - Not covered yet: a steady VDD-mode stress run with the drawn well
-       switch, taking the minimum of W, comes with the drive path. The bare
-       switch has ideal gate sources, so it cannot show this.
+     - unit_forward_bias of the stress bench on the drawn cell, whose
+       VDD-mode cycles run with the drawn well switch. It judges junctions
+       against W but does not print the minimum of W.
    * - R3-2
      - W rises above VDD2 and forward-biases MWH's drain.
      - major
@@ -291,8 +309,9 @@ this table are the reviewer's.
        at ss.
      - Local capacitance on W, or a well for MWH that follows the higher of
        W and VDD2.
-     - Not covered yet: the stress bench's junction list must include W
-       against VDD2.
+     - unit_forward_bias: every device's drain and source are judged
+       against its own body terminal, so MWH's drain on W is judged against
+       its VDD2 body.
    * - R3-3
      - The two latches can race at the rising CLK edge.
      - blocker
@@ -321,7 +340,8 @@ this table are the reviewer's.
      - The leakage bench loads each MODE with one high phase. The datasheet
        and the behavioural model state the power-up order and the one-cycle
        start.
-     - Not covered yet: the static bench.
+     - The static bench loads each MODE of the leakage states with a high
+       and a low phase. The datasheet and behavioural model do not exist yet.
    * - R3-6
      - The first-cut MN1 leaves the idle plate below VSS.
      - major
@@ -329,7 +349,8 @@ this table are the reviewer's.
        for 12 um, -0.34 V for 24 um and -0.22 V for 36 um.
      - The idle displacement current becomes a constraint of the first-cut
        sizing, and its energy cost is booked in the sizing study.
-     - Own row switch_idle_under_vss, the same case as R2-3.
+     - unit_forward_bias, the same case as R2-3, with the drawn drivers in
+       place of ideal gate ramps.
    * - R3-7
      - The top-plate waveform of the new stress runs is under-specified.
      - minor
@@ -338,8 +359,12 @@ this table are the reviewer's.
      - The top plate is a 15/16 copy of the corner's own VDD2-mode plate, at
        VDD2 of 3.63 V in the stress bench, for the idle cell in both MODE
        states and the VDD-mode cell with its edges 40 ps early and late.
-     - Partly: switch_idle and switch_vdd_cell use the corner's own plate at
-       nominal VDD2. The rest comes with the stress bench.
+     - Partly: the stress bench's top plate follows 15/16 of the corner's own
+       switching plate with VDD2 at 3.63 V, and its idle cell sees both MODE
+       states. The VDD-mode cell runs on the same CLK as the others; the
+       cases with its edges 40 ps early and late are not run, because each
+       would add a fourth copy of the cell to a run that already takes about
+       3 min at one thread.
    * - R3-8
      - No steady VDD-mode cycle is measured for energy_vdd.
      - major
@@ -410,7 +435,8 @@ second review (the next table).
      - Not fixed in the drive path yet. The gap has to open at MP3's
        threshold rather than at half of GP3's swing, or the plate held
        through it.
-     - Not covered yet: forward_bias in the stress bench.
+     - unit_forward_bias of the stress bench, which judges every drain and
+       source junction of the extracted cell at three corners.
    * - R4-3
      - The steady gap exceeds 120 ps at ss because the chains do not track.
      - major
@@ -437,13 +463,15 @@ second review (the next table).
      - PDN_L swung -0.40 to 2.03 V, 2.05 V gate to body on the NOR.
      - No VDD2-swing signal enters the logic any longer: the second latch's
        enable uses PDN.
-     - Not covered yet: stress_lv in the stress bench.
+     - unit_stress_lv of the stress bench at three corners with VDD2 at
+       3.63 V.
    * - R4-6
      - The level shifters' inner nodes go below VSS.
      - major
      - OB 0.48 to 0.61 V below VSS at every edge.
      - Open.
-     - Not covered yet: forward_bias in the stress bench.
+     - unit_forward_bias of the stress bench, which judges every drain and
+       source junction of the extracted cell at three corners.
    * - R4-7
      - The stack node of a NAND whose series input is static goes below
        VSS.
@@ -451,21 +479,23 @@ second review (the next table).
      - The unselected select NAND's stack node 0.43 to 0.49 V below VSS.
      - Every NAND has its switching input nearest the output. The reviewer
        found that this brings the worst case to 0.21 to 0.45 V.
-     - Not covered yet: forward_bias in the stress bench.
+     - unit_forward_bias of the stress bench, which judges every drain and
+       source junction of the extracted cell at three corners.
    * - R4-8
      - GP3 overshoots VDD2 in VDD2 mode.
      - major
      - GP3 0.33 to 0.37 V over VDD2 with MPH at 8 um.
      - MPH is twice as wide.
-     - Not covered yet: forward_bias in the stress bench.
+     - unit_forward_bias of the stress bench, which judges every drain and
+       source junction of the extracted cell at three corners.
    * - R4-9
      - An idle cell's MN1 cannot hold the plate when the array's top plate
        falls.
      - major
      - Plate at -0.33 to -0.37 V with MN1 at 12 um.
      - MN1 grew to 19 um with the first cut. Whether it is enough is open.
-     - Own row switch_idle_under_vss now, forward_bias in the stress bench
-       later.
+     - unit_forward_bias of the stress bench, on an idle cell under the
+       array's top plate at three corners.
    * - R4-10
      - The drive path costs more energy than the whole row allows.
      - major
@@ -527,8 +557,9 @@ nets. The figures in the failing cases are the reviewer's, from those runs.
        MODE2 = M = MD and MB = MBD) while a mode change is in flight, at
        the cost of the first pulse of the new mode. It changes the plan
        and goes through review with the forward-bias work.
-     - Not covered yet: forward_bias in the stress bench, with the mode
-       changes of the switching stimulus.
+     - unit_forward_bias of the stress bench, whose switching cell runs both
+       mode changes of the switching stimulus with VDD2 at 3.63 V, at three
+       corners.
    * - R5-2
      - At the change to VDD mode, W and GP3 swing while the plate floats.
      - blocker
@@ -536,7 +567,8 @@ nets. The figures in the failing cases are the reviewer's, from those runs.
        1.4 V, and GP3 falls from VDD2: the plate goes to -0.80 V (ff) and
        -0.66 V (ss), against the 0.3 V forward-bias limit.
      - Open, as R5-1.
-     - Not covered yet: forward_bias in the stress bench.
+     - unit_forward_bias of the stress bench, which judges every drain and
+       source junction of the extracted cell at three corners.
    * - R5-3
      - The second latch is open while the plate is high, so the argument
        that a new code reaches the switch only after MN1 is on does not
@@ -584,7 +616,8 @@ nets. The figures in the failing cases are the reviewer's, from those runs.
      - -0.34 V (ss) and -0.38 V (ff) with GP3 swinging 1.65 V; the same as
        R4-2.
      - Open: a shorter gap (R5-5), a slower GP3 fall or a clamp.
-     - Not covered yet: forward_bias in the stress bench.
+     - unit_forward_bias of the stress bench, which judges every drain and
+       source junction of the extracted cell at three corners.
    * - R5-7
      - A falling EN reaches GB after CLK has risen.
      - minor

@@ -195,9 +195,10 @@ stress bench therefore adds runs with the top plate driven by the array's
 waveform, for an idle cell and for a VDD-mode cell, at every corner, and holds
 forward_bias to 0.3 V in them.
 
-Until the stress bench exists, the bare-switch bench measures the idle case
-with ideal drive and prints it as the own row ``switch_idle_under_vss``
-(at most 0.3 V).
+The stress bench (``doc/stress_and_static.rst``) does this on the whole cell:
+its idle and VDD-mode copies sit under a top plate that follows 15/16 of a
+switching copy's plate. The bare-switch benches that held these cases with
+ideal gate ramps before the cell existed are gone.
 
 Energy in VDD mode
 ------------------

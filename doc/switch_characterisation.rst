@@ -48,10 +48,13 @@ a low phase. Edges are taken on the last high phase of each mode, energy and
 gate charge on the middle cycle, so that no mode change falls in the window.
 The energy counts only the VDD and VDD2 sources, not the gate drive.
 
-``benches/switch_idle.sp`` and ``benches/switch_vdd_cell.sp`` put a second
-switch under a top plate that follows 15/16 of a VDD2-mode cell's plate, as
-when 15 of the 16 array cells switch together. The watched cell is idle with
-EN low, or switches in VDD mode on the same edges.
+Until commit 6fe39b6 two more benches, ``switch_idle`` and
+``switch_vdd_cell``, put a second switch under a top plate that followed
+15/16 of a VDD2-mode cell's plate, as when 15 of the 16 array cells switch
+together, with the watched cell idle or switching in VDD mode. The stress
+bench of the unit cell now runs these cases with the drawn drivers
+(``doc/stress_and_static.rst``), so both benches and their rows were removed.
+Their last figures are kept in the table below.
 
 Results
 -------
@@ -103,10 +106,12 @@ The floating plate is kicked 0.55 to 0.56 V above VDD in VDD mode, 0.52 to
 0.3 V forward-bias row that the stress bench will hold (DR-8). Under the
 array's top plate, an idle cell's plate goes 0.27 to 0.33 V below VSS, a
 VDD-mode cell's 0.56 V, and a VDD-mode cell's plate rises 0.38 to 0.41 V
-above its well W. All three rows are unmet and stand in ``signoff/pending``.
+above its well W. These three rows were unmet when the stress bench took
+their place.
 
 The benches under the array's top plate had no DVDD source before commit
 ff048ce, so MWV, whose source is DVDD, left W floating in them; the
 vdd_cell_over_w figure of those runs (up to 0.82 V at ff) was wrong.
-``tests/benches.test`` now checks that every supply of the switch has a
-source in those decks.
+Until the decks were removed, ``tests/benches.test`` checked that every
+supply of the switch had a source in them; ``tests/stress.test`` does the
+same for the stress deck.

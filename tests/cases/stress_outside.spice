@@ -1,0 +1,4 @@
+* A device outside any subcircuit
+X1 A B C D sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.subckt probe A B C D
+.ends probe
