@@ -376,7 +376,12 @@ proc craftdrive::layout::gate_exit {device edge} {
 # the top row.
 proc craftdrive::layout::draw_switch {record} {
     set devices [dict get $record switch]
-    foreach name {MN1 MP1 MN3 MP3 MWV MWH} {
+    set names {MN1 MP1 MN3 MP3 MWV MWH}
+    set tracking [dict exists $devices MWR]
+    if {$tracking} {
+        lappend names MWR MWK MWT
+    }
+    foreach name $names {
         set options [dict get $devices $name]
         set class mv
         set type [string index [dict get $options model] 0]
@@ -388,7 +393,7 @@ proc craftdrive::layout::draw_switch {record} {
     }
 
     # Rings of one row share a height, so that touching rings leave no sliver
-    foreach row {{MN1 MN3} {MP1 MWH MP3 MWV}} {
+    foreach row [list {MN1 MN3} [lsearch -all -inline -not -glob $names MN*]] {
         set tallest 0.0
         foreach name $row {
             set tallest [expr {max($tallest, double([dict get $spec($name) w]) / [dict get $spec($name) fingers])}]
@@ -399,7 +404,10 @@ proc craftdrive::layout::draw_switch {record} {
     }
     dict set spec(MWV) stub_source 1
     dict set spec(MWV) stub_drain 1
-    foreach name {MN1 MP1 MN3 MP3 MWV MWH} {
+    if {$tracking} {
+        dict set spec(MWT) stub_drain 1
+    }
+    foreach name $names {
         set size($name) [extent $spec($name)]
     }
 
@@ -429,10 +437,23 @@ proc craftdrive::layout::draw_switch {record} {
     set mwh [mos $mwh_x $pmos_y $spec(MWH)]
     set mwv [mos $mwv_x $pmos_y $spec(MWV)]
     set mp3 [mos $mp3_x $pmos_y $spec(MP3)]
+    set w_well_end $mwv
+
+    # Tracking devices follow MWV in the W well, rings shared
+    if {$tracking} {
+        set x $mwv_x
+        set previous MWV
+        foreach name {MWR MWK MWT} {
+            set x [expr {$x + [lindex $size($previous) 2] - 0.41 - [lindex $size($name) 0]}]
+            set placed($name) [mos $x $pmos_y $spec($name)]
+            set previous $name
+        }
+        set w_well_end $placed(MWT)
+    }
 
     # wells
     wire nwell [grow [span [dict get $mp1 ring] [dict get $mwh ring]] $well_margin]
-    wire nwell [grow [span [dict get $mp3 ring] [dict get $mwv ring]] $well_margin]
+    wire nwell [grow [span [dict get $mp3 ring] [dict get $w_well_end ring]] $well_margin]
 
     # sources on their body: MN1 on VSS, MP1 and MWH on VDD2
     tie $mn1
@@ -470,8 +491,10 @@ proc craftdrive::layout::draw_switch {record} {
     vias [list $p [expr {$b + 0.2}] [expr {$p + 0.41}] [expr {$d - 0.2}]] m1 m2
     lassign [dict get $mwv drain] a b c d
     lassign [dict get $mwv ring] p q r s
-    wire m2 [list $c $b [expr {$r - 0.06}] $d]
-    wire via1 [list [expr {$r - 0.34}] $b [expr {$r - 0.08}] $d]
+    if {!$tracking} {
+        wire m2 [list $c $b [expr {$r - 0.06}] $d]
+        wire via1 [list [expr {$r - 0.34}] $b [expr {$r - 0.08}] $d]
+    }
 
     # PLATE: a metal3 band along the MP1 and MP3 drain straps, and a riser down
     # the middle of MP1 to the MN1 drain strap
@@ -492,7 +515,11 @@ proc craftdrive::layout::draw_switch {record} {
 
     # gates out to the top and bottom edges
     set top_edge -1e9
-    foreach device [list $mp1 $mwh $mwv $mp3] {
+    set top_row [list $mp1 $mwh $mwv $mp3]
+    if {$tracking} {
+        lappend top_row $placed(MWR) $placed(MWK) $placed(MWT)
+    }
+    foreach device $top_row {
         set top_edge [expr {max($top_edge, [lindex [dict get $device ring] 3] + 0.6)}]
     }
     set bottom_edge [expr {[lindex [dict get $mn3 ring] 1] - 0.6}]
@@ -518,6 +545,10 @@ proc craftdrive::layout::draw_switch {record} {
     wire m2 [list [expr {$x - 0.04}] $bottom_edge [expr {$x + 0.3}] [expr {$b + 0.35}]]
     dict set pins VSS [list [expr {$x - 0.04}] $bottom_edge [expr {$x + 0.3}] [expr {$bottom_edge + 0.3}]]
 
+    if {$tracking} {
+        set plate_band [draw_tracking $mwv [array get placed] $plate_band [dict get $pins GWH]]
+    }
+
     # labels: ports on metal in the top cell, then the inner nets
     foreach name {GN1 GP1 GN3 GP3 GWV GWH DVDD VDD2 VSS} {
         pin $name m2 [dict get $pins $name] 1
@@ -529,6 +560,71 @@ proc craftdrive::layout::draw_switch {record} {
 
     return [dict create top [dict filter $pins key GP1 GP3 GWV GWH DVDD VDD2] \
         bottom [dict filter $pins key GN1 GN3 VSS] plate $plate_band vdd $vdd_plate]
+}
+
+# Gate of a device up to a metal3 pad just above its bar
+proc craftdrive::layout::gate_pad {device} {
+    lassign [dict get $device gate] x1 y1 x2 y2
+    set middle [expr {round(($x1 + $x2) * 100.0) / 200.0}]
+    wire via1 [list [expr {$middle - 0.13}] $y1 [expr {$middle + 0.13}] $y2]
+    set pad [list [expr {$middle - 0.2}] $y1 [expr {$middle + 0.2}] [expr {$y1 + 0.4}]]
+    wire m2 $pad
+    vias $pad m2 m3
+    return $pad
+}
+
+# Wiring of the tracking devices: WV on metal2 from MWV's drain through the
+# MWR and MWK drains to MWT's gate, sources on W through their rings, MWR's
+# gate and MWT's drain on the plate band, and MWK's gate on metal3 over the
+# top row to GWH. Returns the plate band, which now reaches MWT.
+proc craftdrive::layout::draw_tracking {mwv placed plate_band gwh_pin} {
+    set mwr [dict get $placed MWR]
+    set mwk [dict get $placed MWK]
+    set mwt [dict get $placed MWT]
+    foreach device [list $mwr $mwk $mwt] {
+        tie $device
+    }
+
+    # WV
+    lassign [dict get $mwv drain] a b c d
+    lassign [dict get $mwr drain] e f g h
+    wire m2 [list $c $b $e $d]
+    lassign [dict get $mwk drain] a b c d
+    wire m2 [list $g $f $a $h]
+    lassign [dict get $mwt gate] p q r s
+    lassign [dict get $mwt ring] u v w z
+    set riser_left [expr {$u + 0.51}]
+    set riser_right [expr {$riser_left + 0.32}]
+    wire m2 [list $c $b $riser_right $d]
+    wire m2 [list $riser_left $b $riser_right $s]
+    set middle [expr {round(($p + $r) * 100.0) / 200.0}]
+    wire m2 [list $riser_left $q [expr {$middle + 0.16}] $s]
+    wire via1 [list [expr {$middle - 0.13}] $q [expr {$middle + 0.13}] $s]
+    set wv_label [list $riser_left $b $riser_right $d]
+
+    # PLATE
+    lassign $plate_band a b c d
+    lassign [dict get $mwt drain] e f g h
+    set plate_band [list $a $b $g $d]
+    wire m3 $plate_band
+    vias [dict get $mwt drain] m2 m3
+    lassign [gate_pad $mwr] a b c d
+    wire m3 [list $a [lindex $plate_band 1] $c $d]
+
+    # GWH: a via2 on MWH's gate exit, under its pin, and metal3 across
+    lassign $gwh_pin a b c d
+    set y1 [expr {$b - 0.5}]
+    set y2 [expr {$b - 0.1}]
+    set middle [expr {($a + $c) / 2.0}]
+    set landing [list [expr {$middle - 0.2}] $y1 [expr {$middle + 0.2}] $y2]
+    wire m2 $landing
+    vias $landing m2 m3
+    lassign [gate_pad $mwk] e f g h
+    wire m3 [list [lindex $landing 0] $y1 $g $y2]
+    wire m3 [list $e $f $g $y2]
+
+    pin WV m2 $wv_label
+    return $plate_band
 }
 
 # MIM capacitor cell: metal3 bottom plate (BOT) with a tab for its pin, the

@@ -13,6 +13,17 @@ namespace eval craftdrive::netlist {
         MWV {W GWV DVDD W}
         MWH {W GWH VDD2 VDD2}
     }
+
+    # Study variant with W tracking the plate in VDD mode. MWV then feeds
+    # rail WV, which MWR passes to W only while the plate is low, and MWT
+    # lets W follow the plate above WV. MWK ties WV to W in VDD2 mode,
+    # because MWR's gate would otherwise pump the floating WV above W.
+    variable tracking {
+        MWV {WV GWV DVDD W}
+        MWR {WV PLATE W W}
+        MWT {PLATE WV W W}
+        MWK {WV GWH W W}
+    }
 }
 
 proc craftdrive::netlist::number {value} {
@@ -50,10 +61,25 @@ proc craftdrive::netlist::device {name options terminals} {
 proc craftdrive::netlist::switch_cell {record} {
     variable ports
     variable connections
+    variable tracking
     set devices [dict get $record switch]
-    set lines [list [header scpa_switch $record "dual-supply bottom-plate switch with the well switch of rail W"]]
+    set table $connections
+    set about "dual-supply bottom-plate switch with the well switch of rail W"
+    set extra [dict keys [dict remove $tracking {*}[dict keys $connections]]]
+    set held [lmap name $extra {
+        if {![dict exists $devices $name]} continue
+        set name
+    }]
+    if {[llength $held]} {
+        if {[llength $held] < [llength $extra]} {
+            error "sizing record has [join $held {, }] but not all of [join $extra {, }]"
+        }
+        set table [dict merge $connections $tracking]
+        append about ", W tracking the plate in VDD mode"
+    }
+    set lines [list [header scpa_switch $record $about]]
     lappend lines ".subckt scpa_switch [dict get $ports scpa_switch]"
-    dict for {name terminals} $connections {
+    dict for {name terminals} $table {
         if {![dict exists $devices $name]} {
             error "sizing record has no switch device $name"
         }

@@ -95,4 +95,17 @@ test netlist-write-2 {the record's cells and the probed list are written, and no
     lsort [glob -tails -directory $folder *]
 } -result {scpa_cap_100f.spice scpa_cap_25f.spice scpa_cap_50f.spice scpa_switch.spice scpa_unit.nets scpa_unit.spice}
 
+test netlist-switch-6 {a record with only part of the W-tracking devices fails} -body {
+    set record [craftdrive::record::read [file join $root sizing scpa_unit.tcl]]
+    dict set record switch MWR [dict get $record switch MWV]
+    craftdrive::netlist::switch_cell $record
+} -returnCodes error -result {sizing record has MWR but not all of MWR, MWT, MWK}
+
+test netlist-switch-7 {the W-tracking study record moves MWV onto WV and adds its three devices} -body {
+    set text [craftdrive::netlist::switch_cell [craftdrive::record::read [file join $root sizing variants scpa_unit_tracking.tcl]]]
+    lmap pattern {{XMWV WV GWV DVDD W *} {XMWR WV PLATE W W *} {XMWT PLATE WV W W *} {XMWK WV GWH W W *}} {
+        expr {[llength [lsearch -all -glob [split $text \n] $pattern]] > 0}
+    }
+} -result {1 1 1 1}
+
 cleanupTests
