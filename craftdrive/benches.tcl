@@ -46,36 +46,17 @@ namespace eval craftdrive::benches {
 # Switching testbench of the unit cell: plate edges, skew, gaps, energy and
 # backflow, every threshold from a supply level measured in the run
 proc craftdrive::benches::switching {record source} {
-    variable switching_modes
-    variable switching_inputs
     variable unit_step
-    variable input_delay
     variable ramp
-    set load [load_of $record $source]
     set request [dict get $record request]
     set period [expr {1e-6 / [dict get $request carrier_MHz]}]
     set stop [switching_stop $period]
 
     set lines [header $record $source "switching testbench of the unit cell"]
     lappend lines \
-        "vvdd VDD 0 {vdd}" \
-        "vdvdd DVDD 0 {vdd}" \
-        "vvdd2 VDD2 0 {vdd2}" \
-        "vvss VSS 0 0" \
-        "" \
-        "xunit [join $craftdrive::drive::ports] scpa_unit" \
-        "xcap VSS PLATE $load" \
-        "cwire PLATE VSS [number [dict get $request wiring_fF]]f" \
-        "" \
+        {*}[supplies] "" {*}[loaded_unit $record $source] "" \
         "* Carrier and code inputs, ideal with [picoseconds $ramp] ps edges" \
-        [clock_source $period]
-    foreach {input changes} $switching_inputs {
-        set ramps {}
-        foreach {cycle value} $changes {
-            lappend ramps [expr {$cycle * $period + $input_delay}] [expr {$value ? "vdd" : 0}]
-        }
-        lappend lines [pwl v[string tolower $input] $input 0 $ramps]
-    }
+        [clock_source $period] {*}[code_sources $period]
     lappend lines "" ".control" "tran 20p [seconds $stop] 0 ${unit_step}p"
     lappend lines [switching_measures $period] ".endc" "" ".end"
     return [join $lines \n]\n
@@ -220,6 +201,34 @@ proc craftdrive::benches::load_of {record source} {
     return [dict get $record load]
 }
 
+# Supplies of every deck that holds the unit cell or its switch
+proc craftdrive::benches::supplies {} {
+    return [list "vvdd VDD 0 {vdd}" "vdvdd DVDD 0 {vdd}" "vvdd2 VDD2 0 {vdd2}" "vvss VSS 0 0"]
+}
+
+# The unit cell with its capacitor cell and wiring, top plate at VSS
+proc craftdrive::benches::loaded_unit {record source} {
+    set load [load_of $record $source]
+    set wiring [number [dict get $record request wiring_fF]]
+    return [list "xunit [join $craftdrive::drive::ports] scpa_unit" "xcap VSS PLATE $load" \
+        "cwire PLATE VSS ${wiring}f"]
+}
+
+# EN and MODE of the switching stimulus, each a PWL source
+proc craftdrive::benches::code_sources {period} {
+    variable switching_inputs
+    variable input_delay
+    set lines {}
+    foreach {input changes} $switching_inputs {
+        set ramps {}
+        foreach {cycle value} $changes {
+            lappend ramps [expr {$cycle * $period + $input_delay}] [expr {$value ? "vdd" : 0}]
+        }
+        lappend lines [pwl v[string tolower $input] $input 0 $ramps]
+    }
+    return $lines
+}
+
 # CLK of the unit cell's decks: high from 0 for half a period, ideal ramps
 proc craftdrive::benches::clock_source {period} {
     variable ramp
@@ -237,10 +246,7 @@ proc craftdrive::benches::switching_stop {period} {
 # supply's energy over the steady VDD2-mode and VDD-mode cycles, their sums,
 # and the energy that charges the load in the VDD2-mode cycle.
 proc craftdrive::benches::energy {record source} {
-    variable switching_modes
-    variable switching_inputs
     variable unit_step
-    variable input_delay
     set load [load_of $record $source]
     set request [dict get $record request]
     set period [expr {1e-6 / [dict get $request carrier_MHz]}]
@@ -260,13 +266,7 @@ proc craftdrive::benches::energy {record source} {
         "xcap VSS LOAD $load" \
         "cwire LOAD VSS [number [dict get $request wiring_fF]]f" "" \
         [clock_source $period]
-    foreach {input changes} $switching_inputs {
-        set ramps {}
-        foreach {cycle value} $changes {
-            lappend ramps [expr {$cycle * $period + $input_delay}] [expr {$value ? "vdd" : 0}]
-        }
-        lappend lines [pwl v[string tolower $input] $input 0 $ramps]
-    }
+    lappend lines {*}[code_sources $period]
     lappend lines "" [string trimright [craftdrive::netlist::unit_cell $record 1] \n] ""
 
     set text "\n* Supplies\n"
@@ -317,21 +317,10 @@ proc craftdrive::benches::static {record source} {
     variable static_clock
     variable static_inputs
     variable static_stop
-    variable static_windows
-    set load [load_of $record $source]
-    set request [dict get $record request]
 
     set lines [header $record $source "static testbench of the unit cell"]
     lappend lines \
-        "vvdd VDD 0 {vdd}" \
-        "vdvdd DVDD 0 {vdd}" \
-        "vvdd2 VDD2 0 {vdd2}" \
-        "vvss VSS 0 0" \
-        "" \
-        "xunit [join $craftdrive::drive::ports] scpa_unit" \
-        "xcap VSS PLATE $load" \
-        "cwire PLATE VSS [number [dict get $request wiring_fF]]f" \
-        "" \
+        {*}[supplies] "" {*}[loaded_unit $record $source] "" \
         "* Carrier and code inputs, ideal with [picoseconds $craftdrive::benches::ramp] ps edges"
     set ramps {}
     foreach {at value} [lrange $static_clock 2 end] {
@@ -408,11 +397,7 @@ proc craftdrive::benches::switch_bare {record source} {
 
     set lines [header $record $source "bare switch characterisation"]
     lappend lines \
-        "vvdd VDD 0 {vdd}" \
-        "vdvdd DVDD 0 {vdd}" \
-        "vvdd2 VDD2 0 {vdd2}" \
-        "vvss VSS 0 0" \
-        "" \
+        {*}[supplies] "" \
         "xsw [join $switch_ports] scpa_switch" \
         "xcap VSS PLATE [dict get $record load]" \
         "cwire PLATE VSS [number [dict get $request wiring_fF]]f" \

@@ -346,21 +346,9 @@ proc craftdrive::stress::unit_body {record source} {
     set period [expr {1e-6 / [dict get $request carrier_MHz]}]
     set wiring [craftdrive::benches::number [dict get $request wiring_fF]]
 
-    set body [list \
-        "vvdd VDD 0 {vdd}" \
-        "vdvdd DVDD 0 {vdd}" \
-        "vvdd2 VDD2 0 {vdd2}" \
-        "vvss VSS 0 0" \
-        "" \
+    set body [list {*}[craftdrive::benches::supplies] "" \
         "* Carrier and code inputs, as in the switching testbench" \
-        [craftdrive::benches::clock_source $period]]
-    foreach {input changes} $craftdrive::benches::switching_inputs {
-        set ramps {}
-        foreach {cycle value} $changes {
-            lappend ramps [expr {$cycle * $period + $craftdrive::benches::input_delay}] [expr {$value ? "vdd" : 0}]
-        }
-        lappend body [craftdrive::benches::pwl v[string tolower $input] $input 0 $ramps]
-    }
+        [craftdrive::benches::clock_source $period] {*}[craftdrive::benches::code_sources $period]]
 
     set instances [list \
         xunit scpa_unit {CLK EN MODE PLATE VDD DVDD VDD2 VSS} \

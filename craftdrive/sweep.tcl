@@ -148,10 +148,7 @@ proc craftdrive::sweep::deck {setup placement {reference {}}} {
         ".include [dict get $setup cells]" \
         ".options klu method=gear" \
         "" \
-        "vvdd VDD 0 {vdd}" \
-        "vdvdd DVDD 0 {vdd}" \
-        "vvdd2 VDD2 0 {vdd2}" \
-        "vvss VSS 0 0" \
+        {*}[craftdrive::benches::supplies] \
         "" \
         "xunit [join $craftdrive::drive::ports] [dict get $record cell]" \
         "xcap VSS PLATE [dict get $record load]" \
