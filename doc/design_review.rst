@@ -140,12 +140,15 @@ First review
      - About 126 switching runs at 30 s exceed a 30 min budget on 2 cores.
      - CI starts from committed sizing records. One run is budgeted at 25 s,
        signoff run at 45 min and .ci/run at 55 min on 2 cores.
-     - ``signoff run`` and ``.ci/run`` timed under ``taskset -c 0,1`` for each
-       closing note, with the run count from the report: at commit ff048ce
-       the sign-off made 45 ngspice runs in 25 min 58 s. The unit cell's
-       switching run on its extracted netlist is timed in
-       ``doc/unit_cell.rst``: about 89 s against the 25 s budget, written
-       in the sizing row of ``signoff/pending``.
+     - ``signoff run`` and ``.ci/run`` timed on two cores for each closing
+       note, with the run count from the report. At commit fd48aea, with the
+       stress and static benches and four fault entries, the sign-off made
+       57 ngspice runs (45 for the rows, 12 for the faults) in 45 min 47 s,
+       47 s over the budget, while a ``.ci/run`` of the same commit ran on
+       two other cores. The unit cell's switching run on its extracted
+       netlist takes about 89 s (``doc/unit_cell.rst``) and a stress run of
+       three copies 195 s (``doc/stress_and_static.rst``), against 25 s,
+       written in the sizing row of ``signoff/pending``.
    * - DR-12
      - EN low does not act while CLK is parked high.
      - minor

@@ -194,9 +194,23 @@ copy's extracted netlist at tt read 4.107 V across the swapped device's
 oxide, and the static deck on the second copy's schematic at tt read
 ivdd_high at 3496 uA with the plate held at 0.82 of VDD2.
 
+In the sign-off run at commit fd48aea (``taskset -c 4,5 signoff run
+signoff/scpa_cells.toml``), both faults with a passing row were caught on the
+extracted copies:
+
+=========================  ===============================================
+Entry                      Caught by
+=========================  ===============================================
+level_shifter_pfet_01v8    unit_stress_lv, 4.113 V at ff (limit 1.95 V)
+isolation_well_vdd         unit_ivdd_high, 2468 to 2542 uA (limit 1 uA)
+=========================  ===============================================
+
 The gap and energy rows are unmet on the clean cell, so the bypass entries
-cannot show a catch yet and stand in ``signoff/pending``. On the schematic
-at tt the bypass turns the falling-edge gaps into 85 to 137 ps of overlap,
-brings the rising-edge gaps to 21 to 34 ps, and raises energy_vdd2 from
-10.03 to 10.32 pJ. Once the rows are met, the gap entry is the one that
-catches it, because the energy rises by only 3 %.
+cannot show a catch yet and stand in ``signoff/pending``. Under the bypass,
+the same run read gaps of -298 to 495 ps at ss, -216 to 278 ps at tt and
+-161 to 129 ps at ff (a negative gap is an overlap, at the falling edges),
+and energy_vdd2 of 15.13, 16.13 and 15.25 pJ at tt, ss and ff against 14.98,
+16.57 and 14.99 pJ on the clean cell. On the schematic at tt the bypass
+raised energy_vdd2 from 10.03 to 10.32 pJ. Once the rows are met, the gap
+entry is the one that catches the bypass, because its energy barely moves
+and at ss even falls.
