@@ -4,7 +4,7 @@ craftdrive sizes, draws and proves the unit cell of a class-G switched-capacitor
 
 The tool is a Tcl package (`craftdrive/`) that runs in tclsh and, for the layout, inside Magic. The data flows one way: request, sizing record, netlist and probed-net list, testbenches and layout, then the sign-off report. The sizing record, netlists, the probed-net list, testbenches and LEF are generated and committed, and CI checks that they equal a fresh build. The sizing record is an analytic first cut until the sizing sweeps exist. GDS, Magic views and extraction results are always rebuilt under `build/`.
 
-The unit cell `scpa_unit` (latches, non-overlap generator, level shifters, drivers and the bottom-plate switch `scpa_switch` as a subcell) and the three capacitor cells are drawn and pass DRC, LVS, extraction and LEF. The switching testbench runs on the extracted unit cell at every corner and in the 30 mismatch samples. Its figures, and most rows of the specification, are not met yet (`doc/unit_cell.rst`). What is still open stands in `signoff/pending`.
+The unit cell `scpa_unit` (latches, non-overlap generator, level shifters, drivers and the bottom-plate switch `scpa_switch` as a subcell) and the three capacitor cells are drawn and pass DRC, LVS, extraction and LEF. The switching testbench runs on the extracted unit cell at every corner and in the 30 mismatch samples, and the stress and static benches at every corner (`doc/stress_and_static.rst`). Oxide stress and static current are met; the edges, skew, gap, energy, backflow and forward bias are not yet (`doc/unit_cell.rst`). Three planted faults are in place, and two of them are caught. What is still open stands in `signoff/pending`.
 
 ## Running
 
@@ -43,7 +43,8 @@ The PDK is sky130A under `$PDK_ROOT` (`/opt/pdk` when unset).
 | `craftdrive request requests/scpa_unit.tcl` | Reads and checks a request |
 | `craftdrive size requests/scpa_unit.tcl` | Writes the analytic first cut `sizing/scpa_unit.tcl` (no sweep yet) |
 | `craftdrive netlist sizing/scpa_unit.tcl` | Writes the subcircuits of the record's cells (`scpa_unit`, `scpa_switch` and the three capacitor cells) and `scpa_unit.nets`, the nets that testbenches probe |
-| `craftdrive benches sizing/scpa_unit.tcl` | Writes the testbenches: `switching_unit`, the energy deck `energy_unit`, and the bare-switch and capacitor benches |
+| `craftdrive benches sizing/scpa_unit.tcl` | Writes the testbenches: `switching_unit`, `static_unit`, the energy deck `energy_unit`, and the bare-switch and capacitor benches |
+| `craftdrive stress sizing/scpa_unit.tcl` | The stress bench's command: reads the netlist that signoff hands it (`$SIGNOFF_NETLIST`, or `-netlist`), classifies every device by model, runs the switching stimulus on three copies with `$SIGNOFF_HEADER` (or `-header`) in `$SIGNOFF_DIR` (or `-out`), and prints stress_lv, stress_mv and forward_bias |
 | `craftdrive layout sizing/scpa_unit.tcl -nets cells/scpa_unit.nets` | Runs Magic, draws the cells with the probed nets labelled, and writes their GDS and LEF under `build/` |
 | `craftdrive energy sizing/scpa_unit.tcl -corner tt` | Runs the energy deck on the schematic at one corner and prints each block's share |
 | `craftdrive sweep sizing/scpa_unit.tcl -netlist CELLS -corner ss -header HEADER` | The MODE and EN timing sweep on an extracted netlist (CELLS) with a corner's model lines (HEADER), one run a placement; `-placements` picks some (`doc/unit_cell.rst`) |
@@ -76,9 +77,9 @@ Limits are inclusive, and numbers must be plain decimals (`1.65`, not `1.65e0`).
 | `craftdrive/` | The Tcl package |
 | `bin/` | The `craftdrive` command line |
 | `requests/` | One request per cell |
-| `sizing/` | Sizing records, generated and committed |
+| `sizing/` | Sizing records, generated and committed; `variants/` holds study records, which are not generated |
 | `cells/` | SPICE subcircuits, generated and committed |
-| `benches/` | ngspice testbenches and the stress command |
+| `benches/` | ngspice testbenches (the stress bench is the `craftdrive stress` command) |
 | `signoff/` | `scpa_cells.toml`, the locked limits copy and `pending` |
 | `lef/` | Hand-over views |
 | `doc/` | Design notes, sizing studies and datasheets |
