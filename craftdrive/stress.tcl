@@ -129,7 +129,6 @@ proc craftdrive::stress::devices {cells cell instance connections source} {
         }
 
         set nodes {}
-        set model ""
         foreach word [lrange $words 1 end] {
             if {[string first = $word] >= 0} break
             lappend nodes $word

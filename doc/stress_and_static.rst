@@ -154,7 +154,9 @@ benches (``make test``):
 * two devices with unequal peaks in both orders, one device in two copies in
   both orders, a missing pair, garbled netlists and raw files;
 * ideal resistors across VDD, DVDD and VDD2 (10, 5 and 10 uA), read back
-  within 1 % as ivdd_high and both leakage figures;
+  within 1 % as ivdd_high and both leakage figures, and 1.01 uA from VDD
+  with the plate held at 0.94 of VDD2, which fails the ivdd_high, leakage
+  and plate_static rows;
 * the schematic cell at tt with EN held low in the latch, and with EN and
   MODE raised in the low phase only, both failing plate_static, against the
   bench's own stimulus, which passes.

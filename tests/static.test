@@ -86,6 +86,37 @@ test static-resistor-1 {ideal resistors give ivdd_high and both leakage figures 
     list $errors [llength [dict get $figures leakage]]
 } -result {{} 2}
 
+# Bound of a row, from the configuration that holds it
+proc row_bound {file row key} {
+    set text [craftdrive::util::read_file [file join $::root signoff $file]]
+    set at [string first "name = \"$row\"" $text]
+    set block [string range $text $at [expr {[string first {[[} $text $at] - 1}]]
+    if {$at < 0 || ![regexp "\n$key = (\[0-9.\]+)\n" $block -> bound]} {
+        error "no $key for $row in signoff/$file"
+    }
+    return $bound
+}
+
+# 1.01 uA from VDD alone and the plate held at 0.94 of VDD2: each figure
+# lands just past its row's limit
+test static-limit-1 {a current just over 1 uA and a plate just under 0.95 of VDD2 fail their rows} -body {
+    set text $deck
+    foreach prefix {xunit xcap cwire} {
+        set text [replace_line $text $prefix {}]
+    }
+    set ohm [expr {1.65 / 1.01e-6}]
+    set text [replace_line $text vvss [list "vvss VSS 0 0" "rvdd VDD VSS $ohm" "vplate PLATE 0 {0.94*vdd2}"]]
+    set figures [craftdrive::spice::run $text [file join $scratch limit] -multi leakage]
+    list [expr {[dict get $figures ivdd_high] > [row_bound scpa_cells.limits.toml unit_ivdd_high max]}] \
+        [lmap value [dict get $figures leakage] {expr {$value > [row_bound scpa_cells.limits.toml unit_leakage max]}}] \
+        [expr {[dict get $figures plate_static] < [row_bound scpa_cells.toml unit_plate_static min]}] \
+        [format %.3f [dict get $figures ivdd_high]] [format %.3f [dict get $figures plate_static]]
+} -result {1 {1 1} 1 1.010 0.940}
+
+test static-limit-2 {a row the configuration lacks is an error} -body {
+    row_bound scpa_cells.toml unit_no_such_row max
+} -returnCodes error -result {no max for unit_no_such_row in signoff/scpa_cells.toml}
+
 # The schematic cell at tt
 proc schematic {text folder} {
     return [craftdrive::benches::schematic_run $::record_path $text tt [file join $::scratch $folder] -multi leakage]
