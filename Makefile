@@ -5,15 +5,19 @@ REQUEST = requests/scpa_unit.tcl
 RECORD = sizing/scpa_unit.tcl
 CONFIG = signoff/scpa_cells.toml
 
-.PHONY: all build first-cut netlists benches layout views signoff test check pending clean
+.PHONY: all build size first-cut netlists benches layout views signoff test check pending clean
 
 all: build signoff
 
 build: first-cut netlists benches layout
 
-# The analytic first cut, rebuilt beside the committed record for comparison
+# Sweeps, first cut and refinement: rewrites the committed record (not in CI)
+size:
+	$(CRAFTDRIVE) size $(REQUEST) -out $(RECORD)
+
+# Sweeps and first cut alone, beside the committed record
 first-cut:
-	$(CRAFTDRIVE) size $(REQUEST) -out build/sizing/scpa_unit.tcl
+	$(CRAFTDRIVE) size $(REQUEST) -first-cut -out build/first_cut/scpa_unit.tcl
 
 netlists:
 	$(CRAFTDRIVE) netlist $(RECORD) -out build/cells
@@ -29,7 +33,6 @@ views: build
 	cp build/cells/*.spice build/cells/*.nets cells/
 	cp build/benches/*.sp benches/
 	cp build/lef/*.lef lef/
-	cp build/sizing/*.tcl sizing/
 
 signoff:
 	signoff run $(CONFIG)

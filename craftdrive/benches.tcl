@@ -171,20 +171,69 @@ proc craftdrive::benches::mode_cycles {mode} {
 # A deck of this package run at one corner of the specification on the
 # schematic cells, in its own folder; returns the figures it printed
 proc craftdrive::benches::schematic_run {record_path deck corner folder args} {
+    set wiring {}
+    set at [lsearch -exact $args -wiring]
+    if {$at >= 0} {
+        set wiring [lindex $args $at+1]
+        set args [lreplace $args $at $at+1]
+    }
+    return [craftdrive::spice::run [schematic_deck $record_path $deck $corner $wiring] $folder {*}$args]
+}
+
+# The deck with the corner's models and the record's schematic cells
+proc craftdrive::benches::schematic_deck {record_path deck corner {wiring {}}} {
     set record [craftdrive::record::read $record_path]
     set corners [craftdrive::spice::corners [file join $craftdrive::root signoff scpa_cells.limits.toml]]
     if {![dict exists $corners $corner]} {
         error "no corner $corner in the specification (corners: [join [dict keys $corners] {, }])"
     }
-    set cells [craftdrive::netlist::unit_cell $record]
-    append cells [craftdrive::netlist::switch_cell $record]
+    set cells [wired [craftdrive::netlist::unit_cell $record] scpa_unit $wiring {}]
+    append cells [wired [craftdrive::netlist::switch_cell $record] scpa_switch $wiring xsw_]
     dict for {name options} [dict get $record caps] {
         append cells [craftdrive::netlist::capacitor_cell $record $name [dict get $options side]]
     }
     set title [lindex [split $deck \n] 0]
     set body [join [lrange [split $deck \n] 1 end] \n]
     set header [craftdrive::spice::corner_header [dict get $record request kit] [dict get $corners $corner]]
-    return [craftdrive::spice::run "$title\n$header.options klu method=gear\n$cells\n$body" $folder {*}$args]
+    return "$title\n$header.options klu method=gear\n$cells\n$body"
+}
+
+# A cell's netlist with wiring capacitors to VSS on the nets of the wiring
+# dict (net -> fF, extraction names: lower case, the switch's inner nets with
+# the prefix xsw_). A net of the dict that the cell does not have is skipped
+# here, because each prefix goes to one cell only.
+proc craftdrive::benches::wired {text cell wiring prefix} {
+    if {![dict size $wiring]} {
+        return $text
+    }
+    set nets {}
+    foreach line [split $text \n] {
+        if {[regexp {^[XxCcRr]} $line]} {
+            foreach word [lrange $line 1 end] {
+                if {[string first = $word] >= 0} break
+                lappend nets [string tolower $word]
+            }
+        }
+    }
+    set added {}
+    dict for {net farads} $wiring {
+        if {$net eq "plate_width"} continue
+        if {$prefix ne ""} {
+            if {![string match ${prefix}* $net]} continue
+            set name [string range $net [string length $prefix] end]
+        } else {
+            if {[string match xsw_* $net]} continue
+            set name $net
+        }
+        if {$name ni $nets} continue
+        lappend added "Cwire_$name $name VSS [number $farads]f"
+    }
+    set ends ".ends $cell"
+    set at [string last $ends $text]
+    if {$at < 0} {
+        error "$cell: no $ends line"
+    }
+    return "[string range $text 0 [expr {$at - 1}]][join $added \n]\n[string range $text $at end]"
 }
 
 proc craftdrive::benches::energy_run {record_path corner outdir} {

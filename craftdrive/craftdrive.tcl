@@ -6,7 +6,7 @@ namespace eval craftdrive {
     variable root [file dirname $home]
 }
 
-foreach part {util request record drive size route netlist spice measure benches sweep stress magic} {
+foreach part {util request record drive size route netlist spice oppoint firstcut measure benches sweep stress magic refine margins} {
     source [file join $craftdrive::home $part.tcl]
 }
 

@@ -1,21 +1,5 @@
 # First-cut sizing of scpa_unit from its request
 namespace eval craftdrive::size {
-    # Bare-switch characterisation at ss after extraction (signoff run at 4fcb5be):
-    # the widths drawn, the edges they gave and the plate capacitance they saw.
-    variable reference {
-        MN1 12 MP1 28 MP3 140
-        rise_vdd2 282.4 fall_vdd2 254.8 rise_vdd 195.1
-        load_ss 128.4 plate_wiring 34 junction 0.526
-    }
-
-    # Edges are sized for this share of the 200 ps row, to leave room for the
-    # drivers' own edges, which the characterisation took as ideal 50 ps ramps
-    variable edge_limit 200.0
-    variable margin 0.9
-
-    # MIM capacitance at ss over the nominal, from the caps bench of the same run
-    variable cap_ss_factor 1.204
-
     # Largest finger, in um
     variable finger {lv 2.0 mv 3.5 switch 7.0}
 
@@ -31,6 +15,7 @@ namespace eval craftdrive::size {
         shift_d        D {n 8 p 1.5}     shift_u      U {n 8 p 1.5}    shift_z     Z {n 8 p 1.5}
         shift_m        - {n 12 p 2.5}
         shift_d_in     D {n 2 p 4}       shift_u_in   U {n 2 p 4}      shift_z_in  Z {n 2 p 4}
+        shift_d_buf    D {n 2 p 4}       shift_u_buf  U {n 2 p 4}
         shift_m_in     - {n 3 p 6}
         mode_b         - {n 4 p 8}       mode_m       - {n 2 p 4}
         mode_gn3       Y {n 3 p 6}
@@ -71,46 +56,53 @@ proc craftdrive::size::shape {width class} {
     return [list [round_width [expr {$each * $fingers}]] $fingers]
 }
 
-# Switch widths that meet the edge target at ss with the load of the request.
-# Each edge is taken as rho/W times the plate capacitance, rho from the
-# reference, and the plate carries the drains of MN1, MP1 and MP3.
-proc craftdrive::size::switch_widths {request} {
-    variable reference
-    variable edge_limit
-    variable margin
-    variable cap_ss_factor
-    dict with reference {}
-
-    set plate_ref [expr {$load_ss + $plate_wiring + $junction * ($MN1 + $MP1 + $MP3)}]
-    set rho_up2 [expr {$rise_vdd2 * $MP1 / $plate_ref}]
-    set rho_down [expr {$fall_vdd2 * $MN1 / $plate_ref}]
-    set rho_up [expr {$rise_vdd * $MP3 / $plate_ref}]
-
-    set load [expr {$cap_ss_factor * [dict get $request load_fF] + [dict get $request wiring_fF]}]
-    set target [expr {$margin * $edge_limit}]
-    lassign [list $MN1 $MP1 $MP3] down up2 up
-    for {set step 0} {$step < 50} {incr step} {
-        set plate [expr {$load + $plate_wiring + $junction * ($down + $up2 + $up)}]
-        set next [list [expr {$rho_down * $plate / $target}] [expr {$rho_up2 * $plate / $target}] \
-            [expr {$rho_up * $plate / $target}]]
-        set change [expr {abs([lindex $next 2] - $up)}]
-        lassign $next down up2 up
-        if {$change < 0.01} break
+# Devices of the drive path that make each edge of a switch gate, by gate and
+# type. A knob of the same name scales them, so the refinement can move one
+# edge of one chain without the other.
+namespace eval craftdrive::size {
+    variable edge_roles {
+        down_on  {down_select p down_mid n down_last p}
+        down_off {down_select n down_mid p down_last n}
+        up_on    {up_select n up_mid p up_last n}
+        up_off   {up_select p up_mid n up_last p}
+        vdd_on   {y_select n y_last p gp3_down n}
+        vdd_off  {z_select p z_mid n z_last p gp3_up n}
     }
-    return [dict create MN1 $down MP1 $up2 MP3 $up plate $plate target $target]
+    variable order_gates {pull_down pull_up_bar pull_up pull_up_late}
+
+    # The MODE path from the second latch to the select gates and the well
+    # switch, which must settle within a low phase
+    variable mode_gates {shift_m_in shift_m mode_b mode_m well_h well_v}
+    variable scale_knobs {down_on down_off up_on up_off vdd_on vdd_off order mode}
 }
 
-proc craftdrive::size::first_cut {request} {
+# Switch and drive path of one set of knobs: MN1, MP1 and MP3 in um and
+# the scales of the edge roles and of the non-overlap gates
+proc craftdrive::size::design {knobs {chains {}}} {
     variable wiring_factor
     variable balanced
     variable balanced_at
     variable logic
     variable latch
     variable well_ratio
-    set widths [switch_widths $request]
-    set mn1 [dict get $widths MN1]
-    set mp1 [dict get $widths MP1]
-    set mp3 [dict get $widths MP3]
+    variable edge_roles
+    variable order_gates
+    variable mode_gates
+    variable scale_knobs
+    variable mn3_ratio
+    foreach name [concat {MN1 MP1 MP3} $scale_knobs] {
+        if {![dict exists $knobs $name]} {
+            error "sizing knobs have no $name"
+        }
+        set value [dict get $knobs $name]
+        if {![string is double -strict $value] || $value <= 0} {
+            error "sizing knob $name is \"$value\", not a positive number"
+        }
+    }
+    set mn1 [dict get $knobs MN1]
+    set mp1 [dict get $knobs MP1]
+    set mp3 [dict get $knobs MP3]
+    set mn3 [expr {$mn3_ratio * $mp3}]
 
     # Switch
     set switch [dict create]
@@ -118,7 +110,7 @@ proc craftdrive::size::first_cut {request} {
     foreach {name model width why} [list \
         MN1 nfet_g5v0d10v5 $mn1 "pulls the plate from VDD2 to 10 % within the target at ss" \
         MP1 pfet_g5v0d10v5 $mp1 "charges the plate to 90 % of VDD2 within the target at ss" \
-        MN3 nfet_g5v0d10v5 $mp3 "in series with MP3 with only VDD of overdrive, so it matches MP3" \
+        MN3 nfet_g5v0d10v5 $mn3 "[format %g $mn3_ratio] x MP3, in series with it from VDD" \
         MP3 pfet_g5v0d10v5 $mp3 "charges the plate to 90 % of VDD within the target at ss, its well on W" \
         MWV pfet_g5v0d10v5 $well "holds W at DVDD against the plate's coupling through MP3's drain" \
         MWH pfet_g5v0d10v5 $well "holds W at VDD2, sized like MWV"] {
@@ -135,19 +127,53 @@ proc craftdrive::size::first_cut {request} {
     set scale [dict create D [expr {$growth * $wiring_factor}] V [expr {$growth * $wiring_factor}] \
         Y [expr {$growth * $wiring_factor}] Z [expr {$growth * $wiring_factor}] \
         U [expr {$growth * $wiring_factor}] - $wiring_factor]
-    set drive [dict create]
-    foreach {name path size} $balanced {
-        dict for {type width} $size {
-            dict set drive $name $type [shape [expr {$width * [dict get $scale $path]}] mv]
+
+    # Edge roles on top of the common scale
+    set role_scale [dict create]
+    dict for {knob members} $edge_roles {
+        foreach {gate type} $members {
+            dict set role_scale $gate $type [dict get $knobs $knob]
         }
     }
-    foreach name {shift_d_in shift_u_in shift_z_in shift_m_in} {
+    set order [dict get $knobs order]
+    set mode [dict get $knobs mode]
+
+    # Middle and last stages of the MN1 and MP1 chains from their tapers
+    set tapered [dict create]
+    dict for {chain stages} $chains {
+        foreach stage {mid last} widths [lrange $stages 1 2] {
+            dict set tapered ${chain}_$stage $widths
+        }
+    }
+
+    set drive [dict create]
+    foreach {name path size} $balanced {
+        if {[dict exists $tapered $name]} {
+            set size [dict get $tapered $name]
+            set path -
+        }
+        dict for {type width} $size {
+            set factor [dict get $scale $path]
+            if {[dict exists $role_scale $name $type]} {
+                set factor [expr {$factor * [dict get $role_scale $name $type]}]
+            }
+            if {$name in $mode_gates} {
+                set factor [expr {$factor * $mode}]
+            }
+            dict set drive $name $type [shape [expr {$width * $factor}] mv]
+        }
+    }
+    foreach name {shift_d_in shift_d_buf shift_u_in shift_u_buf shift_z_in shift_m_in} {
         dict for {type width} [dict get $drive $name] {
             dict set drive $name $type [shape [lindex $width 0] lv]
         }
     }
     foreach {name n p} $logic {
-        dict set drive $name [dict create n [shape [expr {$n * $wiring_factor}] lv] p [shape [expr {$p * $wiring_factor}] lv]]
+        set factor $wiring_factor
+        if {$name in $order_gates} {
+            set factor [expr {$factor * $order}]
+        }
+        dict set drive $name [dict create n [shape [expr {$n * $factor}] lv] p [shape [expr {$p * $factor}] lv]]
     }
     foreach name {latch1_en latch1_mode latch2_en latch2_mode} {
         dict for {role width} $latch {
@@ -155,24 +181,152 @@ proc craftdrive::size::first_cut {request} {
         }
     }
 
-    # MODE2 drives the mode shifter, so its latch has a stronger output
+    # MODE2 drives the mode shifter, so its latch has a stronger output, and
+    # its input gate follows the output's size so that the store node keeps
+    # its pace
     foreach role {in ip} {
-        dict set drive latch2_mode $role [shape [expr {3 * [dict get $latch $role] * $wiring_factor}] lv]
+        dict set drive latch2_mode $role [shape [expr {3 * [dict get $latch $role] * $wiring_factor * $mode}] lv]
     }
-    return [dict create switch $switch drive $drive widths $widths scale $scale]
+    foreach role {tn tp} {
+        dict set drive latch2_mode $role [shape [expr {3 * [dict get $latch $role] * $wiring_factor * $mode}] lv]
+    }
+    return [dict create switch $switch drive $drive scale $scale knobs $knobs]
 }
 
-# The sizing record as text
-proc craftdrive::size::record_text {request_path request cut} {
+# Knob ranges of the refinement: a multiplicative step, and bounds
+namespace eval craftdrive::size {
+    variable knob_ranges {
+        MN1      {step 1.2 low 6 high 60}
+        MP1      {step 1.2 low 15 high 120}
+        MP3      {step 1.2 low 50 high 400}
+        down_off {step 1.4 low 0.2 high 4}
+        down_on  {step 1.4 low 0.2 high 4}
+        up_on    {step 1.4 low 0.2 high 4}
+        up_off   {step 1.4 low 0.2 high 4}
+        vdd_on   {step 1.4 low 0.2 high 4}
+        vdd_off  {step 1.4 low 0.2 high 4}
+        order    {step 1.4 low 0.3 high 4}
+        mode     {step 1.4 low 0.5 high 6}
+    }
+    variable max_runs 400
+
+    # Share of the edge limit, over the largest extraction margin of the
+    # edge rows, that the switch alone is sized for: the rest is the drive's
+    variable edge_share 0.85
+    variable edge_rows {
+        MN1 {unit_fall_vdd unit_fall_vdd2}
+        MP1 {unit_rise_vdd2}
+        MP3 {unit_rise_vdd}
+    }
+
+    # MN3 follows MP3. Drawn three times wider it lifts the pair's current
+    # by only 1.24 at ss and raises the charge into VDD at the change back to
+    # VDD mode from 360 to 544 fC (review row R6-5).
+    variable mn3_ratio 1.0
+
+    # Three stages are drawn whatever the chain's delay, which the record
+    # gives with the taper, so the budget only keeps the count's check away
+    variable chain_budget 1000
+    variable corner_order {ss tt ff}
+    variable run_count 0
+}
+
+# Sweeps and first cut: the tables, the switch, the two chains, the
+# non-overlap delay and the MODE offset, each with its reasons
+proc craftdrive::size::cut_from_tables {request tables margins} {
+    variable edge_share
+    variable edge_rows
+    variable mn3_ratio
+    set wiring [dict get $margins wiring]
+    set per_um [expr {[dict get $wiring plate] / [dict get $wiring plate_width]}]
+
+    # Each device alone gets a share of the edge that its rows leave after
+    # extraction
+    set limiting [lindex [dict get $request corners] 0]
+    if {"ss" in [dict get $request corners]} {
+        set limiting ss
+    }
+    set targets [dict create]
+    foreach {device device_rows} $edge_rows {
+        set ratio 1.0
+        foreach row $device_rows {
+            set ratio [expr {max($ratio, [dict get $margins margins $limiting $row max])}]
+        }
+        dict set targets $device [expr {round($edge_share * $craftdrive::firstcut::edge_limit / $ratio * 10) / 10.0}]
+    }
+    set switch [craftdrive::firstcut::switch_widths $request $tables \
+        [list targets $targets plate_wiring 0 wiring_per_um [format %.4f $per_um] mn3_ratio $mn3_ratio]]
+    set knobs [dict create]
+    foreach name {MN1 MP1 MP3} {
+        dict set knobs $name [dict get $switch $name w]
+    }
+    set chains [chains $request $tables $wiring $knobs]
+    set nonoverlap [craftdrive::firstcut::nonoverlap $request $tables]
+    set offset [craftdrive::firstcut::mode_offset $request $tables $switch]
+    foreach knob $craftdrive::size::scale_knobs {
+        dict set knobs $knob 1.0
+    }
+    return [dict create switch $switch chains $chains nonoverlap $nonoverlap \
+        offset $offset knobs $knobs targets $targets plate_per_um $per_um tables $tables wiring $wiring]
+}
+
+# Driver chains of the MN1 and MP1 gates for the widths of a design: the
+# gate's charge at ss over VDD2 and the gate net's wiring of the named run
+proc craftdrive::size::chains {request tables wiring knobs} {
+    variable chain_budget
+    set vdd2 [dict get $request vdd2]
+    set ss [craftdrive::oppoint::table $tables ss]
+    set chains [dict create]
+    foreach {chain device charge net} {down MN1 n5_qg gn1 up MP1 p5_qg gp1} {
+        set gate [expr {[dict get $ss $charge] / $vdd2 * [dict get $knobs $device]}]
+        set wire [expr {[dict exists $wiring $net] ? [dict get $wiring $net] : 0.0}]
+        set result [craftdrive::firstcut::chain $request $tables [expr {$gate + $wire}] \
+            [list counts 3 budget $chain_budget name "$device gate chain"]]
+        dict set result load_fF [expr {$gate + $wire}]
+        dict set chains $chain $result
+    }
+    return $chains
+}
+
+# Record text of one design: the switch and drive of the knobs, with the
+# first cut's reasons and, after a refinement, the predicted figures
+proc craftdrive::size::design_text {request_path request first knobs {predicted {}} {how {}}} {
+    set chain_widths [dict create]
+    set chains [chains $request [dict get $first tables] [dict get $first wiring] $knobs]
+    dict set first chains $chains
+    dict for {chain result} $chains {
+        dict set chain_widths $chain [dict get $result widths]
+    }
+    set cut [design $knobs $chain_widths]
+    dict for {name why} [switch_reasons $first $knobs] {
+        dict set cut switch $name why $why
+    }
+    return [record_text $request_path $request $cut $first $knobs $predicted $how]
+}
+
+# Why of each switch width: the first cut's, and the refinement's move from it
+proc craftdrive::size::switch_reasons {first knobs} {
+    set reasons [dict create]
+    foreach name {MN1 MP1 MP3} {
+        set why [string map {\" '} [dict get $first switch $name why]]
+        set start [dict get $first knobs $name]
+        set drawn [dict get $knobs $name]
+        if {abs($drawn - $start) > 0.005} {
+            append why [format "; refined from %.2f to %.2f um" $start $drawn]
+        }
+        dict set reasons $name $why
+    }
+    return $reasons
+}
+
+proc craftdrive::size::record_text {request_path request cut first knobs predicted how} {
     set cell [dict get $request cell]
     set load [dict get $request load_fF]
     set caps {scpa_cap_100f {side 6.9} scpa_cap_50f {side 4.9} scpa_cap_25f {side 3.45}}
     set load_cell [dict get {100 scpa_cap_100f 50 scpa_cap_50f 25 scpa_cap_25f} [expr {round($load)}]]
-    set widths [dict get $cut widths]
 
     set lines [list "# Sizing record of $cell, generated by craftdrive size from $request_path. Do not edit." \
-        "# Analytic first cut: the switch scaled from the bare-switch characterisation to an edge" \
-        "# of [format %.0f [dict get $widths target]] ps at ss on a plate of [format %.0f [dict get $widths plate]] fF, the drive path by ratios and tapers." \
+        "# $how" \
         "cell    $cell" "request $request_path" "load    $load_cell" "" "switch \{"]
     dict for {name device} [dict get $cut switch] {
         dict with device {
@@ -192,16 +346,168 @@ proc craftdrive::size::record_text {request_path request cut} {
         lappend lines [format "    %-15s {%s}" $name [join $parts " "]]
     }
     lappend lines "\}"
+
+    # Chains, timing and knobs
+    lappend lines "" "# Driver chains of the MN1 and MP1 gates: stage count and taper" "chains \{"
+    dict for {chain result} [dict get $first chains] {
+        lappend lines [format "    %-4s \{stages %d taper %.3f load_fF %.1f" $chain [dict get $result stages] \
+            [dict get $result taper] [dict get $result load_fF]]
+        lappend lines "        why [list [join [split [dict get $result why] \n] {; }]]\}"
+    }
+    lappend lines "\}" "" "timing \{"
+    set nonoverlap [dict get $first nonoverlap]
+    lappend lines [format "    nonoverlap_delay \{tt %.1f ss %.1f ff %.1f" \
+        [dict get $nonoverlap tt] [dict get $nonoverlap ss] [dict get $nonoverlap ff]]
+    lappend lines "        why [list [join [split [dict get $nonoverlap why] \n] {; }]]\}"
+    set offset [dict get $first offset]
+    lappend lines [format "    mode_offset \{draw %.1f tt %.1f ss %.1f ff %.1f" [dict get $offset draw] \
+        [dict get $offset tt] [dict get $offset ss] [dict get $offset ff]]
+    lappend lines "        why [list [join [split [dict get $offset why] \n] {; }]]\}"
+    lappend lines "\}" "" "# Knobs: switch widths in um and the scales of each edge's devices" "knobs \{"
+    dict for {name value} $knobs {
+        lappend lines [format "    %-9s %.2f" $name $value]
+    }
+    lappend lines "\}"
+    if {[dict size $predicted]} {
+        lappend lines "" "# Predicted figures after extraction: schematic run times the margin" "predicted \{"
+        dict for {corner figures} $predicted {
+            set parts {}
+            dict for {name value} $figures {
+                lappend parts [format "%s %.2f" $name $value]
+            }
+            lappend lines "    $corner {[join $parts { }]}"
+        }
+        lappend lines "\}"
+    }
     return [join $lines \n]\n
 }
 
-proc craftdrive::size::write {request_path out} {
+# Refinement runs: each design's record and the switching bench on its
+# schematic netlist at one corner, every run in a folder of its own and the
+# runs of a batch in parallel
+proc craftdrive::size::evaluate {context items} {
+    variable run_count
+    dict with context {}
+    set runs {}
+    set started [clock milliseconds]
+    foreach item $items {
+        lassign $item design corner
+        incr run_count
+        set folder [file join $work runs [format %03d $run_count]]
+        set record_path [file join $folder [dict get $request cell].tcl]
+        craftdrive::util::write_file $record_path [design_text $request_path $request $first $design]
+        set record [craftdrive::record::read $record_path]
+        set deck [craftdrive::benches::switching $record [craftdrive::benches::source_name $record_path]]
+        set plate [expr {[dict get $first plate_per_um] * ([dict get $design MN1] + [dict get $design MP1] + [dict get $design MP3])}]
+        lappend runs [list [craftdrive::benches::schematic_deck $record_path $deck $corner [dict replace $wiring plate $plate]] \
+            [file join $folder $corner] -multi {gap backflow}]
+    }
+    set outcomes [craftdrive::spice::run_many $runs $jobs 1]
+    set first_run [expr {$run_count - [llength $items] + 1}]
+    set results {}
+    foreach item $items outcome $outcomes {
+        lassign $item design corner
+        lassign $outcome status figures
+        if {$status ne "ok"} {
+            puts [format "run %3d at %s: not measured (%s)" $first_run $corner [lindex [split $figures \n] 0]]
+            set figures [dict create failed $figures]
+        } else {
+            puts [format "run %3d at %s: energy_vdd2 %.2f pJ, rise_vdd2 %.1f ps, gaps %.0f to %.0f ps" \
+                $first_run $corner [dict get $figures energy_vdd2] [dict get $figures rise_vdd2] \
+                [tcl::mathfunc::min {*}[dict get $figures gap]] [tcl::mathfunc::max {*}[dict get $figures gap]]]
+        }
+        lappend results $figures
+        incr first_run
+    }
+    puts [format "%d runs in %.1f s" [llength $items] [expr {([clock milliseconds] - $started) / 1000.0}]]
+    flush stdout
+    return $results
+}
+
+# craftdrive size REQUEST [-out RECORD] [-first-cut] [-margins FILE] [-work DIR] [-jobs N] [-runs N]
+proc craftdrive::size::run {request_path words} {
+    variable knob_ranges
+    variable max_runs
+    variable corner_order
+    variable run_count
+    set options [dict create -out "" -margins "" -work build/size -jobs 8 -runs $max_runs -first-cut 0]
+    for {set i 0} {$i < [llength $words]} {incr i} {
+        set word [lindex $words $i]
+        if {$word eq "-first-cut"} {
+            dict set options -first-cut 1
+        } elseif {[dict exists $options $word]} {
+            dict set options $word [lindex $words [incr i]]
+        } else {
+            error "size: unknown option $word ([join [dict keys $options] {, }])"
+        }
+    }
     set request [craftdrive::request::read $request_path]
+    set cell [dict get $request cell]
     set load [dict get $request load_fF]
     if {$load != 100 && $load != 50 && $load != 25} {
         error "$request_path: no capacitor cell for a load of $load fF (100, 50 or 25)"
     }
     set source [craftdrive::benches::source_name $request_path]
-    craftdrive::util::write_file $out [record_text $source $request [first_cut $request]]
+    set out [dict get $options -out]
+    if {$out eq ""} {
+        set out [file join sizing $cell.tcl]
+    }
+    set work [dict get $options -work]
+    file delete -force [file join $work runs]
+
+    # Margins and wiring of the named sign-off run
+    set margins_path [dict get $options -margins]
+    if {$margins_path eq ""} {
+        set margins_path [file join sizing $cell.margins]
+    }
+    # A cell without switching rows of its own yet (the half and quarter
+    # cells) takes its first cut with the unit cell's rows and margins
+    set limits [file join $craftdrive::root signoff scpa_cells.limits.toml]
+    if {[catch {craftdrive::refine::rows $limits $cell} rows]} {
+        if {![dict get $options -first-cut]} {
+            error $rows
+        }
+        set rows [craftdrive::refine::rows $limits scpa_unit]
+    }
+    set margins [craftdrive::margins::read $margins_path $rows]
+    foreach key {plate plate_width} {
+        if {![dict exists $margins wiring $key]} {
+            error "$margins_path: no [expr {$key eq "plate" ? "wiring of plate" : "plate_width"}] line"
+        }
+    }
+
+    # Sweeps and first cut
+    set tables [craftdrive::oppoint::run $request_path -out [file join $work oppoint] -jobs [dict get $options -jobs]]
+    set first [cut_from_tables $request $tables $margins]
+    if {[dict get $options -first-cut]} {
+        craftdrive::util::write_file $out [design_text $source $request $first [dict get $first knobs] {} \
+            "First cut from the operating-point sweeps, not refined."]
+        return $out
+    }
+
+    set run_count 0
+    set context [dict create work $work request_path $source request $request first $first \
+        jobs [dict get $options -jobs] wiring [dict get $margins wiring]]
+    set corners [lmap corner $corner_order {
+        if {$corner ni [dict get $request corners]} continue
+        set corner
+    }]
+    set result [craftdrive::refine::search [dict get $first knobs] $knob_ranges \
+        [list craftdrive::size::evaluate $context] $corners [dict get $options -runs] $rows [dict get $margins margins]]
+    set log [file rootname $out].runs
+    craftdrive::util::write_file $log [craftdrive::refine::log_text $result]
+
+    # The best design is written even when it misses, so that it can be
+    # drawn and extracted for the next margins, and the command then fails
+    # naming every row it misses
+    set runs [llength [dict get $result runs]]
+    set how "First cut from the operating-point sweeps, refined in $runs schematic runs (each in [file tail $log]) with the wiring and margins of [file tail $margins_path]."
+    if {![dict get $result meets]} {
+        set missed [lsort -unique [lmap miss [dict get $result missed] {lindex $miss 0}]]
+        append how " The best design misses [join $missed {, }] in its prediction."
+    }
+    craftdrive::util::write_file $out [design_text $source $request $first [dict get $result best] \
+        [dict get $result predicted] $how]
+    craftdrive::refine::require $result
     return $out
 }

@@ -35,20 +35,34 @@ namespace eval craftdrive::spice {
     }
 
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    variable done {}
 }
 
 # Run one deck in its own folder and return the figures it printed
 proc craftdrive::spice::run {deck folder args} {
+    set options [take_options $args {-expect -multi}]
+    set command [prepare $deck $folder]
+    set folder [file normalize $folder]
+
+    set here [pwd]
+    cd $folder
+    try {
+        set status [catch {exec {*}$command -b run.sp > run.log 2>@1} message details]
+    } finally {
+        cd $here
+    }
+    return [collect $folder $status $message $details $options]
+}
+
+# Deck, start-up file and command line of one run
+proc craftdrive::spice::prepare {deck folder} {
     variable program
     variable init
-    set options [take_options $args {-expect -multi}]
-
     file mkdir $folder
     set folder [file normalize $folder]
     craftdrive::util::write_file [file join $folder run.sp] $deck
     craftdrive::util::write_file [file join $folder .spiceinit] [join $init \n]\n
-    set log [file join $folder run.log]
-    file delete $log
+    file delete [file join $folder run.log]
 
     set command [auto_execok $program]
     if {$command eq ""} {
@@ -60,14 +74,12 @@ proc craftdrive::spice::run {deck folder args} {
     if {$buffering ne ""} {
         set command [list {*}$buffering -oL -eL {*}$command]
     }
+    return $command
+}
 
-    set here [pwd]
-    cd $folder
-    try {
-        set status [catch {exec {*}$command -b run.sp > $log 2>@1} message details]
-    } finally {
-        cd $here
-    }
+# Figures of a finished run, or an error naming its folder
+proc craftdrive::spice::collect {folder status message details options} {
+    set log [file join $folder run.log]
     if {$status} {
         set code [dict get $details -errorcode]
         if {[lindex $code 0] eq "CHILDSTATUS"} {
@@ -86,6 +98,85 @@ proc craftdrive::spice::run {deck folder args} {
         error "$folder: $figures; see run.log"
     }
     return $figures
+}
+
+# Several decks at once, at most jobs running, each in its own folder with
+# one thread. Items are {deck folder ?-expect NAMES? ?-multi NAMES?}; the
+# result is a list of figures in item order. Every run finishes before the
+# first failure is raised.
+proc craftdrive::spice::run_many {items jobs {outcomes 0}} {
+    variable done
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "jobs must be a whole number of at least 1, not \"$jobs\""
+    }
+    set waiting {}
+    set index 0
+    foreach item $items {
+        set options [take_options [lrange $item 2 end] {-expect -multi}]
+        set folder [file normalize [lindex $item 1]]
+        set command [prepare [lindex $item 0] $folder]
+        lappend waiting [list $index $folder $command $options]
+        incr index
+    }
+
+    set results [dict create]
+    set running [dict create]
+    while {[llength $waiting] || [dict size $running]} {
+        while {[dict size $running] < $jobs && [llength $waiting]} {
+            set waiting [lassign $waiting next]
+            lassign $next index folder command options
+            set line [list | sh -c {cd "$1" && shift && exec "$@" -b run.sp > run.log 2>&1} sh $folder {*}$command]
+            set channel [open $line r]
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list craftdrive::spice::ended $channel]
+            dict set running $channel $next
+        }
+        set done {}
+        vwait craftdrive::spice::done
+        foreach channel $done {
+            lassign [dict get $running $channel] index folder command options
+            dict unset running $channel
+            fconfigure $channel -blocking 1
+            set status [catch {close $channel} message details]
+            if {[catch {collect $folder $status $message $details $options} figures]} {
+                dict set results $index [list error $figures]
+            } else {
+                dict set results $index [list ok $figures]
+            }
+        }
+    }
+
+    # With outcomes set, each item comes back as {ok FIGURES} or {error MESSAGE}
+    if {$outcomes} {
+        set list {}
+        for {set index 0} {$index < [llength $items]} {incr index} {
+            lappend list [dict get $results $index]
+        }
+        return $list
+    }
+
+    set figures {}
+    set failures {}
+    for {set index 0} {$index < [llength $items]} {incr index} {
+        lassign [dict get $results $index] outcome value
+        if {$outcome eq "error"} {
+            lappend failures $value
+        }
+        lappend figures $value
+    }
+    if {[llength $failures]} {
+        error [join $failures \n]
+    }
+    return $figures
+}
+
+proc craftdrive::spice::ended {channel} {
+    variable done
+    read $channel
+    if {[eof $channel]} {
+        fileevent $channel readable {}
+        lappend done $channel
+    }
 }
 
 # Figures from ngspice output, as a dict of name and number. Names given with

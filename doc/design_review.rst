@@ -655,3 +655,101 @@ nets. The figures in the failing cases are the reviewer's, from those runs.
      - ``mode_gn3`` makes MG = NOT MB, which gives GN3 the right sense.
      - The wording of R4-1 and ``doc/plan_changes.rst`` says inverter.
      - drive-gate-9b of ``tests/drive.test``.
+
+Review of the sizing
+--------------------
+
+The sizing as built (``doc/plan_changes.rst``, "Sizing as built", in its
+first form: ratio margins on every row, MN3 three times MP3) and the
+specification were given to a reviewer, who worked cases by hand and with
+ngspice runs on the wired schematic and the extracted decks of the named
+sign-off run at tt and ss. The figures in the failing cases are the
+reviewer's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 28 20 22
+
+   * - Row
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R6-1
+     - The refinement never holds energy_vdd2 to its limit.
+     - blocker
+     - A run with every timing row met and 16.58 pJ predicted is judged to
+       meet.
+     - Kept as it is, and said so: energy_vdd2 is the objective, because its
+       row is out of reach (Budgets), and it stays in ``signoff/pending``
+       with its figure. The record's ``predicted`` block gives it at every
+       corner that ran.
+     - refine-judge tests of ``tests/refine.test`` (energy is ranked, not
+       judged); the sign-off's unit_energy_vdd2 figure.
+   * - R6-2
+     - A ratio margin on a skew near zero is wrong both ways.
+     - major
+     - At tt with the up_on group scaled by 0.99, 4.61 ps on the schematic
+       predicts 24.8 ps but extracts 42.5 ps; by 0.9, 34.5 ps predicts
+       185.9 ps but extracts 4.3 ps.
+     - Margins per signed CLK-to-plate delay, the skew formed from the
+       scaled delays.
+     - refine-timed-2 and refine-timed-3 of ``tests/refine.test``; the
+       predicted against extracted table of ``doc/sizing.rst``.
+   * - R6-3
+     - A ratio on the gap row scales a difference and pairs least with
+       least.
+     - major
+     - The up_on group by 1.96 at tt: least gap 12.0 ps on the schematic,
+       16.1 ps predicted, 42.1 ps extracted; gap_rise_4 79 ps, 113 ps
+       predicted, 185 ps extracted.
+     - Margins per gap trigger and target delay, each gap formed from them.
+     - refine-timed-1 and refine-timed-4 of ``tests/refine.test``.
+   * - R6-4
+     - The pair current at MN3 three times MP3 is overestimated.
+     - major
+     - The sweep bench gives 1.24 at ss, the estimate 2r/(1+r) gives 1.5.
+     - MN3 is drawn as wide as MP3, where the estimate is exact. The series
+       estimate for other ratios is not replaced.
+     - firstcut-switch-4 of ``tests/firstcut.test`` runs the ratio path;
+       the drawn ratio is 1 (``sizing/scpa_unit.tcl``).
+   * - R6-5
+     - MN3 at three times MP3 raises the backflow, which the refinement does
+       not judge.
+     - major
+     - backflow_3 360 to 544 fC at ss and 311 to 532 fC at tt.
+     - MN3 as wide as MP3. Backflow is not among the refinement's rows: it
+       is unmet by 36 times on the present cell (R5-4), and as a constraint
+       it would rank every design by it alone.
+     - The sign-off's unit_backflow figure, in ``signoff/pending``.
+   * - R6-6
+     - An MP1 chain over its delay budget stops the whole refinement.
+     - major
+     - MP1 at 81.35 um: "MP1 gate chain to 159.5 fF: least delay 259.1 ps
+       (3 stages) is over the budget of 250 ps".
+     - Three stages are drawn whatever the budget, so the refinement's
+       chains take a budget of 1000 ps and the record gives each chain's
+       delay. A candidate whose bench cannot measure ranks last instead of
+       stopping the search.
+     - size-knob-5 of ``tests/size.test``; refine-failed-1 of
+       ``tests/refine.test``.
+   * - R6-7
+     - Couplings counted as grounded move the gaps in opposite directions
+       by edge.
+     - minor
+     - Grounding the 2283 couplings of the extracted netlist at tt: VDD-mode
+       rising gaps +19.3 ps, falling gaps -16.7 ps.
+     - Not done: the couplings stay grounded. The per-edge timing margins
+       carry the error of the named run's design, not of a design far
+       from it.
+     - Open. The predicted against extracted table of ``doc/sizing.rst``
+       shows how far it goes.
+   * - R6-8
+     - A design whose later corners were never run can rank best.
+     - minor
+     - max_runs 5: x = 0.5 met ss, its tt run was cut off, and it was
+       returned as best with no row named.
+     - A design whose runs stop before its last corner is left out of the
+       ranking.
+     - refine-incomplete-1 of ``tests/refine.test``.

@@ -207,3 +207,56 @@ The switching bench also prints energy_vdd, the energy from all supplies over
 one steady VDD-mode carrier cycle. The array model gives each switching cell
 the overhead of its own mode, energy_vdd minus C VDD^2 or energy_vdd2 minus
 C VDD2^2, where C is the cell's load at the corner.
+
+Sizing as built
+---------------
+
+``craftdrive size`` follows the plan's three steps (sweeps, first cut,
+bounded refinement) with these departures. The reviewer's findings on them
+are rows R6-1 to R6-8 of ``doc/design_review.rst``.
+
+* The schematic decks of the refinement carry the wiring of every signal net,
+  not the plate's alone. Each net gets a capacitor to VSS equal to the sum of
+  the extracted capacitors on that net in the named sign-off run, a coupling
+  capacitor counted in full on both of its nets. The plate's share is scaled
+  with the switch width on the plate. With the plate's wiring alone the
+  extracted gaps were 1.5 to 6 times the schematic ones, because the wiring of
+  the 1.8 V non-overlap loop adds about 100 ps to its ordering at ss.
+* The margin of a gap or a skew is not a ratio on the row. A gap and a skew
+  are differences of two edge times, and a ratio on the difference can be
+  wrong either way (a 13 ps schematic skew read 71 ps after extraction). The
+  margins file keeps a ratio for each edge's delay from its CLK edge (the
+  trigger and target of every gap, and the four CLK-to-plate delays), and the
+  refinement forms the gaps and skews from the scaled delays. The other rows
+  keep a ratio each.
+* The drive chains of MN1 and MP1 keep the three stages that are drawn
+  (select gate, middle and last stage). The first cut computes the taper of
+  that count from the gate's charge and its net's wiring, and the stage count
+  is not a free output.
+* The non-overlap delay and the MODE offset are computed by the first cut as
+  targets with their reasons, but no separate delay element is drawn for
+  either. The refinement sets them through the sizes it moves: the four gates
+  of the non-overlap loop as one group, the MODE path from the second latch to
+  the select gates and the well switch as another, and for each switch gate
+  the devices that make its on-going edge and those that make its off-going
+  edge. The MODE-selected delay of the VDD2 branch stays the select NAND of
+  the VDD2 chain, whose on-going devices form one of these groups.
+* MN3 stays as wide as MP3. Drawn three times as wide it lifts the pair's
+  current by only 1.24 at ss and raises the charge into VDD at the change
+  back to VDD mode from 360 to 544 fC.
+* Each level shifter of the plate's gates takes its input pair from two
+  inverters in series after the non-overlap loop (PDN_B and PDN_A for the
+  pull-down shifter, PU_B and PU_A for the pull-up one), so that the loop's
+  nets no longer carry the shifters' wide input devices. Both shifters are
+  built alike, so the gap keeps no share of the added delay.
+* The refinement is a steepest-descent pattern search. Each pass runs every
+  neighbouring design at ss in parallel, then one design that takes every
+  improving move at once, and a design runs at tt and at ff only once it
+  meets every row at the corners before. A design that meets more corners
+  ranks first, then the one whose worst row is the least past its limit (as a
+  share of the limit), then the lower energy_vdd2. energy_vdd2 is the
+  objective and is never a constraint, because its row is out of reach
+  (Budgets). A run whose bench could not measure ranks last.
+* When no design meets, the command still writes the record of the best one,
+  with the rows it misses in its second line, and then fails naming each of
+  them, so that the design can be drawn and extracted for the next margins.

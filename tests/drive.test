@@ -76,7 +76,11 @@ test drive-gate-7 {a latch: transmission gate open on E1, output inverter, feedb
 
 test drive-gate-8 {a level shifter: input pair to VSS, cross-coupled pair on VDD2, output in phase} -body {
     terminals [gate shift_d]
-} -result {{SHIFT_D_NA n SHIFT_D_B PDN VSS VSS} {SHIFT_D_NB n LSD PDN_B VSS VSS} {SHIFT_D_PA p SHIFT_D_B LSD VDD2 VDD2} {SHIFT_D_PB p LSD SHIFT_D_B VDD2 VDD2}}
+} -result {{SHIFT_D_NA n SHIFT_D_B PDN_A VSS VSS} {SHIFT_D_NB n LSD PDN_B VSS VSS} {SHIFT_D_PA p SHIFT_D_B LSD VDD2 VDD2} {SHIFT_D_PB p LSD SHIFT_D_B VDD2 VDD2}}
+
+test drive-gate-8b {each plate shifter's input pair comes from two inverters after the loop, in phase with it} -body {
+    list [terminals [gate shift_d_in]] [terminals [gate shift_d_buf]] [dict get [gate shift_u] inputs]
+} -result {{{SHIFT_D_IN_N n PDN_B PDN VSS VSS} {SHIFT_D_IN_P p PDN_B PDN DVDD DVDD}} {{SHIFT_D_BUF_N n PDN_A PDN_B VSS VSS} {SHIFT_D_BUF_P p PDN_A PDN_B DVDD DVDD}} {PU_A PU_B}}
 
 test drive-gate-9 {the GN3 driver swings between DVDD and VDD2, its NMOS body on the substrate} -body {
     terminals [gate gn3_driver]
@@ -119,9 +123,13 @@ test drive-devices-1 {a role size is taken before the type size} -body {
     lmap name {GATE_NA GATE_NB GATE_PA GATE_PB} {device $record $name {w fingers}}
 } -result {{1.0 1} {3.0 2} {2.0 1} {2.0 1}}
 
-test drive-devices-2 {the latch feeding the mode shifter has its own output sizes} -body {
-    lmap name {LATCH2_MODE_TN LATCH2_MODE_IN LATCH2_MODE_IP LATCH1_MODE_IN} {device $unit $name {w fingers}}
-} -result {{1.4 1} {4.2 3} {8.4 5} {1.4 1}}
+test drive-devices-2 {the latch feeding the mode shifter is wider than the others, its input gate with its output} -body {
+    set widths [lmap name {LATCH2_MODE_TN LATCH2_MODE_IN LATCH2_MODE_IP LATCH1_MODE_TN LATCH1_MODE_IN LATCH1_MODE_IP} {
+        lindex [device $unit $name {w fingers}] 0
+    }]
+    lassign $widths tn2 in2 ip2 tn1 in1 ip1
+    list [expr {$tn2 > $tn1 && $in2 > $in1 && $ip2 > $ip1}] [expr {abs($tn2 / $in2 - 1.0) < 0.05}]
+} -result {1 1}
 
 test drive-devices-3 {1.8 V gates take 01v8 devices at 0.15 um, the others g5v0d10v5 at 0.5 um} -body {
     lmap name {CLOCK_BAR_N SHIFT_D_IN_P LATCH1_EN_TP SHIFT_D_NA GN3_DRIVER_N GP3_HOLD_P} {

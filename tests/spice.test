@@ -169,4 +169,29 @@ test spice-models-3 {a kit that is not installed fails} -body {
     craftdrive::spice::models nokit tt
 } -returnCodes error -result "$::env(PDK_ROOT)/nokit/libs.tech/combined/sky130.lib.spice: no model library"
 
+# Runs in parallel
+set tiny "tiny\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet twice = 2*v(a)\necho \"twice = \$&twice\"\n.endc\n.end\n"
+set broken_deck "broken\n.control\nnosuchcommand\n.endc\n.end\n"
+
+test spice-many-1 {decks run in parallel come back in item order, each in its own folder} -body {
+    set items {}
+    foreach index {1 2 3 4} {
+        lappend items [list [string map [list "1k" "${index}k"] $tiny] [file join $scratch many $index] -expect twice]
+    }
+    list [craftdrive::spice::run_many $items 2] [llength [glob -directory [file join $scratch many] *]]
+} -result {{{twice 2} {twice 2} {twice 2} {twice 2}} 4}
+
+test spice-many-2 {one failing deck fails the batch after every run, naming its folder} -body {
+    set items [list [list $tiny [file join $scratch many_bad ok] -expect twice] \
+        [list $broken_deck [file join $scratch many_bad broken] -expect twice]]
+    catch {craftdrive::spice::run_many $items 2} message
+    list [string match "*many_bad/broken: ngspice*" $message] [file exists [file join $scratch many_bad ok run.log]]
+} -result {1 1}
+
+test spice-many-3 {with outcomes, a failed run comes back as an error entry beside the good ones} -body {
+    set items [list [list $broken_deck [file join $scratch many_out broken] -expect twice] \
+        [list $tiny [file join $scratch many_out ok] -expect twice]]
+    lmap outcome [craftdrive::spice::run_many $items 2 1] {lindex $outcome 0}
+} -result {error ok}
+
 cleanupTests

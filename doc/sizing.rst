@@ -1,0 +1,173 @@
+Sizing
+======
+
+``craftdrive size requests/scpa_unit.tcl`` (``make size``) writes
+``sizing/scpa_unit.tcl``, the record that the netlist, the benches and the
+layout read. It runs in three steps: operating-point sweeps, a first cut
+computed from them, and a bounded refinement on the schematic netlist. Its
+inputs are the request, the locked limits and the committed margins file
+``sizing/scpa_unit.margins``, so that a clean checkout rewrites the record
+byte for byte. ``make size`` is not part of CI. CI builds the first cut alone
+(``make first-cut``) beside the committed record.
+
+Operating-point sweeps
+----------------------
+
+``craftdrive::oppoint`` writes one deck per corner of the request and runs
+them in parallel, one thread and one folder a run, with a progress line per
+run. Each device sits at the biases it sees in the cell, at a width of 10 um
+in the fingers the cell uses, and every figure is given per um. A figure that
+the reader cannot parse, a missing device class and a missing corner each
+fail the command.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 52
+
+   * - Figure
+     - Unit
+     - Device and bias
+   * - n5_id_fall2, n5_id_fall1
+     - uA/um
+     - MN1 at full gate drive, mean drain current while the plate falls from
+       90 to 10 % of VDD2 (of VDD)
+   * - p5_id_rise2
+     - uA/um
+     - MP1, mean current while the plate rises from 10 to 90 % of VDD2
+   * - pair_id_rise1
+     - uA/um
+     - MN3 and MP3 in series at equal widths, MN3's gate at VDD2 and MP3's at
+       VSS with its well at VDD, plate from 10 to 90 % of VDD
+   * - p5_id_low
+     - uA/um
+     - MP3 alone with the 1.65 V gate swing
+   * - n5_id_drive, p5_id_drive, n18_id_drive, p18_id_drive
+     - uA/um
+     - driver and logic devices at full gate drive, output from its rail to
+       half swing
+   * - n5_qg, p5_qg, p5_qg_low
+     - fC/um
+     - gate charge of a switching device with its drain swinging the other
+       way (Miller charge included), MP3 at the 1.65 V swing
+   * - n5_qg_static, p5_qg_static, n18_qg, p18_qg
+     - fC/um
+     - gate charge with the drain held
+   * - n5_cj, p5_cj
+     - fF/um
+     - drain capacitance of an off device over a VDD2 swing, finger-based
+       junctions
+   * - mim_load
+     - fF
+     - the load capacitor of the request at the corner
+
+Run: ``craftdrive size requests/scpa_unit.tcl`` (the sweep folders
+``build/size/oppoint``) on the tree of this page's commit; one deck takes
+under 1 s at one thread.
+
+=============  =====  =======  =======  =======
+Figure         Unit   tt       ss       ff
+=============  =====  =======  =======  =======
+n5_id_fall2    uA/um  297.8    229.8    354.3
+n5_id_fall1    uA/um  238.2    176.8    292.7
+p5_id_rise2    uA/um  125.1    100.7    153.3
+pair_id_rise1  uA/um  14.06    12.48    16.65
+p5_id_low      uA/um  19.36    18.00    22.19
+n5_id_drive    uA/um  332.4    261.0    391.8
+p5_id_drive    uA/um  150.5    121.5    216.0
+n18_id_drive   uA/um  388.5    300.2    476.6
+p18_id_drive   uA/um  132.3    128.8    134.9
+n5_qg          fC/um  6.24     6.13     6.38
+p5_qg          fC/um  5.11     5.10     5.16
+p5_qg_low      fC/um  2.16     2.20     2.16
+n5_cj          fF/um  0.406    0.415    0.399
+p5_cj          fF/um  0.395    0.401    0.389
+mim_load       fF     99.5     113.9    86.1
+=============  =====  =======  =======  =======
+
+The series pair carries only 12.5 uA/um at ss against 100.7 uA/um for MP1,
+which is why MP3 is drawn three to four times as wide as MP1. The pfet_01v8
+drive hardly moves between corners in these sweeps (129 to 135 uA/um); it
+enters only the spread of the non-overlap delay, where the g5v0d10v5 family
+spreads more and is taken.
+
+First cut
+---------
+
+The first cut (``craftdrive::firstcut``) sizes the switch from the ss table,
+where every device is slowest. Each edge is taken as
+
+    t = C_plate x 0.8 x V / (I x W)
+
+with the mean current per um of the device's own figure, V the mode's supply,
+and a plate of the corner's load (mim_load plus the request's 8 fF), the drain
+capacitance of MN1, MP1 and MP3 (n5_cj, p5_cj) and the plate's wiring per um
+of switch width on the plate in the named sign-off run. The three widths are
+solved together by fixed-point iteration, because each one adds to the plate
+that the others drive. Each device is sized for its own target: 0.85 of the
+200 ps limit over the largest extraction margin of its rows at ss (MN1 from
+fall_vdd and fall_vdd2, MP1 from rise_vdd2, MP3 from rise_vdd). MN3 follows
+MP3 (review row R6-5).
+
+The chains of the MN1 and MP1 gates are drawn with three stages (select gate,
+middle and last inverter). Their load is the gate's charge at ss over VDD2
+(n5_qg, p5_qg, Miller charge included) plus the gate net's wiring, their input
+6 fF, and the taper is (load / input)^(1/3). The record gives each chain's
+taper and delay in its ``chains`` section, and the ``timing`` section gives
+the non-overlap delay (30 ps at ff, spread to the other corners by the stage
+delay of the family that spreads most) and the MODE offset (the VDD-mode less
+the VDD2-mode half-swing rise delay of the switch alone). These two are
+targets with their reasons. No element of the drawn cell takes them as a
+value: the refinement meets the gap and skew rows through the sizes below.
+
+Every value of the switch, the chains and the timing carries a ``why`` with
+the numbers it came from.
+
+Refinement
+----------
+
+The refinement moves eleven knobs from the first cut:
+
+=========  ============================================================
+Knob       Scales
+=========  ============================================================
+MN1        MN1's width (um)
+MP1        MP1's width (um)
+MP3        MP3's width (um), MN3 with it
+down_on    the devices that raise MN1's gate (select PMOS, middle NMOS,
+           last PMOS)
+down_off   the devices that lower it
+up_on      the devices that lower MP1's gate (select NMOS, middle PMOS,
+           last NMOS)
+up_off     the devices that raise it
+vdd_on     the devices that lower MP3's gate (y_select NMOS, y_last
+           PMOS, gp3_down)
+vdd_off    the devices that raise it (the Z chain and gp3_up)
+order      the four gates of the non-overlap loop
+mode       the MODE path from the second latch to the select gates and
+           the well switch
+=========  ============================================================
+
+Every candidate is written as a record and run through the switching bench
+on its schematic netlist, with a wiring capacitor on every signal net from the
+named sign-off run (``doc/plan_changes.rst``). A candidate is run at ss first,
+and at tt and ff only once it meets every row at the corners before. Its
+figures are turned into predicted extracted figures with the margins file: a
+ratio per row for the edges and energy, and a ratio per edge delay for the
+gaps and skews. The search is a steepest-descent pattern search with
+multiplicative steps (1.2 for widths, 1.4 for scales), halved twice when no
+neighbour improves, and stops at 400 runs at most. Each pass runs its
+candidates in parallel, one thread and one folder a run. The ranking and the
+record written when no design meets are in ``doc/plan_changes.rst``. Every
+run is listed in ``sizing/scpa_unit.runs`` with its knobs, its predicted
+figures and its verdict.
+
+Margins
+-------
+
+``craftdrive margins SIGNOFF_DIR -record RECORD -run NAME`` writes
+``sizing/scpa_unit.margins`` from a sign-off folder: the extracted figures
+(``spec/values.csv``), the switching runs' logs and the extracted netlist of
+the unit cell. It runs the switching bench on the record's schematic netlist,
+wired, at every corner, and writes the ratios, the wiring of every net and the
+switch width on the plate. The record passed must be the one the sign-off run
+was made of.
