@@ -194,6 +194,10 @@ proc craftdrive::benches::schematic_deck {record_path deck corner {wiring {}}} {
     }
     set title [lindex [split $deck \n] 0]
     set body [join [lrange [split $deck \n] 1 end] \n]
+
+    # The deck's own supply defaults would follow the corner's lines and win
+    # over them, since ngspice keeps the last value of a parameter
+    regsub -all -line {^\.param vdd=\S+ vdd2=\S+\s*$} $body {} body
     set header [craftdrive::spice::corner_header [dict get $record request kit] [dict get $corners $corner]]
     return "$title\n$header.options klu method=gear\n$cells\n$body"
 }

@@ -42,13 +42,11 @@ namespace eval craftdrive::drive {
         pull_up_late   inv_lv   {PU}               PUI      DVDD VSS
         z_phase        nand2_lv {MODE2B GB}        ZLN      DVDD VSS
         shift_d_in     inv_lv   {PDN}              PDN_B    DVDD VSS
-        shift_d_buf    inv_lv   {PDN_B}            PDN_A    DVDD VSS
         shift_u_in     inv_lv   {PU}               PU_B     DVDD VSS
-        shift_u_buf    inv_lv   {PU_B}             PU_A     DVDD VSS
         shift_z_in     inv_lv   {ZLN}              ZLN_B    DVDD VSS
         shift_m_in     inv_lv   {MODE2}            MODE2_B  DVDD VSS
-        shift_d        shifter  {PDN_A PDN_B}      LSD      VDD2 VSS
-        shift_u        shifter  {PU_A PU_B}        LSU      VDD2 VSS
+        shift_d        shifter  {PDN PDN_B}        LSD      VDD2 VSS
+        shift_u        shifter  {PU PU_B}          LSU      VDD2 VSS
         shift_z        shifter  {ZLN ZLN_B}        LSZ      VDD2 VSS
         shift_m        shifter  {MODE2 MODE2_B}    LSM      VDD2 VSS
         mode_b         inv_hv   {LSM}              MB       VDD2 VSS

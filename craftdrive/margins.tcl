@@ -1,5 +1,8 @@
 # Extraction margins: figures of the extracted cell over those of the schematic
 namespace eval craftdrive::margins {
+    # Rows formed from edge times, which need the timing lines of a corner
+    variable timed_rows {unit_gap unit_skew_rise unit_skew_fall}
+
     variable header "row,where,value,unit,netlist"
 }
 
@@ -139,6 +142,7 @@ proc craftdrive::margins::text {margins run_name {cell scpa_unit} {wiring {}} {t
 # A margins file, as {run NAME margins DICT}. Every corner in the file, or
 # every one of corners when given, must carry every row.
 proc craftdrive::margins::read {path rows {corners {}}} {
+    variable timed_rows
     if {![file isfile $path] || ![file readable $path]} {
         error "$path: no margins file"
     }
@@ -217,6 +221,7 @@ proc craftdrive::margins::read {path rows {corners {}}} {
             error "$path: no margins at $corner"
         }
         foreach name [dict keys $rows] {
+            if {$name in $timed_rows && [dict exists $timing $corner]} continue
             if {![dict exists $margins $corner $name]} {
                 error "$path: no margin for $name at $corner"
             }
@@ -241,6 +246,7 @@ proc craftdrive::margins::read {path rows {corners {}}} {
 # switching bench runs at each corner of the run in a child tclsh, at most
 # jobs at once.
 proc craftdrive::margins::write {signoff_dir record_path run_name out {jobs 3}} {
+    variable timed_rows
     set extracted [read_values [file join $signoff_dir spec values.csv]]
     set record [craftdrive::record::read $record_path]
     set limits [file join $craftdrive::root signoff scpa_cells.limits.toml]
@@ -256,7 +262,9 @@ proc craftdrive::margins::write {signoff_dir record_path run_name out {jobs 3}} 
     set wiring [wiring [file join $signoff_dir netlists [dict get $record cell].spice] [dict get $record cell]]
     set deck [craftdrive::benches::switching $record [craftdrive::benches::source_name $record_path]]
     set figures [run_corners [file normalize $record_path] $deck $corners $jobs $wiring]
-    set margins [ratios $extracted [schematic_values $figures $rows] $rows]
+    # Gaps and skews take the timing lines, not a ratio of their own
+    set ratio_rows [dict remove $rows {*}$timed_rows]
+    set margins [ratios $extracted [schematic_values $figures $ratio_rows] $ratio_rows]
 
     # Edge times of the sign-off's own switching runs
     set printed [dict create]
@@ -438,4 +446,55 @@ proc craftdrive::margins::timing_ratios {extracted schematic period} {
         }
     }
     return $ratios
+}
+
+# Capacitors of one net in a cell's extracted netlist, summed by the net at
+# their other end, in fF (supplies and ports by name, lower case)
+proc craftdrive::margins::couplings {path cell net} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "$path: no extracted netlist"
+    }
+    set net [string tolower $net]
+    set inside 0
+    set found 0
+    set sums [dict create]
+    set number 0
+    foreach line [split [craftdrive::util::read_file $path] \n] {
+        incr number
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {
+            set inside 1
+            set found 1
+            continue
+        }
+        if {!$inside} continue
+        if {[regexp -nocase {^\.ends} $line]} break
+        if {![regexp -nocase {^C} $line]} continue
+        if {[llength $line] < 4} {
+            error "$path: line $number is not a capacitor line: $line"
+        }
+        lassign $line name first second value
+        set farads [farads $value]
+        if {$farads eq ""} {
+            error "$path: line $number has a capacitance \"$value\" that cannot be read"
+        }
+        set ends [lmap piece [list $first $second] {string tolower [regsub {__.*$} $piece {}]}]
+        if {[lindex $ends 0] eq $net} {
+            set other [lindex $ends 1]
+        } elseif {[lindex $ends 1] eq $net} {
+            set other [lindex $ends 0]
+        } else {
+            continue
+        }
+        if {![dict exists $sums $other]} {
+            dict set sums $other 0.0
+        }
+        dict set sums $other [expr {[dict get $sums $other] + $farads * 1e15}]
+    }
+    if {!$found} {
+        error "$path: no subcircuit $cell"
+    }
+    if {![dict size $sums]} {
+        error "$path: no capacitor on $net in $cell"
+    }
+    return [lsort -stride 2 -index 1 -real -decreasing $sums]
 }

@@ -3,6 +3,13 @@ namespace eval craftdrive::refine {
     # Violation of a run that measured nothing, above any measured one
     variable unmeasured_violation 1e6
 
+    # Neighbours of a pass run at every corner, after screening at the first
+    variable screened 3
+
+    # Excess charged per pJ of the objective while no design meets: 10 pJ
+    # weigh as much as one row 20 % past its limit
+    variable energy_weight 0.02
+
     variable bench switching_unit
     variable objective energy_vdd2
 }
@@ -136,7 +143,7 @@ proc craftdrive::refine::judge {figures rows margins corner} {
     }
     set predicted [dict create]
     set missed {}
-    set violation 0.0
+    set total 0.0
 
     dict for {name row} $rows {
         set figure [dict get $row figure]
@@ -204,27 +211,36 @@ proc craftdrive::refine::judge {figures rows margins corner} {
             }
             if {$past > 0} {
                 set scale [expr {$limit == 0 ? 1.0 : abs($limit)}]
-                set violation [expr {max($violation, $past / $scale)}]
+                set total [expr {$total + $past / $scale}]
                 lappend missed [list $name $corner $value $limit]
             }
         }
     }
+    # Summed over the rows, so that a design can trade one row for another
+    set violation $total
     return [dict create meets [expr {![llength $missed]}] violation $violation missed $missed predicted $predicted]
 }
 
 # Ranking of two candidates: 1 when a is strictly better than b
 proc craftdrive::refine::better {a b} {
-    set met_a [expr {[dict exists $a met] ? [dict get $a met] : 0}]
-    set met_b [expr {[dict exists $b met] ? [dict get $b met] : 0}]
-    if {$met_a != $met_b} {
-        return [expr {$met_a > $met_b}]
+    variable energy_weight
+    set meets_a [expr {[dict get $a violation] == 0}]
+    set meets_b [expr {[dict get $b violation] == 0}]
+    if {$meets_a != $meets_b} {
+        return $meets_a
     }
-    set violation_a [dict get $a violation]
-    set violation_b [dict get $b violation]
-    if {$violation_a != $violation_b} {
-        return [expr {$violation_a < $violation_b}]
+    if {$meets_a} {
+        return [expr {[dict get $a energy] < [dict get $b energy]}]
     }
-    return [expr {[dict get $a energy] < [dict get $b energy]}]
+
+    # Neither meets: the excess and the energy together, so that a design
+    # does not buy a small cut in excess with a large rise in energy
+    set cost_a [expr {[dict get $a violation] + $energy_weight * [dict get $a energy]}]
+    set cost_b [expr {[dict get $b violation] + $energy_weight * [dict get $b energy]}]
+    if {$cost_a != $cost_b} {
+        return [expr {$cost_a < $cost_b}]
+    }
+    return [expr {[dict get $a violation] < [dict get $b violation]}]
 }
 
 # Runs one item at a time, for an evaluate that takes a design and a corner
@@ -238,8 +254,12 @@ proc craftdrive::refine::one_by_one {command items} {
 
 # Steepest-descent pattern search over the knobs, from the base design, within
 # max_runs runs. evaluate is called with a list of {design corner} items and
-# returns their figures in order, so that a pass can run in parallel.
+# returns their figures in order, so that a pass can run in parallel. Every
+# neighbour of a pass is run at the limiting corner (the first of corners);
+# the few that rank best there are run at the other corners too, and a move
+# is taken only on the figures of every corner.
 proc craftdrive::refine::search {base knobs evaluate corners max_runs rows margins} {
+    variable screened
     set objective [objective_row $rows]
     if {$objective eq ""} {
         error "the rows have no objective"
@@ -279,15 +299,18 @@ proc craftdrive::refine::search {base knobs evaluate corners max_runs rows margi
     }
 
     set state [dict create evaluate $evaluate corners $corners max_runs $max_runs \
-        rows $rows margins $margins objective $objective cache {} runs {} summaries {} stopped 0]
+        rows $rows margins $margins objective $objective cache {} runs {} stopped 0]
+    set first [lindex $corners 0]
+    set later [lrange $corners 1 end]
 
-    assess state [list $design]
-    if {![dict exists $state summaries $design]} {
+    assess state [list $design] $corners
+    set best [summary $state $design $corners]
+    if {$best eq ""} {
         error "max_runs $max_runs leaves no run for the base design"
     }
-    set best [dict get $state summaries $design]
 
-    # Each pass runs every neighbour and moves to the best one that improves
+    # Each pass screens every neighbour and moves to the best one that
+    # improves on every corner's figures
     set halvings 0
     while {![dict get $state stopped]} {
         set candidates {}
@@ -299,49 +322,54 @@ proc craftdrive::refine::search {base knobs evaluate corners max_runs rows margi
                 set value [expr {round($value * 100) / 100.0}]
                 if {$value == [dict get $design $knob]} continue
                 set candidate [dict replace $design $knob $value]
-                if {[dict exists $state summaries $candidate] || $candidate in $candidates} continue
+                if {$candidate in $candidates} continue
                 lappend candidates $candidate
             }
         }
-        assess state $candidates
+        assess state $candidates [list $first]
 
-        # Every knob whose own move improved moves together as one more
-        # candidate, so that a pass can move several knobs at once
-        set combined $design
-        set improving 0
+        # The best screened ones, and every move that screened better than
+        # the present design taken at once
+        set ranked {}
         foreach candidate $candidates {
-            if {![dict exists $state summaries $candidate]} continue
-            if {![better [dict get $state summaries $candidate] $best]} continue
+            set screen [summary $state $candidate [list $first]]
+            if {$screen ne ""} {
+                lappend ranked [list $candidate $screen]
+            }
+        }
+        set ranked [lsort -command [list craftdrive::refine::order] $ranked]
+        set present [summary $state $design [list $first]]
+        set combined $design
+        set moves 0
+        foreach entry $ranked {
+            lassign $entry candidate screen
+            if {![better $screen $present]} break
             dict for {knob value} $candidate {
-                if {$value != [dict get $design $knob]} {
-                    set previous [dict get $combined $knob]
-                    if {$previous == [dict get $design $knob] || [better [dict get $state summaries $candidate] \
-                            [dict get $state summaries [dict replace $design $knob $previous]]]} {
-                        dict set combined $knob $value
-                    }
+                if {$value != [dict get $design $knob] && [dict get $combined $knob] == [dict get $design $knob]} {
+                    dict set combined $knob $value
                 }
             }
-            incr improving
+            incr moves
         }
-        if {$improving > 1 && ![dict exists $state summaries $combined] && ![dict get $state stopped]} {
-            assess state [list $combined]
-            if {[dict exists $state summaries $combined]} {
-                lappend candidates $combined
-            }
+        set finalists [lmap entry [lrange $ranked 0 [expr {$screened - 1}]] {lindex $entry 0}]
+        if {$moves > 1 && $combined ni $finalists && $combined ne $design} {
+            assess state [list $combined] [list $first]
+            lappend finalists $combined
         }
+        assess state $finalists $later
 
         set moved 0
-        foreach candidate $candidates {
-            if {![dict exists $state summaries $candidate]} continue
-            set summary [dict get $state summaries $candidate]
+        foreach candidate $finalists {
+            set summary [summary $state $candidate $corners]
+            if {$summary eq ""} continue
             if {[better $summary $best]} {
                 set design $candidate
                 set best $summary
                 set moved 1
             }
         }
-        puts [format "pass: %s, %d corners met, violation %.3f, energy %.2f pJ, %d runs" \
-            [expr {$moved ? "moved" : "no better neighbour"}] [dict get $best met] [dict get $best violation] \
+        puts [format "pass: %s, violation %.3f over the corners, energy %.2f pJ, %d runs" \
+            [expr {$moved ? "moved" : "no better neighbour"}] [dict get $best violation] \
             [dict get $best energy] [llength [dict get $state runs]]]
         flush stdout
         if {$moved} continue
@@ -355,28 +383,34 @@ proc craftdrive::refine::search {base knobs evaluate corners max_runs rows margi
 
     set predicted [dict create]
     foreach corner $corners {
-        if {[dict exists $state cache [list $design $corner]]} {
-            dict set predicted $corner [dict get $state cache [list $design $corner] judged predicted]
-        }
+        dict set predicted $corner [dict get $state cache [list $design $corner] judged predicted]
     }
-    set result [dict create best $design meets [dict get $best meets] runs [dict get $state runs] \
+    return [dict create best $design meets [dict get $best meets] runs [dict get $state runs] \
         predicted $predicted missed [dict get $best missed] rows $rows]
-    return $result
 }
 
-# Runs designs corner by corner, the limiting corner first and each later
-# corner only for the designs that met every corner before it, and records
-# their summaries {met N violation V energy E meets M missed LIST}. A batch
-# that the runs left cannot cover is cut short and the search stops.
-proc craftdrive::refine::assess {state_name designs} {
-    upvar 1 $state_name state
-    set corners [dict get $state corners]
+# Sort order of screened candidates, best first
+proc craftdrive::refine::order {a b} {
+    set first [lindex $a 1]
+    set second [lindex $b 1]
+    if {[better $first $second]} {
+        return -1
+    }
+    if {[better $second $first]} {
+        return 1
+    }
+    return 0
+}
 
+# Runs designs at the given corners, every item of a corner in one batch, and
+# records each run. A batch that the runs left cannot cover is cut short and
+# the search stops.
+proc craftdrive::refine::assess {state_name designs corners} {
+    upvar 1 $state_name state
     foreach corner $corners {
         set items {}
         foreach design $designs {
             if {[dict exists $state cache [list $design $corner]]} continue
-            if {![reached $state $design $corner]} continue
             lappend items [list $design $corner]
         }
         set left [expr {[dict get $state max_runs] - [llength [dict get $state runs]]}]
@@ -399,52 +433,31 @@ proc craftdrive::refine::assess {state_name designs} {
             dict set state cache [list $design $corner] [dict create judged $judged]
         }
     }
-
-    foreach design $designs {
-        set first [list $design [lindex $corners 0]]
-        if {![dict exists $state cache $first]} continue
-        set met 0
-        set violation 0.0
-        set missed {}
-        set meets 1
-        set complete 1
-        foreach corner $corners {
-            set key [list $design $corner]
-            if {![dict exists $state cache $key]} {
-                # Met so far, but the runs ran out before this corner
-                set complete 0
-                break
-            }
-            set judged [dict get $state cache $key judged]
-            if {$corner eq [lindex $corners 0]} {
-                set energy [dict get $judged predicted [dict get $state objective]]
-            }
-            if {![dict get $judged meets]} {
-                set meets 0
-                set violation [dict get $judged violation]
-                set missed [dict get $judged missed]
-                break
-            }
-            incr met
-        }
-        if {!$complete} continue
-        dict set state summaries $design [dict create met $met violation $violation energy $energy \
-            meets $meets missed $missed]
-    }
 }
 
-# Whether a design met every corner before this one
-proc craftdrive::refine::reached {state design corner} {
-    foreach before [dict get $state corners] {
-        if {$before eq $corner} {
-            return 1
+# Summary {violation V energy E meets M missed LIST} of a design over the
+# given corners, or an empty string when one of them has not run: the
+# violations summed over the corners, the objective at the first of them
+proc craftdrive::refine::summary {state design corners} {
+    set violation 0.0
+    set missed {}
+    set meets 1
+    foreach corner $corners {
+        set key [list $design $corner]
+        if {![dict exists $state cache $key]} {
+            return ""
         }
-        set key [list $design $before]
-        if {![dict exists $state cache $key] || ![dict get $state cache $key judged meets]} {
-            return 0
+        set judged [dict get $state cache $key judged]
+        if {$corner eq [lindex $corners 0]} {
+            set energy [dict get $judged predicted [dict get $state objective]]
+        }
+        set violation [expr {$violation + [dict get $judged violation]}]
+        lappend missed {*}[dict get $judged missed]
+        if {![dict get $judged meets]} {
+            set meets 0
         }
     }
-    return 1
+    return [dict create violation $violation energy $energy meets $meets missed $missed]
 }
 
 # A gap or a skew is a difference of two edge times, so a ratio on the

@@ -15,7 +15,6 @@ namespace eval craftdrive::size {
         shift_d        D {n 8 p 1.5}     shift_u      U {n 8 p 1.5}    shift_z     Z {n 8 p 1.5}
         shift_m        - {n 12 p 2.5}
         shift_d_in     D {n 2 p 4}       shift_u_in   U {n 2 p 4}      shift_z_in  Z {n 2 p 4}
-        shift_d_buf    D {n 2 p 4}       shift_u_buf  U {n 2 p 4}
         shift_m_in     - {n 3 p 6}
         mode_b         - {n 4 p 8}       mode_m       - {n 2 p 4}
         mode_gn3       Y {n 3 p 6}
@@ -163,7 +162,7 @@ proc craftdrive::size::design {knobs {chains {}}} {
             dict set drive $name $type [shape [expr {$width * $factor}] mv]
         }
     }
-    foreach name {shift_d_in shift_d_buf shift_u_in shift_u_buf shift_z_in shift_m_in} {
+    foreach name {shift_d_in shift_u_in shift_z_in shift_m_in} {
         dict for {type width} [dict get $drive $name] {
             dict set drive $name $type [shape [lindex $width 0] lv]
         }
@@ -208,7 +207,7 @@ namespace eval craftdrive::size {
         order    {step 1.4 low 0.3 high 4}
         mode     {step 1.4 low 0.5 high 6}
     }
-    variable max_runs 400
+    variable max_runs 600
 
     # Share of the edge limit, over the largest extraction margin of the
     # edge rows, that the switch alone is sized for: the rest is the drive's

@@ -17,8 +17,7 @@ namespace eval craftdrive::layout {
     # under the shifters, and the last stages sit next to the switch.
     variable band_order {
         logic {
-            gate gate_bar pull_down pull_up_bar pull_up pull_up_late shift_d_in shift_d_buf
-            shift_u_in shift_u_buf
+            gate gate_bar pull_down pull_up_bar pull_up pull_up_late shift_d_in shift_u_in
             z_phase shift_z_in mode_bar shift_m_in clock_bar
             enable2 enable2_bar enable2_late enable1 enable1_bar enable1_late
             latch2_en latch2_mode latch1_en latch1_mode

@@ -244,19 +244,20 @@ are rows R6-1 to R6-8 of ``doc/design_review.rst``.
 * MN3 stays as wide as MP3. Drawn three times as wide it lifts the pair's
   current by only 1.24 at ss and raises the charge into VDD at the change
   back to VDD mode from 360 to 544 fC.
-* Each level shifter of the plate's gates takes its input pair from two
-  inverters in series after the non-overlap loop (PDN_B and PDN_A for the
-  pull-down shifter, PU_B and PU_A for the pull-up one), so that the loop's
-  nets no longer carry the shifters' wide input devices. Both shifters are
-  built alike, so the gap keeps no share of the added delay.
 * The refinement is a steepest-descent pattern search. Each pass runs every
-  neighbouring design at ss in parallel, then one design that takes every
-  improving move at once, and a design runs at tt and at ff only once it
-  meets every row at the corners before. A design that meets more corners
-  ranks first, then the one whose worst row is the least past its limit (as a
-  share of the limit), then the lower energy_vdd2. energy_vdd2 is the
-  objective and is never a constraint, because its row is out of reach
-  (Budgets). A run whose bench could not measure ranks last.
+  neighbouring design at ss in parallel, ranks them there, and runs the
+  three best, and one design that takes every move that ranked better than
+  the present design, at tt and ff too. A move is taken on the sum over the
+  three corners of each row's excess over its limit (as a share of the
+  limit): a design that meets every row beats one that does not, and among
+  those that meet the lower energy_vdd2 at ss wins. While no design meets,
+  the excess and the energy are weighed together, 0.02 of excess per pJ, so
+  that the search does not buy a small cut in excess with a large rise in
+  energy. Without it, a search on the schematic went from 20.9 to 38.1 pJ
+  predicted at ss while its summed excess fell from 2.44 to 1.48 (runs 94
+  to 342 of that search, whose log is not kept). energy_vdd2 is the objective and never a constraint,
+  because its row is out of reach (Budgets). A run whose bench could not
+  measure ranks last.
 * When no design meets, the command still writes the record of the best one,
   with the rows it misses in its second line, and then fails naming each of
   them, so that the design can be drawn and extracted for the next margins.

@@ -149,17 +149,17 @@ mode       the MODE path from the second latch to the select gates and
 
 Every candidate is written as a record and run through the switching bench
 on its schematic netlist, with a wiring capacitor on every signal net from the
-named sign-off run (``doc/plan_changes.rst``). A candidate is run at ss first,
-and at tt and ff only once it meets every row at the corners before. Its
-figures are turned into predicted extracted figures with the margins file: a
-ratio per row for the edges and energy, and a ratio per edge delay for the
-gaps and skews. The search is a steepest-descent pattern search with
-multiplicative steps (1.2 for widths, 1.4 for scales), halved twice when no
-neighbour improves, and stops at 400 runs at most. Each pass runs its
-candidates in parallel, one thread and one folder a run. The ranking and the
-record written when no design meets are in ``doc/plan_changes.rst``. Every
-run is listed in ``sizing/scpa_unit.runs`` with its knobs, its predicted
-figures and its verdict.
+named sign-off run (``doc/plan_changes.rst``). Its figures are turned into
+predicted extracted figures with the margins file: a ratio per row for the
+edges and energy, and a ratio per edge delay for the gaps and skews. The
+search is a steepest-descent pattern search with multiplicative steps (1.2 for
+widths, 1.4 for scales), halved twice when no neighbour improves, and stops at
+600 runs at most. Each pass runs every neighbour at ss, then the three that
+rank best there and a design that combines every improving move at tt and ff,
+and moves on the three corners' figures together. The runs of a batch go in
+parallel, one thread and one folder a run. Every run is listed in
+``sizing/scpa_unit.runs`` with its knobs, its predicted figures and its
+verdict.
 
 Margins
 -------

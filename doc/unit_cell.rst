@@ -5,10 +5,11 @@ The unit cell
 decoder and non-overlap generator on 1.8 V devices at DVDD, four level
 shifters, the tapered g5v0d10v5 chains and ``scpa_switch`` as a subcell. Its
 drive path as built, and where it departs from the plan, is in
-``doc/plan_changes.rst``; its layout is in ``doc/cells.rst``. Every width
-comes from the analytic first cut of ``craftdrive size`` (``sizing/scpa_unit.tcl``).
-The sizing sweeps and the refinement come later, so this page records what
-the first cut does after extraction, not a finished design.
+``doc/plan_changes.rst``; its layout is in ``doc/cells.rst``. The figures
+on this page are those of the analytic first cut that the cell was first
+drawn with (commit ff048ce). The widths now come from the sweeps, first cut
+and refinement of ``craftdrive size``, and the figures of the present record,
+predicted and extracted, are in ``doc/sizing.rst``.
 
 Benches
 -------

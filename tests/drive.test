@@ -76,11 +76,7 @@ test drive-gate-7 {a latch: transmission gate open on E1, output inverter, feedb
 
 test drive-gate-8 {a level shifter: input pair to VSS, cross-coupled pair on VDD2, output in phase} -body {
     terminals [gate shift_d]
-} -result {{SHIFT_D_NA n SHIFT_D_B PDN_A VSS VSS} {SHIFT_D_NB n LSD PDN_B VSS VSS} {SHIFT_D_PA p SHIFT_D_B LSD VDD2 VDD2} {SHIFT_D_PB p LSD SHIFT_D_B VDD2 VDD2}}
-
-test drive-gate-8b {each plate shifter's input pair comes from two inverters after the loop, in phase with it} -body {
-    list [terminals [gate shift_d_in]] [terminals [gate shift_d_buf]] [dict get [gate shift_u] inputs]
-} -result {{{SHIFT_D_IN_N n PDN_B PDN VSS VSS} {SHIFT_D_IN_P p PDN_B PDN DVDD DVDD}} {{SHIFT_D_BUF_N n PDN_A PDN_B VSS VSS} {SHIFT_D_BUF_P p PDN_A PDN_B DVDD DVDD}} {PU_A PU_B}}
+} -result {{SHIFT_D_NA n SHIFT_D_B PDN VSS VSS} {SHIFT_D_NB n LSD PDN_B VSS VSS} {SHIFT_D_PA p SHIFT_D_B LSD VDD2 VDD2} {SHIFT_D_PB p LSD SHIFT_D_B VDD2 VDD2}}
 
 test drive-gate-9 {the GN3 driver swings between DVDD and VDD2, its NMOS body on the substrate} -body {
     terminals [gate gn3_driver]

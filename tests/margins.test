@@ -180,4 +180,14 @@ test margins-wire-5 {wiring capacitors go into the cell that has the net, the sw
         [lsearch -all -inline [split [craftdrive::benches::wired $switch scpa_switch $wiring xsw_] \n] C*]
 } -result {{{Cwire_a a VSS 2.5f}} {{Cwire_x x VSS 1.25f}}}
 
+test margins-couple-1 {the plate's capacitors are summed by the net at their other end, largest first} -body {
+    set sums [craftdrive::margins::couplings [file join $cases margins_extracted.spice] scpa_unit PLATE]
+    dict map {net farads} $sums {format %.2f $farads}
+} -result {vss 2.50 gp1 1.50 xsw_x 0.40}
+
+test margins-couple-2 {a net without a capacitor fails, naming it} -body {
+    catch {craftdrive::margins::couplings [file join $cases margins_extracted.spice] scpa_unit gn1} message
+    string match "*margins_extracted.spice: no capacitor on gn1 in scpa_unit" $message
+} -result 1
+
 cleanupTests

@@ -152,11 +152,19 @@ test refine-better-1 {unequal energies rank the lower first, given in either ord
     list [craftdrive::refine::better $low $high] [craftdrive::refine::better $high $low]
 } -result {1 0}
 
-test refine-better-2 {a smaller violation wins over a lower energy, in either order} -body {
+test refine-better-2 {a design that meets wins over one that misses by a little at less energy, in either order} -body {
     set meets {violation 0 energy 2.5}
     set misses {violation 0.001 energy 1.0}
     list [craftdrive::refine::better $meets $misses] [craftdrive::refine::better $misses $meets]
 } -result {1 0}
+
+test refine-better-4 {while neither meets, 10 pJ weigh as much as a row 20 % past its limit, in either order} -body {
+    set lean {violation 0.30 energy 15.0}
+    set heavy {violation 0.11 energy 25.0}
+    set heavier {violation 0.09 energy 25.0}
+    list [craftdrive::refine::better $lean $heavy] [craftdrive::refine::better $heavy $lean] \
+        [craftdrive::refine::better $heavier $lean] [craftdrive::refine::better $lean $heavier]
+} -result {1 0 1 0}
 
 test refine-better-3 {equal candidates leave the first found in place} -body {
     set a {violation 0 energy 1.9}
@@ -168,10 +176,13 @@ test refine-search-1 {the least energy that meets at every corner is chosen} -bo
     set result [stand_in_search 80]
     set best [dict get $result best]
     set energy [expr {0.05 * [dict get $best MP1] + 0.03 * [dict get $best MN1]}]
-    set meeting {}
+    set verdicts [dict create]
     foreach run [dict get $result runs] {
-        set design [dict get $run design]
-        if {[dict get $run corner] eq "ff" && [dict get $run judged meets]} {
+        dict lappend verdicts [dict get $run design] [dict get $run judged meets]
+    }
+    set meeting {}
+    dict for {design meets} $verdicts {
+        if {[llength $meets] == 3 && $meets eq {1 1 1}} {
             lappend meeting [expr {0.05 * [dict get $design MP1] + 0.03 * [dict get $design MN1]}]
         }
     }
@@ -181,23 +192,20 @@ test refine-search-1 {the least energy that meets at every corner is chosen} -bo
         [dict keys [dict get $result predicted]]
 } -result {1 1 1 1 100.0 {ss tt ff}}
 
-test refine-search-2 {a design is run at tt and ff only after it meets at the corner before, and never twice} -body {
+test refine-search-2 {a design runs at tt and ff only after its ss run, never twice at a corner, and at most three a pass} -body {
     set result [stand_in_search 80]
-    set met [dict create]
+    set seen [dict create]
     set wrong {}
     foreach run [dict get $result runs] {
         set design [dict get $run design]
         set corner [dict get $run corner]
-        if {[dict exists $met [list $design $corner]]} {
+        if {[dict exists $seen [list $design $corner]]} {
             lappend wrong "twice: $design at $corner"
         }
-        set before [dict get {ss {} tt ss ff tt} $corner]
-        if {$before ne "" && ![dict exists $met [list $design $before]]} {
-            lappend wrong "not run at $before: $design"
-        } elseif {$before ne "" && ![dict get $met [list $design $before]]} {
-            lappend wrong "missed at $before: $design"
+        if {$corner ne "ss" && ![dict exists $seen [list $design ss]]} {
+            lappend wrong "not screened at ss: $design"
         }
-        dict set met [list $design $corner] [dict get $run judged meets]
+        dict set seen [list $design $corner] 1
     }
     set wrong
 } -result {}
@@ -236,7 +244,7 @@ test refine-search-7 {margins are applied: 10 % slower edges need wider devices}
 test refine-require-1 {when no candidate meets, the error names the row, corner, figure and limit} -body {
     set result [craftdrive::refine::search {MP1 40} $one_knob {craftdrive::refine::one_by_one wide_gap} $corners 12 $rows [flat_margins 1.0]]
     list [dict get $result meets] [catch {craftdrive::refine::require $result} message] $message
-} -result {0 1 {no candidate meets unit_gap at ss: 134 ps predicted against at most 120 ps after 4 runs}}
+} -result {0 1 {no candidate meets unit_gap at ss: 134 ps predicted against at most 120 ps; unit_gap at tt: 134 ps predicted against at most 120 ps; unit_gap at ff: 134 ps predicted against at most 120 ps after 12 runs}}
 
 test refine-require-2 {a result that meets gives its best design} -body {
     set result [stand_in_search 80]
@@ -255,6 +263,11 @@ test refine-log-2 {a missing run names the rows it missed} -body {
     set result [craftdrive::refine::search {MP1 40} $one_knob {craftdrive::refine::one_by_one wide_gap} $corners 12 $rows [flat_margins 1.0]]
     lindex [split [craftdrive::refine::log_text $result] \n] 0
 } -result {1 ss MP1=40 unit_rise_vdd=150 unit_fall_vdd=150 unit_rise_vdd2=150 unit_fall_vdd2=150 unit_skew_rise=20 unit_skew_fall=20 unit_gap_least=60 unit_gap_greatest=134 unit_energy_vdd2=2 misses unit_gap}
+
+test refine-judge-9 {the violation is the sum of each row's excess as a share of its limit} -body {
+    set judged [judged [figures rise_vdd 220 fall_vdd 210]]
+    format %.4f [dict get $judged violation]
+} -result 0.1500
 
 # Gaps and skews from edge times
 proc timed_margins {ratios} {

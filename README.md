@@ -2,7 +2,7 @@
 
 craftdrive sizes, draws and proves the unit cell of a class-G switched-capacitor power amplifier (SCPA) on SKY130. The cell drives the bottom plate of one array capacitor between ground, VDD (1.65 V) and VDD2 (3.3 V) at a 400 MHz carrier. From a short request, the tool writes the cell's sizing record, SPICE subcircuits, ngspice testbenches and the Magic Tcl that draws the layout, and the `signoff` tool judges the result.
 
-The tool is a Tcl package (`craftdrive/`) that runs in tclsh and, for the layout, inside Magic. The data flows one way: request, sizing record, netlist and probed-net list, testbenches and layout, then the sign-off report. The sizing record, netlists, the probed-net list, testbenches and LEF are generated and committed, and CI checks that they equal a fresh build. The sizing record is an analytic first cut until the sizing sweeps exist. GDS, Magic views and extraction results are always rebuilt under `build/`.
+The tool is a Tcl package (`craftdrive/`) that runs in tclsh and, for the layout, inside Magic. The data flows one way: request, sizing record, netlist and probed-net list, testbenches and layout, then the sign-off report. The sizing record, netlists, the probed-net list, testbenches and LEF are generated and committed, and CI checks that the netlists, testbenches and LEF equal a fresh build from the committed record. The record itself comes from `make size` (operating-point sweeps, a first cut and a bounded refinement, `doc/sizing.rst`), which is not part of CI. GDS, Magic views and extraction results are always rebuilt under `build/`.
 
 The unit cell `scpa_unit` (latches, non-overlap generator, level shifters, drivers and the bottom-plate switch `scpa_switch` as a subcell) and the three capacitor cells are drawn and pass DRC, LVS, extraction and LEF. The switching testbench runs on the extracted unit cell at every corner and in the 30 mismatch samples, and the stress and static benches at every corner (`doc/stress_and_static.rst`). Oxide stress and static current are met; the edges, skew, gap, energy, backflow and forward bias are not yet (`doc/unit_cell.rst`). Three planted faults are in place, and two of them are caught. What is still open stands in `signoff/pending`.
 
@@ -11,6 +11,7 @@ The unit cell `scpa_unit` (latches, non-overlap generator, level shifters, drive
 | Command | Does |
 |---|---|
 | `make` | The main job for the unit cell from its committed sizing record: first cut for comparison, netlists, testbenches, layout and sign-off |
+| `make size` | Sizes the unit cell again from its request and the committed margins file, and rewrites `sizing/scpa_unit.tcl` and its run log `sizing/scpa_unit.runs` (about 10 min on 8 cores; not in CI) |
 | `make check` | What CI runs: the unit tests, a rebuild of every netlist and layout from the committed sources, `signoff run signoff/scpa_cells.toml` whole, and then a print of `signoff/pending` |
 | `make views` | Rebuilds the committed views (`cells/`, `benches/`, `lef/`) after a change to a generator or a sizing record |
 
@@ -41,7 +42,8 @@ The PDK is sky130A under `$PDK_ROOT` (`/opt/pdk` when unset).
 | Command | Does |
 |---|---|
 | `craftdrive request requests/scpa_unit.tcl` | Reads and checks a request |
-| `craftdrive size requests/scpa_unit.tcl` | Writes the analytic first cut `sizing/scpa_unit.tcl` (no sweep yet) |
+| `craftdrive size requests/scpa_unit.tcl` | Runs the operating-point sweeps, the first cut and the refinement on the schematic, and writes `sizing/scpa_unit.tcl` and `sizing/scpa_unit.runs`; `-first-cut` stops after the first cut, `-margins`, `-work`, `-jobs` and `-runs` change its inputs, folders, parallel runs and run limit. It fails, naming each row, when no design meets, after writing the best one |
+| `craftdrive margins SIGNOFF_DIR -record RECORD -run NAME` | Writes `sizing/scpa_unit.margins` from a sign-off folder (extracted figures, switching logs and the extracted netlist) and schematic runs of the record it was made of |
 | `craftdrive netlist sizing/scpa_unit.tcl` | Writes the subcircuits of the record's cells (`scpa_unit`, `scpa_switch` and the three capacitor cells) and `scpa_unit.nets`, the nets that testbenches probe |
 | `craftdrive benches sizing/scpa_unit.tcl` | Writes the testbenches: `switching_unit`, `static_unit`, the energy deck `energy_unit`, and the bare-switch and capacitor benches |
 | `craftdrive stress sizing/scpa_unit.tcl` | The stress bench's command: reads the netlist that signoff hands it (`$SIGNOFF_NETLIST`, or `-netlist`), classifies every device by model, runs the switching stimulus on three copies with `$SIGNOFF_HEADER` (or `-header`) in `$SIGNOFF_DIR` (or `-out`), and prints stress_lv, stress_mv and forward_bias |
