@@ -221,7 +221,7 @@ proc craftdrive::benches::wired {text cell wiring prefix} {
     }
     set added {}
     dict for {net farads} $wiring {
-        if {$net eq "plate_width"} continue
+        if {$net in {plate_width cell_width}} continue
         if {$prefix ne ""} {
             if {![string match ${prefix}* $net]} continue
             set name [string range $net [string length $prefix] end]

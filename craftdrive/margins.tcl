@@ -130,8 +130,8 @@ proc craftdrive::margins::text {margins run_name {cell scpa_unit} {wiring {}} {t
         }
     }
     dict for {net farads} $wiring {
-        if {$net eq "plate_width"} {
-            lappend lines [format "plate_width %.2f" $farads]
+        if {$net in {plate_width cell_width}} {
+            lappend lines [format "%s %.2f" $net $farads]
             continue
         }
         lappend lines [format "wire %s %.2f" $net $farads]
@@ -177,11 +177,11 @@ proc craftdrive::margins::read {path rows {corners {}}} {
             dict set timing $corner $name $ratio
             continue
         }
-        if {[regexp {^plate_width\s+(\S+)$} $text -> width]} {
+        if {[regexp {^(plate_width|cell_width)\s+(\S+)$} $text -> key width]} {
             if {![craftdrive::refine::is_number $width] || $width <= 0} {
-                error "$path: line $number gives a plate width of \"$width\" um"
+                error "$path: line $number gives a $key of \"$width\" um"
             }
-            dict set wiring plate_width $width
+            dict set wiring $key $width
             continue
         }
         if {[regexp {^wire\s+(\S+)\s+(\S+)$} $text -> net farads]} {
@@ -331,13 +331,15 @@ proc craftdrive::margins::run_corners {record_path deck corners jobs {wiring {}}
 # capacitor counted in full on both of its nets. Supply nets are left out,
 # because the benches hold them at ideal sources, and so are the input ports.
 # The key plate_width holds the width in um of the devices on PLATE, so that
-# the plate's wiring can be scaled per um.
+# the plate's wiring can be scaled per um, and cell_width that of every
+# device, which the other nets' wiring is scaled by.
 proc craftdrive::margins::wiring {path cell} {
     if {![file isfile $path] || ![file readable $path]} {
         error "$path: no extracted netlist"
     }
     set skip {vdd dvdd vdd2 vss clk en mode}
     set plate_width 0.0
+    set cell_width 0.0
     set inside 0
     set found 0
     set totals [dict create]
@@ -352,8 +354,9 @@ proc craftdrive::margins::wiring {path cell} {
         if {!$inside} continue
         if {[regexp -nocase {^\.ends} $line]} break
 
-        # Device width with a drain or source on the plate
+        # Device widths, in all and with a drain or source on the plate
         if {[regexp -nocase {^X\S*\s+(\S+)\s+\S+\s+(\S+)\s.*\sw=([0-9.eE+-]+)} $line -> drain source width]} {
+            set cell_width [expr {$cell_width + $width}]
             if {[string match -nocase plate* $drain] || [string match -nocase plate* $source]} {
                 set plate_width [expr {$plate_width + $width}]
             }
@@ -388,6 +391,7 @@ proc craftdrive::margins::wiring {path cell} {
     }
     set totals [lsort -stride 2 -index 0 $totals]
     dict set totals plate_width $plate_width
+    dict set totals cell_width $cell_width
     return $totals
 }
 

@@ -180,15 +180,16 @@ proc craftdrive::refine::judge {figures rows margins corner} {
         }
 
         foreach side $sides {
-            if {![dict exists $margins $corner $name $side]} {
-                error "row $name at $corner: no $side margin"
-            }
-            set ratio [dict get $margins $corner $name $side]
-            if {![is_number $ratio]} {
-                error "row $name at $corner: the $side margin is \"$ratio\", not a number"
-            }
             if {[llength $timed]} {
                 set ratio 1.0
+            } else {
+                if {![dict exists $margins $corner $name $side]} {
+                    error "row $name at $corner: no $side margin"
+                }
+                set ratio [dict get $margins $corner $name $side]
+                if {![is_number $ratio]} {
+                    error "row $name at $corner: the $side margin is \"$ratio\", not a number"
+                }
             }
             if {$side eq "min"} {
                 set value [expr {[lindex $sorted 0] * $ratio}]

@@ -381,6 +381,31 @@ proc craftdrive::size::record_text {request_path request cut first knobs predict
     return [join $lines \n]\n
 }
 
+# Wiring of a candidate: the plate's per um of switch width on the plate, and
+# every other net's by the candidate's total device width over the named
+# run's, since the drawn cell grows in length with its devices and its
+# channel tracks with it
+proc craftdrive::size::scaled_wiring {wiring record first design} {
+    set total 0.0
+    dict for {name device} [dict get $record switch] {
+        set total [expr {$total + [dict get $device w]}]
+    }
+    foreach device [craftdrive::drive::devices $record] {
+        set total [expr {$total + [dict get $device w]}]
+    }
+    set scale 1.0
+    if {[dict exists $wiring cell_width]} {
+        set scale [expr {$total / [dict get $wiring cell_width]}]
+    }
+    set scaled [dict create]
+    dict for {net farads} $wiring {
+        if {$net in {plate_width cell_width}} continue
+        dict set scaled $net [expr {$farads * $scale}]
+    }
+    dict set scaled plate [expr {[dict get $first plate_per_um] * ([dict get $design MN1] + [dict get $design MP1] + [dict get $design MP3])}]
+    return $scaled
+}
+
 # Refinement runs: each design's record and the switching bench on its
 # schematic netlist at one corner, every run in a folder of its own and the
 # runs of a batch in parallel
@@ -397,8 +422,8 @@ proc craftdrive::size::evaluate {context items} {
         craftdrive::util::write_file $record_path [design_text $request_path $request $first $design]
         set record [craftdrive::record::read $record_path]
         set deck [craftdrive::benches::switching $record [craftdrive::benches::source_name $record_path]]
-        set plate [expr {[dict get $first plate_per_um] * ([dict get $design MN1] + [dict get $design MP1] + [dict get $design MP3])}]
-        lappend runs [list [craftdrive::benches::schematic_deck $record_path $deck $corner [dict replace $wiring plate $plate]] \
+        lappend runs [list [craftdrive::benches::schematic_deck $record_path $deck $corner \
+            [scaled_wiring $wiring $record $first $design]] \
             [file join $folder $corner] -multi {gap backflow}]
     }
     set outcomes [craftdrive::spice::run_many $runs $jobs 1]

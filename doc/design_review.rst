@@ -681,12 +681,14 @@ reviewer's.
      - blocker
      - A run with every timing row met and 16.58 pJ predicted is judged to
        meet.
-     - Kept as it is, and said so: energy_vdd2 is the objective, because its
-       row is out of reach (Budgets), and it stays in ``signoff/pending``
-       with its figure. The record's ``predicted`` block gives it at every
-       corner that ran.
-     - refine-judge tests of ``tests/refine.test`` (energy is ranked, not
-       judged); the sign-off's unit_energy_vdd2 figure.
+     - Kept, and said so: energy_vdd2 is the objective, because its row is
+       out of reach (Budgets), and it stays in ``signoff/pending`` with its
+       figure. While no design meets, the ranking charges 0.02 of excess per
+       pJ, so that the search does not trade a large rise in energy for a
+       small cut in excess. The record's ``predicted`` block gives it at
+       every corner.
+     - refine-judge-5 and refine-better-4 of ``tests/refine.test``; the
+       sign-off's unit_energy_vdd2 figure.
    * - R6-2
      - A ratio margin on a skew near zero is wrong both ways.
      - major
@@ -753,3 +755,61 @@ reviewer's.
      - A design whose runs stop before its last corner is left out of the
        ranking.
      - refine-incomplete-1 of ``tests/refine.test``.
+
+Review of the buffered shifter inputs
+-------------------------------------
+
+For a time each plate shifter took its input pair from two inverters in
+series after the non-overlap loop (PDN_B then PDN_A, PU_B then PU_A), so that
+the loop's nets would no longer carry the shifters' wide input devices. That
+change and the specification were given to a reviewer, who ran the switching
+bench on wired schematic decks before and after it. The change was dropped
+on these findings, and the cell keeps the shifter inputs of the reviewed
+drive path.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 28 20 22
+
+   * - Row
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R7-1
+     - The gaps take a share of the added delay.
+     - major
+     - At ss the loop shortens by 35 to 38 ps on both edges, but PDN to
+       PDN_A takes 181 ps against 125 ps for PU to PU_A, so gap_rise_5 goes
+       from 36.8 to 55.2 ps and gap_fall_5 from 9.0 to -27.1 ps.
+     - Change dropped.
+     - ``craftdrive/drive.tcl`` as reviewed; drive-gate-8 of
+       ``tests/drive.test``.
+   * - R7-2
+     - With the inputs one inverter apart the shifter output floats, and its
+       undershoot grows.
+     - major
+     - LSD reaches -0.385 V at ss against -0.296 V before, LSU -0.332 V
+       against -0.275 V.
+     - Change dropped. The shifters' nodes below VSS stay part of the
+       forward-bias work (R4-2, R5-2).
+     - The stress bench's forward_bias figure.
+   * - R7-3
+     - The refinement's wiring had no line for the new nets and kept the old
+       route on PDN and PU.
+     - major
+     - Moving the shifters' share of the wiring from PDN and PU to PDN_A and
+       PU_A moves the gaps by 22 to 34 ps.
+     - Change dropped, and every margins file since is written from an
+       extraction of the drawn topology. A net of the cell without a wire
+       line still gets no wiring capacitor, silently.
+     - Open for the silent skip: no test yet.
+   * - R7-4
+     - A schematic deck kept the bench's supply defaults over the corner's.
+     - minor
+     - A corner header with vdd2 at 3.63 V still read vdd2_level 3.300 V,
+       because the bench's own ``.param`` line came later.
+     - The schematic deck drops the bench's supply line, so the corner's
+       values hold.
+     - benches-schematic-1 of ``tests/benches.test``.

@@ -319,6 +319,15 @@ test refine-timed-4 {an edge time without its timing margin fails, naming it} -b
     set message
 } -match glob -result {row unit_* at ss: no timing margin for gap_fall_2_target}
 
+test refine-timed-5 {with timing margins the gap and skew rows need no ratio of their own} -body {
+    set margins [timed_margins {gap_rise_2_trigger 1 gap_rise_2_target 1 gap_fall_2_trigger 1 gap_fall_2_target 1
+        delay_rise_vdd 1.0 delay_rise_vdd2 1.0 delay_fall_vdd 1.0 delay_fall_vdd2 1.0}]
+    foreach name {unit_gap unit_skew_rise unit_skew_fall} {
+        dict unset margins ss $name
+    }
+    dict get [craftdrive::refine::judge [edge_figures 1000 1050 800 850] $rows $margins ss] meets
+} -result 1
+
 test refine-failed-1 {a run that measured nothing misses every row and ranks below a measured miss} -body {
     set nothing [craftdrive::refine::judge {failed {measure out of interval}} $rows [flat_margins 1.0] ss]
     set measured [judged [figures rise_vdd 400]]
