@@ -334,54 +334,27 @@ proc craftdrive::margins::run_corners {record_path deck corners jobs {wiring {}}
 # the plate's wiring can be scaled per um, and cell_width that of every
 # device, which the other nets' wiring is scaled by.
 proc craftdrive::margins::wiring {path cell} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "$path: no extracted netlist"
-    }
     set skip {vdd dvdd vdd2 vss clk en mode}
+    set parsed [extracted $path $cell]
     set plate_width 0.0
     set cell_width 0.0
-    set inside 0
-    set found 0
+    foreach device [dict get $parsed devices] {
+        lassign $device drain source width
+        set cell_width [expr {$cell_width + $width}]
+        if {$drain eq "plate" || $source eq "plate"} {
+            set plate_width [expr {$plate_width + $width}]
+        }
+    }
     set totals [dict create]
-    set number 0
-    foreach line [split [craftdrive::util::read_file $path] \n] {
-        incr number
-        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {
-            set inside 1
-            set found 1
-            continue
-        }
-        if {!$inside} continue
-        if {[regexp -nocase {^\.ends} $line]} break
-
-        # Device widths, in all and with a drain or source on the plate
-        if {[regexp -nocase {^X\S*\s+(\S+)\s+\S+\s+(\S+)\s.*\sw=([0-9.eE+-]+)} $line -> drain source width]} {
-            set cell_width [expr {$cell_width + $width}]
-            if {[string match -nocase plate* $drain] || [string match -nocase plate* $source]} {
-                set plate_width [expr {$plate_width + $width}]
-            }
-            continue
-        }
-        if {![regexp -nocase {^C} $line]} continue
-        if {[llength $line] < 4} {
-            error "$path: line $number is not a capacitor line: $line"
-        }
-        lassign $line name first second value
-        set farads [farads $value]
-        if {$farads eq ""} {
-            error "$path: line $number has a capacitance \"$value\" that cannot be read"
-        }
-        foreach piece [list $first $second] {
-            set net [string tolower [regsub {__.*$} $piece {}]]
+    foreach capacitor [dict get $parsed capacitors] {
+        lassign $capacitor first second femtofarads
+        foreach net [list $first $second] {
             if {$net in $skip || $net eq "0"} continue
             if {![dict exists $totals $net]} {
                 dict set totals $net 0.0
             }
-            dict set totals $net [expr {[dict get $totals $net] + $farads * 1e15}]
+            dict set totals $net [expr {[dict get $totals $net] + $femtofarads}]
         }
-    }
-    if {!$found} {
-        error "$path: no subcircuit $cell"
     }
     if {![dict size $totals]} {
         error "$path: no wiring capacitor in $cell"
@@ -393,6 +366,52 @@ proc craftdrive::margins::wiring {path cell} {
     dict set totals plate_width $plate_width
     dict set totals cell_width $cell_width
     return $totals
+}
+
+# Devices {drain source width} and capacitors {net net fF} of one cell of an
+# extracted netlist, each net by its name before the extraction's piece
+# suffix, in lower case
+proc craftdrive::margins::extracted {path cell} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "$path: no extracted netlist"
+    }
+    set inside 0
+    set found 0
+    set devices {}
+    set capacitors {}
+    set number 0
+    foreach line [split [craftdrive::util::read_file $path] \n] {
+        incr number
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {
+            set inside 1
+            set found 1
+            continue
+        }
+        if {!$inside} continue
+        if {[regexp -nocase {^\.ends} $line]} break
+        if {[regexp -nocase {^X\S*\s+(\S+)\s+\S+\s+(\S+)\s.*\sw=([0-9.eE+-]+)} $line -> drain source width]} {
+            lappend devices [list [net_name $drain] [net_name $source] $width]
+            continue
+        }
+        if {![regexp -nocase {^C} $line]} continue
+        if {[llength $line] < 4} {
+            error "$path: line $number is not a capacitor line: $line"
+        }
+        lassign $line name first second value
+        set farads [farads $value]
+        if {$farads eq ""} {
+            error "$path: line $number has a capacitance \"$value\" that cannot be read"
+        }
+        lappend capacitors [list [net_name $first] [net_name $second] [expr {$farads * 1e15}]]
+    }
+    if {!$found} {
+        error "$path: no subcircuit $cell"
+    }
+    return [dict create devices $devices capacitors $capacitors]
+}
+
+proc craftdrive::margins::net_name {piece} {
+    return [string tolower [regsub {__.*$} $piece {}]]
 }
 
 # A SPICE value in farads, or an empty string
@@ -455,47 +474,21 @@ proc craftdrive::margins::timing_ratios {extracted schematic period} {
 # Capacitors of one net in a cell's extracted netlist, summed by the net at
 # their other end, in fF (supplies and ports by name, lower case)
 proc craftdrive::margins::couplings {path cell net} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "$path: no extracted netlist"
-    }
     set net [string tolower $net]
-    set inside 0
-    set found 0
     set sums [dict create]
-    set number 0
-    foreach line [split [craftdrive::util::read_file $path] \n] {
-        incr number
-        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {
-            set inside 1
-            set found 1
-            continue
-        }
-        if {!$inside} continue
-        if {[regexp -nocase {^\.ends} $line]} break
-        if {![regexp -nocase {^C} $line]} continue
-        if {[llength $line] < 4} {
-            error "$path: line $number is not a capacitor line: $line"
-        }
-        lassign $line name first second value
-        set farads [farads $value]
-        if {$farads eq ""} {
-            error "$path: line $number has a capacitance \"$value\" that cannot be read"
-        }
-        set ends [lmap piece [list $first $second] {string tolower [regsub {__.*$} $piece {}]}]
-        if {[lindex $ends 0] eq $net} {
-            set other [lindex $ends 1]
-        } elseif {[lindex $ends 1] eq $net} {
-            set other [lindex $ends 0]
+    foreach capacitor [dict get [extracted $path $cell] capacitors] {
+        lassign $capacitor first second femtofarads
+        if {$first eq $net} {
+            set other $second
+        } elseif {$second eq $net} {
+            set other $first
         } else {
             continue
         }
         if {![dict exists $sums $other]} {
             dict set sums $other 0.0
         }
-        dict set sums $other [expr {[dict get $sums $other] + $farads * 1e15}]
-    }
-    if {!$found} {
-        error "$path: no subcircuit $cell"
+        dict set sums $other [expr {[dict get $sums $other] + $femtofarads}]
     }
     if {![dict size $sums]} {
         error "$path: no capacitor on $net in $cell"

@@ -31,19 +31,21 @@ First review
      - Budget rebased. The sizing study measures energy by block and supply
        and records three attempts. If none reaches 2.2 pJ the row stays unmet
        with its best figure.
-     - Partly: the bare-switch bench prints energy_vdd2, qg_mn1 and qg_mp1
-       at tt, ss and ff after extraction. Not covered yet for the whole cell:
-       the diagnostic energy deck comes with the drive path and the sizing
-       study after it.
+     - Partly: energy_vdd2 of ``switching_unit`` at three corners after
+       extraction, the energy deck by block (``doc/unit_cell.rst``), and the
+       sizing record's predicted energy at every corner against the extracted
+       figure within 7 % (``doc/sizing.rst``). The floor and the three
+       attempts are the energy study's, not done yet.
    * - DR-2
      - With MP3's well at VDD2 the VDD-mode rise cannot be met at ss.
      - blocker
      - ss, 124 fF: rise_vdd 548 ps at 100/100 um and 413 ps at 150/150 um.
      - MP3 sits on rail W with its own well and well switch. Sizing uses the
        corner's MIM capacitance and finger-derived junction areas.
-     - The bare-switch bench (rise_vdd, fall_vdd, rise_vdd2, fall_vdd2 at
-       three corners on the extracted switch and capacitor). The unit cell's
-       four rise and fall rows follow with the drive path.
+     - The four rise and fall rows of ``switching_unit`` at three corners
+       after extraction, and the first cut's widths from the corner's MIM
+       capacitance and finger-based junctions (``doc/sizing.rst``). Not met
+       at ss: rise_vdd 237 ps and rise_vdd2 269 ps with MP3 at 256 um.
    * - DR-3
      - Identical gate drive leaves the rising-edge mode skew at 32 to 92 ps.
      - blocker
@@ -52,9 +54,10 @@ First review
      - A MODE-selected delay in the VDD2 branch, set by sizing from all three
        corners.
      - skew_rise and skew_fall of ``switching_unit`` on the extracted unit
-       cell at three corners and in the 30 mismatch samples
-       (``doc/unit_cell.rst``). The offset is the third NMOS of the VDD2
-       chain's select NAND.
+       cell at three corners and in the 30 mismatch samples. The offset is
+       the third NMOS of the VDD2 chain's select NAND, sized by the
+       refinement through the on-going devices of the two pull-up chains
+       (``doc/sizing.rst``). skew_rise is not met (107 to 135 ps).
    * - DR-4
      - The skew offset and the non-overlap spread squeeze the gap window.
      - major
@@ -63,7 +66,10 @@ First review
      - The sizing record budgets gap and skew together per corner, edge and
        mode, and both shifters make the same transition at each plate edge.
      - Every gap of ``switching_unit`` (both edges of every cycle in both
-       modes) at three corners and in the 30 mismatch samples. Not met yet.
+       modes) at three corners and in the 30 mismatch samples; the refinement
+       holds every gap, formed from per-edge timing margins, against the row
+       at three corners (``doc/sizing.rst``). Not met: -25 to 286 ps at ss,
+       the first VDD-mode edge after VDD2 mode the latest.
    * - DR-5
      - The stress measures miss a swapped device and void every planted
        layout fault.
@@ -264,9 +270,13 @@ RV-1 to RV-5. They are kept here with what covers them in the drawn cell.
        the low phase only, which fails plate_static.
    * - RV-4
      - ``make size`` cannot rewrite its record on a clean checkout.
-     - The first cut reads only the request and committed constants, and
-       the sign-off's ``rebuilt`` check compares the committed record with
-       one written in the same run.
+     - ``make size`` reads only the request, the locked limits and the
+       committed margins file, which ``craftdrive margins`` writes from a
+       named sign-off run. ``make size`` on a clean clone rewrote the run
+       log byte for byte and the record up to the name of its run log, which
+       the committed record now has as written (``doc/sizing.rst``). CI
+       builds the first cut beside it but does not compare the record,
+       since the refinement is not run in CI.
    * - RV-5
      - The run-time budget may not hold for the whole cell.
      - One switching run on the extracted unit cell, timed at one thread,

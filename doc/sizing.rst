@@ -171,3 +171,120 @@ the unit cell. It runs the switching bench on the record's schematic netlist,
 wired, at every corner, and writes the ratios, the wiring of every net and the
 switch width on the plate. The record passed must be the one the sign-off run
 was made of.
+
+The present record
+------------------
+
+Run: ``make size`` on a clean clone of commit 9296aea (the margins of the
+``signoff run`` of commit 01c7766's design). The first cut takes MN1, MP1 and
+MP3 at 31.5, 64.2 and 256.1 um for edge targets of 121.7, 136.2 and 137.8 ps
+at ss on a plate of 333.5 fF (the ``why`` of each width in
+``sizing/scpa_unit.tcl``). The refinement ran 385 schematic runs and found no
+design that meets every row in its prediction, so ``make size`` wrote the best
+one and failed naming the rows it misses. Its knobs:
+
+=========  ======  =========  ======
+Knob       Value   Knob       Value
+=========  ======  =========  ======
+MN1        26.23   up_off     0.71
+MP1        53.48   vdd_on     1.40
+MP3        256.06  vdd_off    0.71
+down_on    0.77    order      1.19
+down_off   0.71    mode       1.81
+up_on      1.00
+=========  ======  =========  ======
+
+Predicted against extracted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Predicted: the record's ``predicted`` block (schematic run times the margin).
+Extracted: ``signoff sim signoff/scpa_cells.toml switching_unit --samples 0``
+on the tree of commit 9296aea (folder ``build/signoff/iter4``, not kept); the
+whole sign-off of the closing note ran the same decks on the same netlists.
+Times in ps, energy in pJ.
+
+================  ==========  ==========  ==========  ======
+Row               tt          ss          ff          Limit
+================  ==========  ==========  ==========  ======
+rise_vdd          175 / 198   216 / 237   147 / 172   200
+fall_vdd          158 / 167   203 / 215   125 / 141   200
+rise_vdd2         212 / 212   270 / 269   171 / 171   200
+fall_vdd2         192 / 193   249 / 249   161 / 161   200
+skew_rise         41 / 134    36 / 135    22 / 107    40
+skew_fall         12 / 28     17 / 38     7 / 23      40
+gap, least        62 / 5      57 / -25    33 / 6      30
+gap, greatest     175 / 239   259 / 286   159 / 180   120
+energy_vdd2       18.1 / 17.4 22.4 / 21.0 18.0 / 16.8
+================  ==========  ==========  ==========  ======
+
+(predicted / extracted.) The VDD2-mode edges come within 1 % of the
+extraction, the energy 4 to 7 % above it, and the VDD-mode edges 6 to 17 %
+below it. The skew of the rising
+edge and the VDD-mode gaps do not: the extracted VDD-mode rise is 85 to 100
+ps later than predicted, which puts skew_rise at 107 to 135 ps, and the
+VDD-mode falling gaps close to 5 ps or below. The margins carry the timing of
+the named run's design, whose MP3 was 170 um against 256 um here, and the
+wiring of the MP3 gate net (GP3) does not grow with MP3 in the model, where in
+the drawn cell it went from 66 to 131 fF between two such designs. A
+sign-off of this record gives the margins of the next ``make size``.
+
+Passes of the margins
+~~~~~~~~~~~~~~~~~~~~~
+
+Each pass drew the record of a refinement, extracted it with ``signoff sim``
+(switching bench, tt, ss and ff) and gave the margins of the next. The
+present margins file is the first pass's again (the ``signoff run`` of commit
+01c7766), because the later ones made the first cut grow with the wiring of
+their own, larger layouts (the third gave a first cut with MP3 at 497 um
+whose run did not switch in its window at ss).
+
+==========================  ========  =========  =========  ==========  =========  ========
+Extracted at ss             rise_vdd  rise_vdd2  fall_vdd2  skew_rise   gap        energy
+                                                            (worst)                _vdd2
+==========================  ========  =========  =========  ==========  =========  ========
+commit 01c7766 (first cut)  262       255        255        82 (ff)     151..550   16.6
+commit 2490866              253       303        219        88 (tt)     -9..231    25.5
+commit a6bc47b              256       253        257        257 (ff)    28..363    28.7
+commit 9296aea (present)    237       269        249        135 (ss)    -25..286   21.0
+==========================  ========  =========  =========  ==========  =========  ========
+
+(ps and pJ; runs: the ``signoff run`` of commit 01c7766's design and
+``signoff sim`` of the switching bench at the other commits, folders not
+kept.) Commit 2490866 still had buffered shifter inputs (dropped after review
+rows R7-1 to R7-3). No pass meets the edge, skew or gap rows at ss. The
+present record is better than the first cut on rise_vdd, fall_vdd2 and the
+greatest gap, and worse on rise_vdd2, skew_rise, the least gap and energy.
+
+PLATE wiring
+~~~~~~~~~~~~
+
+Summed from the extracted unit cell with ``craftdrive::margins::wiring`` and
+split by the net at the other end with ``craftdrive::margins::couplings``:
+
+========================  ===========  ==========================  ==============
+Design                    PLATE wiring Switch width on the plate   Largest shares
+========================  ===========  ==========================  ==============
+commit 01c7766            47.4 fF      237.9 um                    X 18.6, GP3 8.6, VDD2 6.7
+commit 9296aea (present)  63.4 fF      335.8 um                    X 27.9, GP3 12.9, VDD2 7.2
+========================  ===========  ==========================  ==============
+
+The aim of 12 fF is not reached, and the switch layout was not changed. About
+0.19 fF per um of switch width comes with the devices on the plate in both
+designs, and most of it sits inside MP3: its drain columns run beside its
+source columns (node X) and its gate fingers along the whole finger width.
+Less PLATE wiring needs a narrower MP3, which the weak series pair (12.5
+uA/um at ss) does not allow at these edges. The cell's area is the sign-off's
+stretch row unit_area.
+
+Run time
+~~~~~~~~
+
+``make size`` on a clean clone of commit 9296aea, on six cores
+(``taskset -c 2-7``, while a sign-off ran on two others): 514 s wall for the
+three sweep decks and 385 switching runs on the schematic, ending with the
+error that names the rows the best design misses (exit status 2 from
+``make``). It wrote the run log byte for byte and the record with one
+difference, the name of the run log on its second line, which the committed
+record had from a run written under another name and now has as
+``make size`` writes it. One schematic switching run takes 4 to 6 s at one
+thread, and a pass of about 30 runs about 25 s.
