@@ -151,10 +151,13 @@ First review
        stress and static benches and four fault entries, the sign-off made
        57 ngspice runs (45 for the rows, 12 for the faults) in 45 min 47 s,
        47 s over the budget, while a ``.ci/run`` of the same commit ran on
-       two other cores. The unit cell's switching run on its extracted
-       netlist takes about 89 s (``doc/unit_cell.rst``) and a stress run of
-       three copies 195 s (``doc/stress_and_static.rst``), against 25 s,
-       written in the sizing row of ``signoff/pending``.
+       two other cores. At commit 9296aea, with the switch-width fault's two
+       entries added, it made 63 runs (45 for the rows, 18 for the six
+       fault entries) in 51 min 5 s on cores 0 and 1, while ``make size``
+       ran on six others for its first 9 min; the faults took 1068 s of it.
+       The present cell's switching run on its extracted netlist takes 93 s
+       and a stress run of three copies 218 s at one thread (tt), against
+       25 s, written in the sizing row of ``signoff/pending``.
    * - DR-12
      - EN low does not act while CLK is parked high.
      - minor

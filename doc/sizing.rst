@@ -149,7 +149,10 @@ mode       the MODE path from the second latch to the select gates and
 
 Every candidate is written as a record and run through the switching bench
 on its schematic netlist, with a wiring capacitor on every signal net from the
-named sign-off run (``doc/plan_changes.rst``). Its figures are turned into
+named sign-off run (``doc/plan_changes.rst``). The plate's wiring is scaled
+per um of switch width on the plate, and every other net's by the
+candidate's total device width over the named run's, because the drawn cell
+grows in length with its devices and its routing tracks with it. Its figures are turned into
 predicted extracted figures with the margins file: a ratio per row for the
 edges and energy, and a ratio per edge delay for the gaps and skews. The
 search is a steepest-descent pattern search with multiplicative steps (1.2 for
@@ -168,9 +171,24 @@ Margins
 ``sizing/scpa_unit.margins`` from a sign-off folder: the extracted figures
 (``spec/values.csv``), the switching runs' logs and the extracted netlist of
 the unit cell. It runs the switching bench on the record's schematic netlist,
-wired, at every corner, and writes the ratios, the wiring of every net and the
-switch width on the plate. The record passed must be the one the sign-off run
-was made of.
+wired, at every corner, and writes the ratios, the wiring of every net, the
+switch width on the plate and the cell's total device width. The record
+passed must be the one the sign-off run was made of.
+
+Tests
+-----
+
+``tests/oppoint.test`` reads a committed sweep log with known values, fails a
+garbled line, a missing device class and a missing corner, and compares the
+sweep's nfet_g5v0d10v5 current at half VDD2 with a hand-written deck (within
+1 %). ``tests/firstcut.test`` compares MP1 at tt with a plate and width worked
+by hand from the same table (within 10 %), and the taper and stage count of
+one chain with a hand calculation. ``tests/refine.test`` has the least energy
+among designs that meet picked with unequal energies in both orders, a
+candidate 0.01 ps past a limit rejected, gaps and skews formed from scaled
+edge delays, and the error that names each missed row. ``tests/margins.test``
+sums the wiring of a small extracted netlist worked by hand.
+``tests/size.test`` runs the whole command on a three-run budget.
 
 The present record
 ------------------
@@ -198,31 +216,30 @@ Predicted against extracted
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Predicted: the record's ``predicted`` block (schematic run times the margin).
-Extracted: ``signoff sim signoff/scpa_cells.toml switching_unit --samples 0``
-on the tree of commit 9296aea (folder ``build/signoff/iter4``, not kept); the
-whole sign-off of the closing note ran the same decks on the same netlists.
-Times in ps, energy in pJ.
+Extracted: ``taskset -c 0,1 signoff run signoff/scpa_cells.toml`` on a clean
+clone of commit 9296aea, whose netlists and benches equal those of this
+record. Times in ps, energy in pJ.
 
 ================  ==========  ==========  ==========  ======
 Row               tt          ss          ff          Limit
 ================  ==========  ==========  ==========  ======
 rise_vdd          175 / 198   216 / 237   147 / 172   200
-fall_vdd          158 / 167   203 / 215   125 / 141   200
+fall_vdd          158 / 167   203 / 215   125 / 142   200
 rise_vdd2         212 / 212   270 / 269   171 / 171   200
-fall_vdd2         192 / 193   249 / 249   161 / 161   200
+fall_vdd2         192 / 193   249 / 250   161 / 161   200
 skew_rise         41 / 134    36 / 135    22 / 107    40
-skew_fall         12 / 28     17 / 38     7 / 23      40
-gap, least        62 / 5      57 / -25    33 / 6      30
+skew_fall         12 / 28     17 / 37     7 / 23      40
+gap, least        62 / 5      57 / -24    33 / 7      30
 gap, greatest     175 / 239   259 / 286   159 / 180   120
 energy_vdd2       18.1 / 17.4 22.4 / 21.0 18.0 / 16.8
 ================  ==========  ==========  ==========  ======
 
 (predicted / extracted.) The VDD2-mode edges come within 1 % of the
-extraction, the energy 4 to 7 % above it, and the VDD-mode edges 6 to 17 %
+extraction, the energy 4 to 7 % above it, and the VDD-mode edges 5 to 15 %
 below it. The skew of the rising
 edge and the VDD-mode gaps do not: the extracted VDD-mode rise is 85 to 100
 ps later than predicted, which puts skew_rise at 107 to 135 ps, and the
-VDD-mode falling gaps close to 5 ps or below. The margins carry the timing of
+VDD-mode falling gaps at 7 ps or below. The margins carry the timing of
 the named run's design, whose MP3 was 170 um against 256 um here, and the
 wiring of the MP3 gate net (GP3) does not grow with MP3 in the model, where in
 the drawn cell it went from 66 to 131 fF between two such designs. A
@@ -245,12 +262,12 @@ Extracted at ss             rise_vdd  rise_vdd2  fall_vdd2  skew_rise   gap     
 commit 01c7766 (first cut)  262       255        255        82 (ff)     151..550   16.6
 commit 2490866              253       303        219        88 (tt)     -9..231    25.5
 commit a6bc47b              256       253        257        257 (ff)    28..363    28.7
-commit 9296aea (present)    237       269        249        135 (ss)    -25..286   21.0
+commit 9296aea (present)    237       269        250        135 (ss)    -24..286   21.0
 ==========================  ========  =========  =========  ==========  =========  ========
 
-(ps and pJ; runs: the ``signoff run`` of commit 01c7766's design and
-``signoff sim`` of the switching bench at the other commits, folders not
-kept.) Commit 2490866 still had buffered shifter inputs (dropped after review
+(ps and pJ; runs: the ``signoff run`` of commit 01c7766's design and of
+commit 9296aea, and ``signoff sim`` of the switching bench at the other two
+commits, folders not kept.) Commit 2490866 still had buffered shifter inputs (dropped after review
 rows R7-1 to R7-3). No pass meets the edge, skew or gap rows at ss. The
 present record is better than the first cut on rise_vdd, fall_vdd2 and the
 greatest gap, and worse on rise_vdd2, skew_rise, the least gap and energy.
