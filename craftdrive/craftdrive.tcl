@@ -6,7 +6,7 @@ namespace eval craftdrive {
     variable root [file dirname $home]
 }
 
-foreach part {util request record drive size route netlist spice oppoint firstcut measure benches sweep stress magic refine margins} {
+foreach part {util request record drive size route netlist spice oppoint firstcut measure benches sweep stress magic refine margins extracted floor} {
     source [file join $craftdrive::home $part.tcl]
 }
 

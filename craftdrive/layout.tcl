@@ -110,7 +110,10 @@ proc craftdrive::layout::vias {box from to} {
 # fingers across it; sources take the even contact columns and drains the odd
 # ones.  Sources meet on a metal1 bus below the diffusion, drains on a metal2
 # strap across it, gates on a poly and metal1 bar above it.  With flip set the
-# whole device is mirrored, so the bus faces up.  Returns the terminal
+# whole device is mirrored, so the bus faces up.  strap_at places the drain
+# strap's middle as a share of the finger (or of the ring's height, so that
+# devices of one row line up), and source_stacks puts a via stack
+# to metal3 on the bus at every source column.  Returns the terminal
 # rectangles in cell coordinates.
 proc craftdrive::layout::mos {x y options} {
     variable layers
@@ -126,6 +129,10 @@ proc craftdrive::layout::mos {x y options} {
     set stub_drain 0
     set ring_width 0.0
     set with_ring 1
+    set strap_at 0.5
+    set source_stacks 0
+    set gate_at ""
+    set drain_at ""
     dict with options {}
     at $x $y $flip
     set names [dict get $layers $class $type]
@@ -161,13 +168,15 @@ proc craftdrive::layout::mos {x y options} {
         [expr {$bar_right - 0.08}] [expr {$bar_top - 0.05}]
 
     # source and drain columns. The drains meet on a narrow metal2 strap across
-    # the middle of the fingers rather than a plate over the whole device, to
-    # keep the drain net's coupling to the source columns small.
+    # the fingers rather than a plate over the whole device, to keep the drain
+    # net's coupling to the source columns small.
     set strap [expr {max(0.26, min(0.8, $width - 0.2))}]
-    set strap_bottom [expr {round(($width - $strap) * 100.0) / 200.0}]
+    set middle [expr {min(max(max($width, $ring_width) * $strap_at, 0.1 + $strap / 2.0), $width - 0.1 - $strap / 2.0)}]
+    set strap_bottom [expr {round(($middle - $strap / 2.0) * 200.0) / 200.0}]
     set strap_top [expr {$strap_bottom + $strap}]
     set bus_bottom -0.75
     set bus_top -0.3
+    set stacks {}
     for {set column 0} {$column <= $fingers} {incr column} {
         set left [expr {$column * $pitch + $contact_gate}]
         set right [expr {$left + $contact}]
@@ -178,6 +187,8 @@ proc craftdrive::layout::mos {x y options} {
         set metal_right [expr {$right + 0.045}]
         if {$column % 2 == 0} {
             rect m1 $metal_left $bus_bottom $metal_right $width
+            set centre [expr {($left + $right) / 2.0}]
+            lappend stacks [place [expr {$centre - 0.2}] $bus_bottom [expr {$centre + 0.2}] $bus_top]
         } else {
             rect m1 $metal_left 0 $metal_right $width
             rect via1 $metal_left $strap_bottom $metal_right $strap_top
@@ -200,9 +211,12 @@ proc craftdrive::layout::mos {x y options} {
         dict set stubs source [list -0.37 $bus_bottom -0.03 $bus_top]
     }
     if {$stub_drain} {
+        if {$drain_at eq ""} {
+            set drain_at [expr {$length + 0.14}]
+        }
         set first_drain [expr {$pitch + $contact_gate - 0.095}]
-        set plate_box [list $first_drain $strap_bottom [expr {$length + 0.31}] $strap_top]
-        dict set stubs drain [list [expr {$length - 0.03}] $strap_bottom [expr {$length + 0.31}] $strap_top]
+        set plate_box [list $first_drain $strap_bottom [expr {max($bus_right, $drain_at + 0.17)}] $strap_top]
+        dict set stubs drain [list [expr {$drain_at - 0.17}] $strap_bottom [expr {$drain_at + 0.17}] $strap_top]
     }
     rect m2 {*}$plate_box
 
@@ -217,7 +231,7 @@ proc craftdrive::layout::mos {x y options} {
         set ring [dict create outer [list -0.4 $bus_bottom [expr {$length + 0.4}] [expr {$width + 0.53}]] metal {}]
     }
 
-    set middle [expr {round(($bar_left + $bar_right) * 100.0) / 200.0}]
+    set middle [expr {$gate_at eq "" ? round(($bar_left + $bar_right) * 100.0) / 200.0 : $gate_at}]
     if {$stub_source || $stub_drain} {
         rect m1 [expr {$middle - 0.16}] [lindex $gate_box 1] [expr {$middle + 0.16}] [lindex $gate_box 3]
         rect via1 [expr {$middle - 0.13}] [lindex $gate_box 1] [expr {$middle + 0.13}] [lindex $gate_box 3]
@@ -239,6 +253,13 @@ proc craftdrive::layout::mos {x y options} {
                                   [expr {$x2 + $well_margin}] [expr {$y2 + $well_margin}]]
     }
     at 0 0 0
+
+    # Stacks to metal3 on the bus, each on its own source column
+    if {$source_stacks} {
+        foreach stack $stacks {
+            vias $stack m1 m3
+        }
+    }
     return $result
 }
 
@@ -370,261 +391,151 @@ proc craftdrive::layout::gate_exit {device edge} {
     return $pin
 }
 
-# Bottom-plate switch: MN1, MP1, the MN3 and MP3 isolation pair and the well
-# switch of rail W.  NMOS devices sit mirrored in the bottom row with their
-# sources facing up; the VDD2 well (MP1, MWH) and the W well (MWV, MP3) form
-# the top row.
+# Bottom-plate switch in one row along the edge where PLATE leaves: MN3, the
+# W well with MP3 and MWV, the VDD2 well with MWH and MP1, then MN1. Every
+# gate bar faces up to the drivers, every source bus faces the plate edge
+# and carries a metal3 strap with a via stack on each source column, and the
+# drain straps sit high on the plate's devices and low on the others, so
+# that the PLATE band on metal3 crosses no other drain.
 proc craftdrive::layout::draw_switch {record} {
+    variable well_margin
     set devices [dict get $record switch]
-    set names {MN1 MP1 MN3 MP3 MWV MWH}
-    set tracking [dict exists $devices MWR]
-    if {$tracking} {
-        lappend names MWR MWK MWT
+    foreach name {MWR MWK MWT} {
+        if {[dict exists $devices $name]} {
+            error "layout: the switch is drawn without the W-tracking devices, and the record has $name"
+        }
+    }
+    set names {MN3 MP3 MWV MWH MP1 MN1}
+    set tallest 0.0
+    foreach name $names {
+        set options [dict get $devices $name]
+        set tallest [expr {max($tallest, double([dict get $options w]) / [dict get $options fingers])}]
     }
     foreach name $names {
         set options [dict get $devices $name]
-        set class mv
-        set type [string index [dict get $options model] 0]
-        set spec($name) [dict create type $type class $class \
-            w [dict get $options w] l [dict get $options l] fingers [dict get $options fingers]]
-    }
-    foreach name {MN1 MN3} {
-        dict set spec($name) flip 1
-    }
-
-    # Rings of one row share a height, so that touching rings leave no sliver
-    foreach row [list {MN1 MN3} [lsearch -all -inline -not -glob $names MN*]] {
-        set tallest 0.0
-        foreach name $row {
-            set tallest [expr {max($tallest, double([dict get $spec($name) w]) / [dict get $spec($name) fingers])}]
-        }
-        foreach name $row {
-            dict set spec($name) ring_width $tallest
-        }
-    }
-    dict set spec(MWV) stub_source 1
-    dict set spec(MWV) stub_drain 1
-    if {$tracking} {
-        dict set spec(MWT) stub_drain 1
-    }
-    foreach name $names {
+        set spec($name) [dict create type [string index [dict get $options model] 0] class mv \
+            w [dict get $options w] l [dict get $options l] fingers [dict get $options fingers] \
+            ring_width $tallest source_stacks 1 \
+            strap_at [expr {$name in {MN1 MP1 MP3} ? 0.75 : 0.25}]]
         set size($name) [extent $spec($name)]
     }
 
-    # columns of the top row: MP1 and MWH in the VDD2 well, then MP3 and MWV
-    # in the W well, MWV last so that its source can leave upwards
-    set well_spacing 2.1
-    set well_margin 0.33
-    set mp1_x 0.0
-    lassign $size(MP1) a b c d
-    set mwh_x [expr {$mp1_x + $c - 0.41 - [lindex $size(MWH) 0]}]
-    lassign $size(MWH) a b c d
-    set vdd2_well_right [expr {$mwh_x + $c + $well_margin}]
-    set mp3_x [expr {$vdd2_well_right + $well_spacing + $well_margin - [lindex $size(MP3) 0]}]
-    lassign $size(MP3) a b c d
-    set mwv_x [expr {$mp3_x + $c - 0.41 - [lindex $size(MWV) 0]}]
-    set mn1_x $mp1_x
-    set mn3_x $mp3_x
-
-    # rows
-    set nmos_y 0.0
-    set top_of_nmos [expr {max([lindex $size(MN1) 3], [lindex $size(MN3) 3])}]
-    set pmos_y [expr {$nmos_y + $top_of_nmos + 0.5 + $well_margin - [lindex $size(MP3) 1]}]
-
-    set mn1 [mos $mn1_x $nmos_y $spec(MN1)]
-    set mn3 [mos $mn3_x $nmos_y $spec(MN3)]
-    set mp1 [mos $mp1_x $pmos_y $spec(MP1)]
-    set mwh [mos $mwh_x $pmos_y $spec(MWH)]
-    set mwv [mos $mwv_x $pmos_y $spec(MWV)]
-    set mp3 [mos $mp3_x $pmos_y $spec(MP3)]
-    set w_well_end $mwv
-
-    # Tracking devices follow MWV in the W well, rings shared
-    if {$tracking} {
-        set x $mwv_x
-        set previous MWV
-        foreach name {MWR MWK MWT} {
-            set x [expr {$x + [lindex $size($previous) 2] - 0.41 - [lindex $size($name) 0]}]
-            set placed($name) [mos $x $pmos_y $spec($name)]
-            set previous $name
-        }
-        set w_well_end $placed(MWT)
+    # Columns: a ring-to-ring gap where the substrate meets a well, rings
+    # shared inside a well, and the well spacing between the two wells
+    set np_gap [expr {0.5 + $well_margin}]
+    set well_gap [expr {2.1 + 2 * $well_margin}]
+    set x(MN3) [expr {-[lindex $size(MN3) 0]}]
+    set x(MP3) [expr {$x(MN3) + [lindex $size(MN3) 2] + $np_gap - [lindex $size(MP3) 0]}]
+    set x(MWV) [expr {$x(MP3) + [lindex $size(MP3) 2] - 0.41 - [lindex $size(MWV) 0]}]
+    set x(MWH) [expr {$x(MWV) + [lindex $size(MWV) 2] + $well_gap - [lindex $size(MWH) 0]}]
+    set x(MP1) [expr {$x(MWH) + [lindex $size(MWH) 2] - 0.41 - [lindex $size(MP1) 0]}]
+    set x(MN1) [expr {$x(MP1) + [lindex $size(MP1) 2] + $np_gap - [lindex $size(MN1) 0]}]
+    foreach name $names {
+        set drawn($name) [mos [on_grid $x($name)] 0.0 $spec($name)]
     }
 
-    # wells
-    wire nwell [grow [span [dict get $mp1 ring] [dict get $mwh ring]] $well_margin]
-    wire nwell [grow [span [dict get $mp3 ring] [dict get $w_well_end ring]] $well_margin]
-
-    # sources on their body: MN1 on VSS, MP1 and MWH on VDD2
-    tie $mn1
-    tie $mp1
-    tie $mwh
-
-    # VSS: bridge the two NMOS rings on metal1 along their top sides
-    lassign [dict get $mn1 ring] a b c d
-    lassign [dict get $mn3 ring] e f g h
-    set vss_bridge [list [expr {$c - 0.35}] [expr {$d - 0.35}] [expr {$e + 0.35}] [expr {$d - 0.06}]]
-    wire m1 $vss_bridge
-
-    # X: metal2 straps between the facing source buses of MN3 and MP3
-    lassign [dict get $mn3 source] a b c d
-    lassign [dict get $mp3 source] e f g h
-    set left [expr {max($a, $e) + 0.2}]
-    set right [expr {min($c, $g) - 0.2}]
-    set x_strap {}
-    for {set x $left} {$x + 0.6 <= $right} {set x [expr {$x + 1.6}]} {
-        set strap [list $x $b [expr {$x + 0.6}] $h]
-        wire m2 $strap
-        vias [list $x $b [expr {$x + 0.6}] $d] m1 m2
-        vias [list $x $f [expr {$x + 0.6}] $h] m1 m2
-        if {$x_strap eq ""} {
-            set x_strap $strap
-        }
+    # wells, and sources on their bodies
+    wire nwell [grow [span [dict get $drawn(MP3) ring] [dict get $drawn(MWV) ring]] $well_margin]
+    wire nwell [grow [span [dict get $drawn(MWH) ring] [dict get $drawn(MP1) ring]] $well_margin]
+    foreach name {MN1 MP1 MWH} {
+        tie $drawn($name)
     }
 
-    # W: MWH's drain on metal2 to the W ring at MP3's left side, and MWV's
-    # drain strap on to the ring at its right side
-    lassign [dict get $mwh drain] a b c d
-    lassign [dict get $mp3 ring] p q r s
-    set w_strap [list $c $b [expr {$p + 0.41}] $d]
+    # Metal3 over each source bus, down over the ring's bottom side
+    set ring_bottom [lindex [dict get $drawn(MN3) ring] 1]
+    foreach name $names {
+        lassign [dict get $drawn($name) source] a b c d
+        set strap($name) [list $a $ring_bottom $c $d]
+        wire m3 $strap($name)
+    }
+
+    # X on metal3 from MN3's sources to MP3's, and VDD2 from MWH's to MP1's
+    foreach {from to} {MN3 MP3 MWH MP1} {
+        lassign $strap($from) a b c d
+        lassign $strap($to) e f g h
+        wire m3 [list $c $b $e $d]
+    }
+
+    # VSS along the bottom from MN3's ring to MN1's, under the wells
+    lassign [dict get $drawn(MN3) ring] a b c d
+    lassign [dict get $drawn(MN1) ring] e f g h
+    set vss_line [list [expr {$a + 0.06}] [expr {$b - 0.7}] [expr {$g - 0.06}] [expr {$b - 0.3}]]
+    wire m1 $vss_line
+    wire m1 [list [expr {$a + 0.06}] [expr {$b - 0.7}] [expr {$a + 0.6}] [expr {$b + 0.35}]]
+    wire m1 [list [expr {$g - 0.6}] [expr {$b - 0.7}] [expr {$g - 0.06}] [expr {$b + 0.35}]]
+
+    # VDD on metal3 over MN3's drain strap
+    set vdd_plate [dict get $drawn(MN3) drain]
+    vias $vdd_plate m2 m3
+
+    # W: MWV's and MWH's drain straps on metal2 to the W ring's right side
+    lassign [dict get $drawn(MWV) ring] p q r t
+    lassign [dict get $drawn(MWV) drain] a b c d
+    lassign [dict get $drawn(MWH) drain] e f g h
+    set w_strap [list $a $b $e $d]
     wire m2 $w_strap
-    vias [list $p [expr {$b + 0.2}] [expr {$p + 0.41}] [expr {$d - 0.2}]] m1 m2
-    lassign [dict get $mwv drain] a b c d
-    lassign [dict get $mwv ring] p q r s
-    if {!$tracking} {
-        wire m2 [list $c $b [expr {$r - 0.06}] $d]
-        wire via1 [list [expr {$r - 0.34}] $b [expr {$r - 0.08}] $d]
-    }
+    wire via1 [list [expr {$r - 0.34}] $b [expr {$r - 0.08}] $d]
 
-    # PLATE: a metal3 band along the MP1 and MP3 drain straps, and a riser down
-    # the middle of MP1 to the MN1 drain strap
-    lassign [dict get $mp1 drain] a b c d
-    lassign [dict get $mp3 drain] e f g h
+    # PLATE: a metal3 band over the high drain straps, and a drop on metal3
+    # to the bottom edge in the gap between MP1 and MN1
+    lassign [dict get $drawn(MP3) drain] a b c d
+    lassign [dict get $drawn(MN1) drain] e f g h
     set plate_band [list $a $b $g $d]
     wire m3 $plate_band
-    vias [dict get $mp1 drain] m2 m3
-    vias [dict get $mp3 drain] m2 m3
-    lassign [dict get $mn1 drain] a b c d
-    set middle [expr {round(($a + $c) * 100.0) / 200.0}]
-    wire m3 [list [expr {$middle - 0.5}] $b [expr {$middle + 0.5}] [lindex $plate_band 3]]
-    vias [dict get $mn1 drain] m2 m3
-
-    # VDD: metal3 over the MN3 drain strap, which feeds nothing else
-    vias [dict get $mn3 drain] m2 m3
-    set vdd_plate [dict get $mn3 drain]
-
-    # gates out to the top and bottom edges
-    set top_edge -1e9
-    set top_row [list $mp1 $mwh $mwv $mp3]
-    if {$tracking} {
-        lappend top_row $placed(MWR) $placed(MWK) $placed(MWT)
+    foreach name {MP3 MP1 MN1} {
+        vias [dict get $drawn($name) drain] m2 m3
+        lassign [dict get $drawn($name) drain] a b c d
+        wire m3 [list $a [expr {min($b, [lindex $plate_band 1])}] $c [expr {max($d, [lindex $plate_band 3])}]]
     }
-    foreach device $top_row {
-        set top_edge [expr {max($top_edge, [lindex [dict get $device ring] 3] + 0.6)}]
+    lassign [dict get $drawn(MP1) ring] a b c d
+    lassign [dict get $drawn(MN1) ring] e f g h
+    set middle [on_grid [expr {($c + $e) / 2.0}]]
+    set bottom_edge [expr {[lindex $vss_line 1] - 0.3}]
+    set plate_drop [list [expr {$middle - 0.5}] $bottom_edge [expr {$middle + 0.5}] [lindex $plate_band 3]]
+    wire m3 $plate_drop
+
+    # Gates up to the top edge
+    set top_edge [expr {[lindex [dict get $drawn(MN3) ring] 3] + 0.6}]
+    set pins [dict create]
+    foreach {name gate} {MN1 GN1 MP1 GP1 MN3 GN3 MP3 GP3 MWV GWV MWH GWH} {
+        dict set pins $gate [gate_exit $drawn($name) $top_edge]
     }
-    set bottom_edge [expr {[lindex [dict get $mn3 ring] 1] - 0.6}]
-    set pins [dict create \
-        GN1 [gate_exit $mn1 $bottom_edge] GN3 [gate_exit $mn3 $bottom_edge] \
-        GP1 [gate_exit $mp1 $top_edge] GP3 [gate_exit $mp3 $top_edge] \
-        GWV [gate_exit $mwv $top_edge] GWH [gate_exit $mwh $top_edge]]
 
-    # DVDD: MWV's source stub up to the top edge
-    lassign [dict get $mwv stubs source] a b c d
-    wire m2 [list $a $b $c $top_edge]
-    dict set pins DVDD [list $a [expr {$top_edge - 0.3}] $c $top_edge]
-
-    # VDD2 up from MP1's ring and VSS down from MN1's ring, near their left ends
-    lassign [dict get $mp1 ring] a b c d
-    set x [expr {$a + 0.3}]
-    wire via1 [list $x [expr {$d - 0.35}] [expr {$x + 0.26}] [expr {$d - 0.07}]]
-    wire m2 [list [expr {$x - 0.04}] [expr {$d - 0.35}] [expr {$x + 0.3}] $top_edge]
-    dict set pins VDD2 [list [expr {$x - 0.04}] [expr {$top_edge - 0.3}] [expr {$x + 0.3}] $top_edge]
-    lassign [dict get $mn1 ring] a b c d
-    set x [expr {$a + 0.3}]
-    wire via1 [list $x [expr {$b + 0.07}] [expr {$x + 0.26}] [expr {$b + 0.35}]]
-    wire m2 [list [expr {$x - 0.04}] $bottom_edge [expr {$x + 0.3}] [expr {$b + 0.35}]]
-    dict set pins VSS [list [expr {$x - 0.04}] $bottom_edge [expr {$x + 0.3}] [expr {$bottom_edge + 0.3}]]
-
-    if {$tracking} {
-        set plate_band [draw_tracking $mwv [array get placed] $plate_band [dict get $pins GWH]]
+    # Supply pads on metal4, clear of the gate exits: VDD2 over the ring
+    # column that MWH and MP1 share, DVDD in the gap between the wells and VSS
+    # right of MN1, each on its source strap drawn out to it
+    set pads [dict create]
+    lassign [dict get $drawn(MWH) ring] a b c d
+    set centre(VDD2) [on_grid [expr {$c - 0.205}]]
+    lassign [dict get $drawn(MWV) ring] a b c d
+    lassign [dict get $drawn(MWH) ring] e f g h
+    set centre(DVDD) [on_grid [expr {($c + $e) / 2.0}]]
+    lassign [dict get $drawn(MN1) ring] a b c d
+    set centre(VSS) [on_grid [expr {$c + 0.6}]]
+    foreach {net name} {VDD2 MWH DVDD MWV VSS MN1} {
+        lassign $strap($name) a b c d
+        set pad [list [expr {$centre($net) - 0.4}] $b [expr {$centre($net) + 0.4}] $d]
+        wire m3 [span $strap($name) $pad]
+        vias $pad m3 m4
+        dict set pads $net $pad
     }
 
     # labels: ports on metal in the top cell, then the inner nets
-    foreach name {GN1 GP1 GN3 GP3 GWV GWH DVDD VDD2 VSS} {
+    foreach name {GN1 GP1 GN3 GP3 GWV GWH} {
         pin $name m2 [dict get $pins $name] 1
     }
-    pin PLATE m3 $plate_band 1
+    dict for {net pad} $pads {
+        pin $net m4 $pad 1
+    }
+    lassign $plate_drop a b c d
+    set plate_pin [list $a $b $c [expr {$b + 0.6}]]
+    pin PLATE m3 $plate_pin 1
     pin VDD m3 $vdd_plate 1
-    pin X m2 $x_strap
+    pin X m3 $strap(MN3)
     pin W m2 $w_strap
 
-    return [dict create top [dict filter $pins key GP1 GP3 GWV GWH DVDD VDD2] \
-        bottom [dict filter $pins key GN1 GN3 VSS] plate $plate_band vdd $vdd_plate]
-}
-
-# Gate of a device up to a metal3 pad just above its bar
-proc craftdrive::layout::gate_pad {device} {
-    lassign [dict get $device gate] x1 y1 x2 y2
-    set middle [expr {round(($x1 + $x2) * 100.0) / 200.0}]
-    wire via1 [list [expr {$middle - 0.13}] $y1 [expr {$middle + 0.13}] $y2]
-    set pad [list [expr {$middle - 0.2}] $y1 [expr {$middle + 0.2}] [expr {$y1 + 0.4}]]
-    wire m2 $pad
-    vias $pad m2 m3
-    return $pad
-}
-
-# Wiring of the tracking devices: WV on metal2 from MWV's drain through the
-# MWR and MWK drains to MWT's gate, sources on W through their rings, MWR's
-# gate and MWT's drain on the plate band, and MWK's gate on metal3 over the
-# top row to GWH. Returns the plate band, which now reaches MWT.
-proc craftdrive::layout::draw_tracking {mwv placed plate_band gwh_pin} {
-    set mwr [dict get $placed MWR]
-    set mwk [dict get $placed MWK]
-    set mwt [dict get $placed MWT]
-    foreach device [list $mwr $mwk $mwt] {
-        tie $device
-    }
-
-    # WV
-    lassign [dict get $mwv drain] a b c d
-    lassign [dict get $mwr drain] e f g h
-    wire m2 [list $c $b $e $d]
-    lassign [dict get $mwk drain] a b c d
-    wire m2 [list $g $f $a $h]
-    lassign [dict get $mwt gate] p q r s
-    lassign [dict get $mwt ring] u v w z
-    set riser_left [expr {$u + 0.51}]
-    set riser_right [expr {$riser_left + 0.32}]
-    wire m2 [list $c $b $riser_right $d]
-    wire m2 [list $riser_left $b $riser_right $s]
-    set middle [expr {round(($p + $r) * 100.0) / 200.0}]
-    wire m2 [list $riser_left $q [expr {$middle + 0.16}] $s]
-    wire via1 [list [expr {$middle - 0.13}] $q [expr {$middle + 0.13}] $s]
-    set wv_label [list $riser_left $b $riser_right $d]
-
-    # PLATE
-    lassign $plate_band a b c d
-    lassign [dict get $mwt drain] e f g h
-    set plate_band [list $a $b $g $d]
-    wire m3 $plate_band
-    vias [dict get $mwt drain] m2 m3
-    lassign [gate_pad $mwr] a b c d
-    wire m3 [list $a [lindex $plate_band 1] $c $d]
-
-    # GWH: a via2 on MWH's gate exit, under its pin, and metal3 across
-    lassign $gwh_pin a b c d
-    set y1 [expr {$b - 0.5}]
-    set y2 [expr {$b - 0.1}]
-    set middle [expr {($a + $c) / 2.0}]
-    set landing [list [expr {$middle - 0.2}] $y1 [expr {$middle + 0.2}] $y2]
-    wire m2 $landing
-    vias $landing m2 m3
-    lassign [gate_pad $mwk] e f g h
-    wire m3 [list [lindex $landing 0] $y1 $g $y2]
-    wire m3 [list $e $f $g $y2]
-
-    pin WV m2 $wv_label
-    return $plate_band
+    return [dict create gates $pins pads $pads plate $plate_pin plate_band $plate_band vdd $vdd_plate \
+        top_edge $top_edge bottom_edge $bottom_edge]
 }
 
 # MIM capacitor cell: metal3 bottom plate (BOT) with a tab for its pin, the
@@ -661,6 +572,11 @@ proc craftdrive::layout::build {record outdir probed} {
     }
     start scpa_unit
     draw_unit $record $switch $probed
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    set area [expr {($x2 - $x1) * ($y2 - $y1) / 40000.0}]
+    puts [format "layout: scpa_unit is %.2f by %.2f um" [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
+    puts "layout: [craftdrive::floor::report $record $area]"
     finish scpa_unit $outdir
     lappend cells scpa_unit
     return $cells

@@ -334,7 +334,6 @@ proc craftdrive::margins::run_corners {record_path deck corners jobs {wiring {}}
 # the plate's wiring can be scaled per um, and cell_width that of every
 # device, which the other nets' wiring is scaled by.
 proc craftdrive::margins::wiring {path cell} {
-    set skip {vdd dvdd vdd2 vss clk en mode}
     set parsed [extracted $path $cell]
     set plate_width 0.0
     set cell_width 0.0
@@ -345,17 +344,7 @@ proc craftdrive::margins::wiring {path cell} {
             set plate_width [expr {$plate_width + $width}]
         }
     }
-    set totals [dict create]
-    foreach capacitor [dict get $parsed capacitors] {
-        lassign $capacitor first second femtofarads
-        foreach net [list $first $second] {
-            if {$net in $skip || $net eq "0"} continue
-            if {![dict exists $totals $net]} {
-                dict set totals $net 0.0
-            }
-            dict set totals $net [expr {[dict get $totals $net] + $femtofarads}]
-        }
-    }
+    set totals [totals [dict get $parsed capacitors] {vdd dvdd vdd2 vss clk en mode 0}]
     if {![dict size $totals]} {
         error "$path: no wiring capacitor in $cell"
     }
@@ -368,46 +357,112 @@ proc craftdrive::margins::wiring {path cell} {
     return $totals
 }
 
-# Devices {drain source width} and capacitors {net net fF} of one cell of an
-# extracted netlist, each net by its name before the extraction's piece
-# suffix, in lower case
+# Capacitance in fF on each net of capacitors {net net fF}, nets in skip left
+# out. A capacitor counts in full on each of its two nets.
+proc craftdrive::margins::totals {capacitors skip} {
+    set totals [dict create]
+    foreach capacitor $capacitors {
+        lassign $capacitor first second femtofarads
+        foreach net [list $first $second] {
+            if {$net in $skip} continue
+            if {![dict exists $totals $net]} {
+                dict set totals $net 0.0
+            }
+            dict set totals $net [expr {[dict get $totals $net] + $femtofarads}]
+        }
+    }
+    return $totals
+}
+
+# One cell of an extracted netlist, as a dict of:
+#   ports       the subcircuit's ports as written
+#   devices     {drain source width gate body model drain_piece source_piece}
+#   resistors   {piece piece ohms}
+#   capacitors  {net net fF}
+# A net is its piece's name before the extraction's suffix, in lower case
+# (net_name). Every line of the cell must be read, so a line of any other
+# kind fails.
 proc craftdrive::margins::extracted {path cell} {
     if {![file isfile $path] || ![file readable $path]} {
         error "$path: no extracted netlist"
     }
     set inside 0
     set found 0
+    set ports {}
     set devices {}
+    set resistors {}
     set capacitors {}
     set number 0
     foreach line [split [craftdrive::util::read_file $path] \n] {
         incr number
-        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {
+        if {[regexp -nocase "^\\.subckt\\s+${cell}(\\s.*)?\$" [string trimright $line] -> names]} {
             set inside 1
             set found 1
+            set ports [regexp -all -inline {\S+} $names]
             continue
         }
         if {!$inside} continue
+        set fields [regexp -all -inline {\S+} $line]
+        set kind [string toupper [string index [lindex $fields 0] 0]]
+        if {![llength $fields] || $kind eq "*"} continue
         if {[regexp -nocase {^\.ends} $line]} break
-        if {[regexp -nocase {^X\S*\s+(\S+)\s+\S+\s+(\S+)\s.*\sw=([0-9.eE+-]+)} $line -> drain source width]} {
-            lappend devices [list [net_name $drain] [net_name $source] $width]
-            continue
+
+        switch -- $kind {
+            X {
+                lappend devices [device $fields $path $number $line]
+            }
+            R {
+                if {[llength $fields] != 4} {
+                    error "$path: line $number is not a resistor line: $line"
+                }
+                lassign $fields name first second value
+                set ohms [scaled $value]
+                if {$ohms eq "" || $ohms < 0} {
+                    error "$path: line $number has a resistance \"$value\" that cannot be read"
+                }
+                lappend resistors [list $first $second $ohms]
+            }
+            C {
+                if {[llength $fields] < 4} {
+                    error "$path: line $number is not a capacitor line: $line"
+                }
+                lassign $fields name first second value
+                set farads [farads $value]
+                if {$farads eq ""} {
+                    error "$path: line $number has a capacitance \"$value\" that cannot be read"
+                }
+                lappend capacitors [list [net_name $first] [net_name $second] [expr {$farads * 1e15}]]
+            }
+            default {
+                error "$path: line $number is not a device, resistor or capacitor line: $line"
+            }
         }
-        if {![regexp -nocase {^C} $line]} continue
-        if {[llength $line] < 4} {
-            error "$path: line $number is not a capacitor line: $line"
-        }
-        lassign $line name first second value
-        set farads [farads $value]
-        if {$farads eq ""} {
-            error "$path: line $number has a capacitance \"$value\" that cannot be read"
-        }
-        lappend capacitors [list [net_name $first] [net_name $second] [expr {$farads * 1e15}]]
     }
     if {!$found} {
         error "$path: no subcircuit $cell"
     }
-    return [dict create devices $devices capacitors $capacitors]
+    return [dict create ports $ports devices $devices resistors $resistors capacitors $capacitors]
+}
+
+# A device line X d g s b model key=value ..., which must give its width
+proc craftdrive::margins::device {fields path number line} {
+    if {[llength $fields] < 6} {
+        error "$path: line $number is not a device line: $line"
+    }
+    lassign $fields name drain gate source body model
+    set parameters [dict create]
+    foreach word [lrange $fields 6 end] {
+        if {![regexp {^(\w+)=(\S+)$} $word -> key value]} {
+            error "$path: line $number is not a device line: $line"
+        }
+        dict set parameters [string tolower $key] $value
+    }
+    if {[string first = $model] >= 0 || ![dict exists $parameters w]
+            || ![craftdrive::refine::is_number [dict get $parameters w]] || [dict get $parameters w] <= 0} {
+        error "$path: line $number is not a device line with a width: $line"
+    }
+    return [list [net_name $drain] [net_name $source] [dict get $parameters w] \
+        [net_name $gate] [net_name $body] $model $drain $source]
 }
 
 proc craftdrive::margins::net_name {piece} {
@@ -425,6 +480,19 @@ proc craftdrive::margins::farads {value} {
         return [expr {$unit eq "" ? double($number) : $number * [dict get $scales $unit]}]
     }
     return ""
+}
+
+# A SPICE value with any scale letter (1.5k, 2meg, 30m), or an empty string
+proc craftdrive::margins::scaled {value} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    if {![regexp -nocase {^([-+]?[0-9.]+(e[-+]?[0-9]+)?)(t|g|meg|k|m|u|n|p|f|a)?$} $value -> number exponent unit]
+            || ![craftdrive::refine::is_number $number]} {
+        return ""
+    }
+    if {$unit eq ""} {
+        return [expr {double($number)}]
+    }
+    return [expr {$number * [dict get $scales [string tolower $unit]]}]
 }
 
 # Edge delays of a switching run in ps: the four CLK-to-plate delays as

@@ -26,9 +26,9 @@ namespace eval craftdrive::oppoint {
     # Every test device is 10 um wide, in the fingers the cell draws
     variable width 10
     variable shapes {
-        switch {l 0.5 fingers 2}
-        driver {l 0.5 fingers 3}
-        logic  {l 0.15 fingers 5}
+        switch {l 0.5 fingers 1}
+        driver {l 0.5 fingers 2}
+        logic  {l 0.15 fingers 3}
     }
 
     # Side in um of the MIM capacitor cell of each load, as the sizing record draws it

@@ -28,6 +28,15 @@ proc craftdrive::route::channel {pins track_gap stub_gap} {
         }
     }
 
+    # A track drawn for one lone pin still needs metal3's least area
+    dict for {net span} $spans {
+        lassign $span x1 x2
+        if {$x2 - $x1 < 0.5} {
+            set middle [expr {($x1 + $x2) / 2.0}]
+            dict set spans $net [list [expr {$middle - 0.25}] [expr {$middle + 0.25}]]
+        }
+    }
+
     # Nets that must lie below each net
     set below [dict create]
     foreach net [dict keys $spans] {
@@ -81,7 +90,9 @@ proc craftdrive::route::channel {pins track_gap stub_gap} {
             }
         }
         if {![llength $used]} {
-            error "route: the stubs of [join [lsort [cycle $below $rest]] {, }] block each other in a cycle"
+            set nets [lsort [cycle $below $rest]]
+            return -code error -errorcode [list ROUTE CYCLE $nets] \
+                "route: the stubs of [join $nets {, }] block each other in a cycle"
         }
         set left $rest
         incr track

@@ -1,7 +1,11 @@
 # First-cut sizing of scpa_unit from its request
 namespace eval craftdrive::size {
-    # Largest finger, in um
-    variable finger {lv 2.0 mv 3.5 switch 7.0}
+    # Largest finger, in um. Magic's extraction lumps each finger's gate at the
+    # far side of about half its poly, so a g5v0d10v5 finger of w um carries
+    # about 82 + 48.7 w ohm. At 2 fF/um of gate that keeps a driver finger's
+    # time constant under 8 ps and a switch finger's near 11 ps, where 20 um
+    # fingers would take 42 ps.
+    variable finger {lv 4.0 mv 8.0 switch 10.0}
 
     # Drive path balanced on the schematic models at MN1/MP1/MP3 = 12/28/140 um:
     # gate, path it scales with, and NMOS and PMOS width in um (or per role)
@@ -534,4 +538,61 @@ proc craftdrive::size::run {request_path words} {
         [dict get $result predicted] $how]
     craftdrive::refine::require $result
     return $out
+}
+
+# Finger counts of a record set again from the largest fingers above, every
+# width kept to the 10 nm finger grid. The record's sizing stands as it was.
+proc craftdrive::size::refinger {path out} {
+    variable finger
+    set record [craftdrive::util::read_pairs $path]
+    foreach key {switch drive} {
+        if {![dict exists $record $key]} {
+            error "$path: sizing record has no $key"
+        }
+    }
+    set text [craftdrive::util::read_file $path]
+
+    # Switch devices, in their own lines
+    dict for {name device} [dict get $record switch] {
+        lassign [shape [dict get $device w] switch] width fingers
+        set pattern "(\n    $name \\x7bmodel \\S+ w )\\S+( l \\S+ fingers )\\d+"
+        if {![regsub $pattern $text "\\1$width\\2$fingers" text]} {
+            error "$path: cannot find the line of switch device $name"
+        }
+    }
+
+    # Drive path block, written again whole
+    set classes [dict create]
+    foreach gate [craftdrive::drive::gate_list] {
+        dict set classes [dict get $gate name] \
+            [lindex [dict get $craftdrive::drive::kinds [dict get $gate kind]] 0]
+    }
+    set lines {}
+    dict for {name size} [dict get $record drive] {
+        if {![dict exists $classes $name]} {
+            error "$path: drive size for $name, which is no gate of the drive path"
+        }
+        set parts {}
+        dict for {role shape} $size {
+            lappend parts "$role {[shape [lindex $shape 0] [dict get $classes $name]]}"
+        }
+        lappend lines [format "    %-15s {%s}" $name [join $parts " "]]
+    }
+    if {![regexp -indices {\ndrive \{\n.*?\n\}\n} $text block]} {
+        error "$path: cannot find the drive block"
+    }
+    lassign $block first last
+    set text [string replace $text $first $last "\ndrive \{\n[join $lines \n]\n\}\n"]
+
+    # Header line that says so
+    set note [format "# Finger counts set again by craftdrive fingers, largest fingers %s um." \
+        [join [lmap {class size} $finger {format "%s %.1f" $class $size}] ", "]]
+    set lines [split $text \n]
+    if {[string match "# Finger counts set again*" [lindex $lines 2]]} {
+        lset lines 2 $note
+    } else {
+        set lines [linsert $lines 2 $note]
+    }
+    craftdrive::util::write_file $out [join $lines \n]
+    return "$out: finger counts set for [dict size [dict get $record switch]] switch devices and [dict size [dict get $record drive]] drive gates"
 }

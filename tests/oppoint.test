@@ -72,7 +72,7 @@ test oppoint-deck-1 {the deck runs at the request's supplies} -body {
 
 test oppoint-deck-2 {every device is written fingered, with its junctions} -body {
     set devices [regexp -all -inline -line {^X.*$} [module_deck tt]]
-    list [llength $devices] [llength [lsearch -all -regexp $devices { m=[235] ad=\S+ as=\S+ pd=\S+ ps=\S+$}]]
+    list [llength $devices] [llength [lsearch -all -regexp $devices { m=[123] ad=\S+ as=\S+ pd=\S+ ps=\S+$}]]
 } -result {19 19}
 
 test oppoint-deck-3 {a load with no capacitor cell fails} -body {

@@ -1,0 +1,8 @@
+* The second finger's supply side sits on an island of the VDD2 network
+.subckt scpa_unit GN1 VDD2
+X0 GN1__label1xt0 d2 VDD2__label2xt0 VDD2__label2xt9 sky130_fd_pr__pfet_g5v0d10v5 w=3.39 l=0.5
+X1 VDD2__label2xt1 d2 GN1__label1xt1 VDD2__label2xt9 sky130_fd_pr__pfet_g5v0d10v5 w=3.39 l=0.5
+Rw0 VDD2 VDD2__label2xn0 1.5
+Rw1 VDD2__label2xn0 VDD2__label2xt0 1
+Rw2 VDD2__label2xn5 VDD2__label2xt1 1
+.ends scpa_unit
