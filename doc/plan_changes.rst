@@ -261,3 +261,63 @@ are rows R6-1 to R6-8 of ``doc/design_review.rst``.
 * When no design meets, the command still writes the record of the best one,
   with the rows it misses in its second line, and then fails naming each of
   them, so that the design can be drawn and extracted for the next margins.
+
+Floorplan as built
+------------------
+
+The unit cell is drawn as the plan's "Floorplan" describes, with the first
+drive path, switch and widths unchanged, and with these departures. The
+figures are from extractions of the drawn cell with ``signoff extract`` and
+runs of the switching bench's tt deck on them, one thread.
+
+* Finger width is set by gate resistance, as the plan asks, but Magic's
+  extraction does not bear out the plan's study that 3.5 to 20 um fingers
+  move the switch's edges by at most 4 %. The extraction lumps each finger's
+  gate at the far side of about half its poly: a g5v0d10v5 finger of w um
+  carries about 82 + 48.7 w ohm (three fingers of 17.8 um read 317 ohm in
+  parallel, twelve of 4.5 um 25 ohm). With every switch finger at 20 um the
+  whole cell's plate edges at tt came out 13 to 29 % slower than at 10 um
+  (rise_vdd 157 to 178 ps, fall_vdd 119 to 154 ps, rise_vdd2 185 to 212 ps,
+  fall_vdd2 153 to 188 ps), and the run was no shorter. The largest fingers
+  are 4 um (1.8 V), 8 um (drivers) and 10 um (switch), set again in the
+  committed record by ``craftdrive fingers`` with the widths kept to the 10 nm
+  finger grid. The cell has 369 transistors, against the budget of 300.
+* The switch is one row along the bottom edge, in the order MN3, MP3 and MWV
+  in the W well, MWH and MP1 in a VDD2 well, MN1. MN3 and MP3 are one row of
+  26 fingers each (21 um by 10 um), not folded, because at 10 um fingers they
+  are already about square. X joins MN3's and MP3's source straps on metal3
+  next to each other. PLATE runs on metal3 across the high drain straps of MP3,
+  MP1 and MN1 (the others' drain straps sit low, so it crosses no other
+  drain) and drops to the bottom edge between MP1 and MN1. Every gate bar
+  faces up, and each gate leaves through the top edge into the drivers'
+  channel on metal4.
+* The gates sit in four bands over the switch, each an NMOS row, a channel
+  and a PMOS row: the last stages, in the switch's order so that each lies
+  over the fingers it drives; the shifters, select gates and mode signals;
+  the 1.8 V clock and non-overlap gates; the latches and enables. A 1.8 V
+  band meets a g5v0d10v5 band on its NMOS side, 2.5 um from the VDD2 well.
+* A stub of one row that faced a stub of another net from the other row
+  would order their tracks, and such orders can close cycles. Each gate and
+  drain stub may stand anywhere along its gate bar or drain strap, so every
+  device takes the first place along its row where none of its stubs faces
+  another net's stub. The channels then route without cycles, in as many
+  tracks as their densest point needs.
+* Supplies: every row has a metal1 rail over a tap strip, under a metal3
+  strap that also covers the row's source buses, with a via stack every
+  3.2 um and one on every source column of a device whose source is on its
+  body. Metal4 straps cross the whole cell every 12 um in turn VSS, VDD2 and
+  DVDD, and one of each lands on the switch's supply pads, where the port
+  labels stand. Rails, straps and the band wells reach both cell edges; the
+  W well keeps 1.0 um inside.
+* The rail budget (5 ohm from each supply port to the sources of the last
+  stages and the switch, all sources of a device tied) is measured as the
+  plan defines it, from the port to the device terminals of the extracted
+  netlist, and that includes the device's own contacts. The kit extracts
+  585 ohm for each contact cut to p diffusion and 185 ohm to n diffusion, so
+  a PMOS source with fewer than about 120 cuts (about 80 um of width) is
+  over 5 ohm on its own. In the last stages most of each figure lies inside
+  the device (``doc/floorplan.rst``).
+* The area budget of 1.8 times the device-footprint floor is measured
+  against a floor that ``craftdrive::floor`` computes from the record (each
+  device at the kit's least source, drain, poly and diffusion spacing, and a
+  well enclosure and a tap for each well).

@@ -32,6 +32,13 @@ test route-track-3 {a net's span runs from its leftmost pin to its rightmost} -b
     craftdrive::route::channel [list [pin A bottom 3 4] [pin A top 0 1] [pin A point 6 6]] 0.5 0.5
 } -result {A {0 0 6}}
 
+test route-track-4 {a net with one short pin gets a track 0.5 um long, for metal3's least area} -body {
+    lmap x2 {1.34 1.5} {
+        lassign [dict get [craftdrive::route::channel [list [pin A bottom 1.0 $x2]] 0.4 0.2] A] track low high
+        format "%.3f %.3f" $low $high
+    }
+} -result {{0.920 1.420} {1.000 1.500}}
+
 test route-gap-1 {nets 0.49 apart with a 0.5 track gap do not share a track} -body {
     route [list [pin A bottom 0 1] [pin B bottom 1.49 2]]
 } -result {{A 0} {B 1} 2}
