@@ -81,11 +81,11 @@ proc craftdrive::layout::pin {name layer box {port 0}} {
 # A via stack between two metal levels over a rectangle, with the cut
 # areas shrunk so that each metal surrounds them as the rules ask.
 proc craftdrive::layout::vias {box from to} {
-    set levels {li m1 m2 m3 m4}
-    set cuts {mcon via1 via2 via3}
+    set levels {li m1 m2 m3 m4 m5}
+    set cuts {mcon via1 via2 via3 via4}
     # sizes: smallest cut area width and inset from the rectangle
-    set inset {mcon 0.06 via1 0.03 via2 0.045 via3 0.06}
-    set smallest {mcon 0.17 via1 0.26 via2 0.28 via3 0.32}
+    set inset {mcon 0.06 via1 0.03 via2 0.045 via3 0.06 via4 0.12}
+    set smallest {mcon 0.17 via1 0.26 via2 0.28 via3 0.32 via4 1.18}
     set first [lsearch $levels $from]
     set last [lsearch $levels $to]
     if {$first < 0 || $last < 0 || $last <= $first} {
@@ -112,8 +112,9 @@ proc craftdrive::layout::vias {box from to} {
 # strap across it, gates on a poly and metal1 bar above it.  With flip set the
 # whole device is mirrored, so the bus faces up.  strap_at places the drain
 # strap's middle as a share of the finger (or of the ring's height, so that
-# devices of one row line up), and source_stacks puts a via stack
-# to metal3 on the bus at every source column.  Returns the terminal
+# devices of one row line up), and source_stacks puts a via stack to metal3
+# on the bus at every source column, reaching down to stack_reach where the
+# rail beyond the bus is the source's own net.  Returns the terminal
 # rectangles in cell coordinates.
 proc craftdrive::layout::mos {x y options} {
     variable layers
@@ -131,8 +132,10 @@ proc craftdrive::layout::mos {x y options} {
     set with_ring 1
     set strap_at 0.5
     set source_stacks 0
+    set stack_reach ""
     set gate_at ""
     set drain_at ""
+    set drain2_at ""
     dict with options {}
     at $x $y $flip
     set names [dict get $layers $class $type]
@@ -176,6 +179,7 @@ proc craftdrive::layout::mos {x y options} {
     set strap_top [expr {$strap_bottom + $strap}]
     set bus_bottom -0.75
     set bus_top -0.3
+    set stack_bottom [expr {$stack_reach eq "" ? $bus_bottom : min($stack_reach, $bus_bottom)}]
     set stacks {}
     for {set column 0} {$column <= $fingers} {incr column} {
         set left [expr {$column * $pitch + $contact_gate}]
@@ -188,7 +192,7 @@ proc craftdrive::layout::mos {x y options} {
         if {$column % 2 == 0} {
             rect m1 $metal_left $bus_bottom $metal_right $width
             set centre [expr {($left + $right) / 2.0}]
-            lappend stacks [place [expr {$centre - 0.2}] $bus_bottom [expr {$centre + 0.2}] $bus_top]
+            lappend stacks [place [expr {$centre - 0.2}] $stack_bottom [expr {$centre + 0.2}] $bus_top]
         } else {
             rect m1 $metal_left 0 $metal_right $width
             rect via1 $metal_left $strap_bottom $metal_right $strap_top
@@ -217,6 +221,9 @@ proc craftdrive::layout::mos {x y options} {
         set first_drain [expr {$pitch + $contact_gate - 0.095}]
         set plate_box [list $first_drain $strap_bottom [expr {max($bus_right, $drain_at + 0.17)}] $strap_top]
         dict set stubs drain [list [expr {$drain_at - 0.17}] $strap_bottom [expr {$drain_at + 0.17}] $strap_top]
+        if {$drain2_at ne ""} {
+            dict set stubs drain2 [list [expr {$drain2_at - 0.17}] $strap_bottom [expr {$drain2_at + 0.17}] $strap_top]
+        }
     }
     rect m2 {*}$plate_box
 
@@ -245,7 +252,7 @@ proc craftdrive::layout::mos {x y options} {
     set result [dict create \
         source [place {*}$bus_box] drain [place {*}$plate_box] gate [place {*}$gate_box] \
         ring [place {*}[dict get $ring outer]] ring_metal [dict get $ring metal] \
-        length $length width $width stubs $placed_stubs]
+        length $length width $width stubs $placed_stubs stacks [expr {$source_stacks ? $stacks : {}}]]
     if {$type eq "p"} {
         set outer [dict get $ring outer]
         lassign $outer x1 y1 x2 y2
@@ -417,6 +424,10 @@ proc craftdrive::layout::draw_switch {record} {
             w [dict get $options w] l [dict get $options l] fingers [dict get $options fingers] \
             ring_width $tallest source_stacks 1 \
             strap_at [expr {$name in {MN1 MP1 MP3} ? 0.75 : 0.25}]]
+        # Sources on their body stack down to the ring's metal too
+        if {$name in {MN1 MP1 MWH}} {
+            dict set spec($name) stack_reach -1.4
+        }
         set size($name) [extent $spec($name)]
     }
 
@@ -464,9 +475,16 @@ proc craftdrive::layout::draw_switch {record} {
     wire m1 [list [expr {$a + 0.06}] [expr {$b - 0.7}] [expr {$a + 0.6}] [expr {$b + 0.35}]]
     wire m1 [list [expr {$g - 0.6}] [expr {$b - 0.7}] [expr {$g - 0.06}] [expr {$b + 0.35}]]
 
-    # VDD on metal3 over MN3's drain strap
+    # VDD on metal3 over MN3's drain strap, and a metal4 pad in its middle
+    # for the VDD rail on metal5 that the unit cell runs across
     set vdd_plate [dict get $drawn(MN3) drain]
     vias $vdd_plate m2 m3
+    lassign $vdd_plate a b c d
+    set middle [on_grid [expr {($a + $c) / 2.0}]]
+    set height [expr {($b + $d) / 2.0}]
+    set vdd_pad [list [expr {$middle - 1.2}] [on_grid [expr {$height - 0.8}]] [expr {$middle + 1.2}] [on_grid [expr {$height + 0.8}]]]
+    vias [list [expr {$middle - 1.1}] $b [expr {$middle + 1.1}] $d] m3 m4
+    wire m4 $vdd_pad
 
     # W: MWV's and MWH's drain straps on metal2 to the W ring's right side
     lassign [dict get $drawn(MWV) ring] p q r t
@@ -535,7 +553,7 @@ proc craftdrive::layout::draw_switch {record} {
     pin W m2 $w_strap
 
     return [dict create gates $pins pads $pads plate $plate_pin plate_band $plate_band vdd $vdd_plate \
-        top_edge $top_edge bottom_edge $bottom_edge]
+        vdd_pad $vdd_pad top_edge $top_edge bottom_edge $bottom_edge]
 }
 
 # MIM capacitor cell: metal3 bottom plate (BOT) with a tab for its pin, the

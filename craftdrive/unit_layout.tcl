@@ -16,7 +16,7 @@ namespace eval craftdrive::layout {
     variable trunk_width 0.5
     variable trunk_pitch 1.0
     variable band_gap 2.5
-    variable supply_width 0.8
+    variable supply_width 1.2
     variable supply_pitch 12.0
     variable edge_margin 1.0
 
@@ -78,6 +78,12 @@ proc craftdrive::layout::device_frame {device} {
         dict set ranges source {-0.2 -0.2 -0.2}
     }
 
+    # A drain on a supply carries that supply's current through its stub, so
+    # it gets two stubs, each with its own via
+    if {[dict get $device drain] in {VSS VDD2 DVDD} && $fingers >= 2} {
+        dict set ranges drain2 [list [expr {$first_drain + 0.17}] [expr {$first_drain + 0.17}] [expr {$length + 0.22}]]
+    }
+
     # A device with a source stub keeps 0.9 um from the drain stub of the one
     # before it, any other device 0.5 um (the g5v0d10v5 diffusion spacing and
     # the drain stub's metal2 with room)
@@ -119,6 +125,9 @@ proc craftdrive::layout::plan_rows {devices {extra {}}} {
         }
         lassign $next type start device frame
         dict set queue $type [lrange [dict get $queue $type] 1 end]
+        if {[dict exists $frame ranges drain2]} {
+            dict set device drain2 [dict get $device drain]
+        }
 
         # First place along the row where every stub stands clear
         set chosen ""
@@ -442,7 +451,8 @@ proc craftdrive::layout::plan_attempt {devices switch extra} {
         lappend taken [list $x $supply_width]
     }
 
-    # Supply nets that a channel needs reach it from the nearest strap
+    # Supply nets that a channel needs take a track across every strap of
+    # their own, each with its own via
     set channel_nets [dict create]
     dict for {band band_pins} $pins {
         foreach pin $band_pins {
@@ -452,17 +462,12 @@ proc craftdrive::layout::plan_attempt {devices switch extra} {
     dict for {band band_pins} $pins {
         foreach net {VSS VDD2 DVDD} {
             if {![dict exists $channel_nets $band $net]} continue
-            set reach [net_span $band_pins $net]
-            set centre [expr {([lindex $reach 0] + [lindex $reach 1]) / 2.0}]
-            set nearest ""
             foreach strap $straps {
                 lassign $strap other x
-                if {$other ne $net} continue
-                if {$nearest eq "" || abs($x - $centre) < abs($nearest - $centre)} {
-                    set nearest $x
+                if {$other eq $net} {
+                    dict lappend pins $band [point $net $x]
                 }
             }
-            dict lappend pins $band [point $net $nearest]
         }
     }
 
@@ -655,14 +660,21 @@ proc craftdrive::layout::draw_rows {plan band} {
     foreach rail [band_rails $plan $band] {
         dict with rail {}
         set flip [expr {$type eq "p"}]
+        set taken_stacks {}
         set y [dict get $heights ${type}_y]
         foreach device [dict get $rows $type] {
             set tied [expr {[dict get $device source] eq [dict get $device body]}]
             set options [dict create type $type class $class w [dict get $device w] \
                 l [dict get $device l] fingers [dict get $device fingers] flip $flip \
-                stub_source [expr {!$tied}] stub_drain 1 with_ring 0 source_stacks $tied \
+                stub_source [expr {!$tied}] stub_drain 1 with_ring 0 source_stacks $tied stack_reach -1.45 \
                 gate_at [dict get $device at_gate] drain_at [dict get $device at_drain]]
+            if {[dict exists $device at_drain2]} {
+                dict set options drain2_at [dict get $device at_drain2]
+            }
             set shape [mos [dict get $device origin_x] $y $options]
+            foreach stack [dict get $shape stacks] {
+                lappend taken_stacks [lindex $stack 0] [lindex $stack 2]
+            }
 
             # A source on the body joins the rail on metal1
             if {$tied} {
@@ -680,13 +692,26 @@ proc craftdrive::layout::draw_rows {plan band} {
             }
             lappend drawn [dict merge $device [dict create shape $shape]]
         }
-        tap_strip $class $type [expr {$left + 0.4}] [expr {$right - 0.4}] {*}$strip
+        # An n-tap strip keeps inside its well, which ends at the cell edge; a
+        # p-tap strip runs to the edge, so that the HV marker over it meets
+        # the neighbour's
+        set inset [expr {$type eq "p" ? 0.4 : 0.0}]
+        tap_strip $class $type [expr {$left + $inset}] [expr {$right - $inset}] {*}$strip
         wire m1 [list $left [lindex $strip 0] $right [lindex $strip 1]]
 
-        # Metal3 strap over strip and buses, stacked down to the strip every 3.2 um
+        # Metal3 strap over strip and buses, stacked down to the strip every
+        # 3.2 um where no source stack stands
         wire m3 $strap
         for {set x [expr {$left + 0.2}]} {$x + 0.6 < $right} {set x [expr {$x + 3.2}]} {
-            vias [list [on_grid $x] [lindex $strip 0] [on_grid [expr {$x + 0.4}]] [lindex $strip 1]] m1 m3
+            set clear 1
+            foreach {a c} $taken_stacks {
+                if {$x < $c + 0.4 && $a < $x + 0.8} {
+                    set clear 0
+                }
+            }
+            if {$clear} {
+                vias [list [on_grid $x] [lindex $strip 0] [on_grid [expr {$x + 0.4}]] [lindex $strip 1]] m1 m3
+            }
         }
     }
     wire nwell [list $left [dict get $heights well_bottom] $right [dict get $heights well_top]]
@@ -823,6 +848,13 @@ proc craftdrive::layout::draw_unit {record switch probed} {
             set y [expr {$switch_top + 0.35}]
             set low [expr {min($x, $exit) - 0.35}]
             set high [expr {max($x, $exit) + 0.35}]
+            foreach other [dict get $plan trunks] {
+                lassign $other other_net other_x other_from - other_exit
+                if {$other_from ne "switch" || $other_net eq $net} continue
+                if {$other_exit > $low - 0.5 && $other_exit < $high + 0.5} {
+                    error "layout: the jog of $net from its exit at $exit to x = $x would cross the exit of $other_net"
+                }
+            }
             wire m2 [list [on_grid $low] [on_grid [expr {$switch_top - 0.3}]] [on_grid $high] [on_grid [expr {$y + 0.35}]]]
             vias [list [on_grid [expr {$x - 0.35}]] [on_grid [expr {$y - 0.35}]] [on_grid [expr {$x + 0.35}]] [on_grid [expr {$y + 0.35}]]] m2 m4
             lappend ys $y
@@ -838,12 +870,18 @@ proc craftdrive::layout::draw_unit {record switch probed} {
     foreach net {VSS DVDD VDD2} {
         pin $net m4 [dict get $labels $net] 1
     }
-    foreach {net key} {PLATE plate VDD vdd} {
-        lassign [dict get $switch $key] a b c d
-        set moved [list [expr {$a + $dx}] [expr {$b + $dy}] [expr {$c + $dx}] [expr {$d + $dy}]]
-        wire m3 $moved
-        pin $net m3 $moved 1
-    }
+    lassign [dict get $switch plate] a b c d
+    set moved [list [expr {$a + $dx}] [expr {$b + $dy}] [expr {$c + $dx}] [expr {$d + $dy}]]
+    wire m3 $moved
+    pin PLATE m3 $moved 1
+
+    # VDD on a metal5 rail across the cell, over MN3's drain
+    lassign [dict get $switch vdd_pad] a b c d
+    set middle [expr {($b + $d) / 2.0 + $dy}]
+    set rail [list 0.0 [on_grid [expr {$middle - 0.8}]] $width [on_grid [expr {$middle + 0.8}]]]
+    wire m5 $rail
+    vias [list [expr {$a + $dx}] [expr {$b + $dy}] [expr {$c + $dx}] [expr {$d + $dy}]] m4 m5
+    pin VDD m5 [list [expr {$a + $dx}] [lindex $rail 1] [expr {$c + $dx}] [lindex $rail 3]] 1
     foreach net [concat {CLK EN MODE} $probed] {
         if {$net in $craftdrive::drive::ports && $net ni {CLK EN MODE}} continue
         if {[info exists labelled($net)]} continue

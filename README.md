@@ -2,9 +2,9 @@
 
 craftdrive sizes, draws and proves the unit cell of a class-G switched-capacitor power amplifier (SCPA) on SKY130. The cell drives the bottom plate of one array capacitor between ground, VDD (1.65 V) and VDD2 (3.3 V) at a 400 MHz carrier. From a short request, the tool writes the cell's sizing record, SPICE subcircuits, ngspice testbenches and the Magic Tcl that draws the layout, and the `signoff` tool judges the result.
 
-The tool is a Tcl package (`craftdrive/`) that runs in tclsh and, for the layout, inside Magic. The data flows one way: request, sizing record, netlist and probed-net list, testbenches and layout, then the sign-off report. The sizing record, netlists, the probed-net list, testbenches and LEF are generated and committed, and CI checks that the netlists, testbenches and LEF equal a fresh build from the committed record. The record itself comes from `make size` (operating-point sweeps, a first cut and a bounded refinement, `doc/sizing.rst`), which is not part of CI. GDS, Magic views and extraction results are always rebuilt under `build/`.
+The tool is a Tcl package (`craftdrive/`) that runs in tclsh and, for the layout, inside Magic. The data flows one way: request, sizing record, netlist and probed-net list, testbenches and layout, then the sign-off report. The sizing record, netlists, the probed-net list, testbenches and LEF are generated and committed, and CI checks that the netlists, testbenches and LEF equal a fresh build from the committed record. The record itself comes from `make size` (operating-point sweeps, a first cut and a bounded refinement, `doc/sizing.rst`), which is not part of CI. The committed record's finger counts were set again by `craftdrive fingers` after its last `make size`, when the compact floorplan changed the largest fingers, so `make size` gives it back byte for byte only once it is run again with them. GDS, Magic views and extraction results are always rebuilt under `build/`.
 
-The unit cell `scpa_unit` (latches, non-overlap generator, level shifters, drivers and the bottom-plate switch `scpa_switch` as a subcell) and the three capacitor cells are drawn and pass DRC, LVS, extraction and LEF. The switching testbench runs on the extracted unit cell at every corner and in the 30 mismatch samples, and the stress and static benches at every corner (`doc/stress_and_static.rst`). The widths come from `craftdrive size` (`doc/sizing.rst`), whose refinement finds no design that meets the edge, skew and gap rows after extraction yet. Oxide stress and static current are met; the edges at ss, the rising-edge skew, the gap, energy, backflow and forward bias are not yet. Four planted faults are in place with six entries, and two of them are caught. What is still open stands in `signoff/pending`.
+The unit cell `scpa_unit` (latches, non-overlap generator, level shifters, drivers and the bottom-plate switch `scpa_switch` as a subcell) and the three capacitor cells are drawn and pass DRC, LVS, extraction and LEF. The unit cell is a compact block, the switch in one row along the edge where PLATE leaves and four bands of gates above it, on a grid of supply rails and straps (`doc/floorplan.rst`). The switching testbench runs on the extracted unit cell at every corner and in the 30 mismatch samples, and the stress and static benches at every corner (`doc/stress_and_static.rst`). The widths come from `craftdrive size` (`doc/sizing.rst`), whose refinement finds no design that meets the edge, skew and gap rows after extraction yet. Oxide stress and static current are met; the edges at ss, the rising-edge skew, the gap, energy, backflow and forward bias are not yet. Four planted faults are in place with six entries, and two of them are caught. What is still open stands in `signoff/pending`.
 
 ## Running
 
@@ -43,11 +43,15 @@ The PDK is sky130A under `$PDK_ROOT` (`/opt/pdk` when unset).
 |---|---|
 | `craftdrive request requests/scpa_unit.tcl` | Reads and checks a request |
 | `craftdrive size requests/scpa_unit.tcl` | Runs the operating-point sweeps, the first cut and the refinement on the schematic, and writes `sizing/scpa_unit.tcl` and `sizing/scpa_unit.runs`; `-first-cut` stops after the first cut, `-margins`, `-work`, `-jobs` and `-runs` change its inputs, folders, parallel runs and run limit. It fails, naming each row, when no design meets, after writing the best one |
+| `craftdrive fingers sizing/scpa_unit.tcl` | Sets the finger counts of a record again from the largest fingers that gate resistance allows, the widths kept to the 10 nm finger grid, and says so in the record's header |
 | `craftdrive margins SIGNOFF_DIR -record RECORD -run NAME` | Writes `sizing/scpa_unit.margins` from a sign-off folder (extracted figures, switching logs and the extracted netlist) and schematic runs of the record it was made of |
 | `craftdrive netlist sizing/scpa_unit.tcl` | Writes the subcircuits of the record's cells (`scpa_unit`, `scpa_switch` and the three capacitor cells) and `scpa_unit.nets`, the nets that testbenches probe |
 | `craftdrive benches sizing/scpa_unit.tcl` | Writes the testbenches: `switching_unit`, `static_unit`, the energy deck `energy_unit`, and the bare-switch and capacitor benches |
 | `craftdrive stress sizing/scpa_unit.tcl` | The stress bench's command: reads the netlist that signoff hands it (`$SIGNOFF_NETLIST`, or `-netlist`), classifies every device by model, runs the switching stimulus on three copies with `$SIGNOFF_HEADER` (or `-header`) in `$SIGNOFF_DIR` (or `-out`), and prints stress_lv, stress_mv and forward_bias |
-| `craftdrive layout sizing/scpa_unit.tcl -nets cells/scpa_unit.nets` | Runs Magic, draws the cells with the probed nets labelled, and writes their GDS and LEF under `build/` |
+| `craftdrive layout sizing/scpa_unit.tcl -nets cells/scpa_unit.nets` | Runs Magic, draws the cells with the probed nets labelled, writes their GDS and LEF under `build/`, and prints the unit cell's size beside its device-footprint floor |
+| `craftdrive rails NETLIST` | Resistance from each supply port to the supply side of every last-stage and switch device in an extracted netlist, the fingers of a device tied, from one ngspice operating point; prints each device and the worst per supply (`-cell`, `-work`) |
+| `craftdrive wiring NETLIST` | Extracted wiring of PLATE, X, W, GN1, GP1 and GP3, of all signal nets together, and the transistor count (`-cell`) |
+| `craftdrive floorplan sizing/scpa_unit.tcl` | The floorplan bench's command: wiring, rails and the record's footprint floor for the netlist that signoff hands it (`$SIGNOFF_NETLIST`, or `-netlist`) |
 | `craftdrive energy sizing/scpa_unit.tcl -corner tt` | Runs the energy deck on the schematic at one corner and prints each block's share |
 | `craftdrive sweep sizing/scpa_unit.tcl -netlist CELLS -corner ss -header HEADER` | The MODE and EN timing sweep on an extracted netlist (CELLS) with a corner's model lines (HEADER), one run a placement; `-placements` picks some (`doc/unit_cell.rst`) |
 
@@ -81,7 +85,7 @@ Limits are inclusive, and numbers must be plain decimals (`1.65`, not `1.65e0`).
 | `requests/` | One request per cell |
 | `sizing/` | Sizing records, generated and committed; `variants/` holds study records, which are not generated |
 | `cells/` | SPICE subcircuits, generated and committed |
-| `benches/` | ngspice testbenches (the stress bench is the `craftdrive stress` command) |
+| `benches/` | ngspice testbenches (the stress and floorplan benches are the `craftdrive stress` and `craftdrive floorplan` commands) |
 | `signoff/` | `scpa_cells.toml`, the locked limits copy and `pending` |
 | `lef/` | Hand-over views |
 | `doc/` | Design notes, sizing studies and datasheets |
