@@ -1,12 +1,10 @@
-
-
 # Layout of scpa_unit as a compact block. The switch runs along the bottom
 # edge, where PLATE leaves for its capacitor. Above it sit bands of gates, two
 # of g5v0d10v5 drivers and then two of 1.8 V logic, each an NMOS row under a
 # routing channel and a mirrored PMOS row over it. Nets that two bands share
 # climb on metal4 trunks, and the supplies run on metal1 rails under metal3
-# straps, tied to metal4 straps that cross the whole cell. Planning is plain
-# Tcl; drawing needs Magic.
+# straps, tied to metal4 straps that cross the whole cell. The planning runs
+# in plain Tcl, and the drawing needs Magic.
 namespace eval craftdrive::layout {
     variable track_pitch 0.8
     variable track_width 0.44
@@ -50,7 +48,7 @@ namespace eval craftdrive::layout {
         }}
     }
 
-    # Switch gates and the last-stage output that drives each
+    # Switch gates, in the switch's order
     variable switch_gates {GN3 GP3 GWV GWH GP1 GN1}
 }
 

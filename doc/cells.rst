@@ -72,36 +72,27 @@ top plate is reached through mimcc to a metal4 plate that carries TOP. The
 bottom plate is the one the switch drives, because its wiring to the
 substrate then loads the switch and not the array's output.
 
-The switch layout is described with its figures in
-``doc/switch_characterisation.rst``. Its top row is MP1 and MWH in the VDD2
-well, then MP3 and MWV in the W well, MWV last so that its source (DVDD) can
-leave upwards. The gates of MP1, MWH, MP3 and MWV, DVDD and VDD2 leave at the
-top edge, and the gates of MN1 and MN3 and VSS at the bottom edge.
+The switch is drawn in one row along the unit cell's plate edge: MN3, MP3
+and MWV in the W well, MWH and MP1 in a VDD2 well, and MN1. Every gate bar
+faces up and leaves at the top edge, and each source bus carries a metal3
+strap with a via stack on every source column. ``doc/floorplan.rst``
+describes it with the unit cell. ``doc/switch_characterisation.rst`` keeps
+the first switch, drawn in two rows at the first-cut widths.
 
 Unit cell
 ---------
 
-``craftdrive/unit_layout.tcl`` plans and draws ``scpa_unit``. The drive path
-sits in two bands: the 1.8 V logic below, the g5v0d10v5 shifters and drivers
-above. Each band is an NMOS row, a routing channel and a mirrored PMOS row,
-so that every device's gate, drain and source reach the channel on metal2
-stubs (source at the left of the diffusion, gate in the middle of its bar,
-drain at the right). Devices in a row have no tap ring: a tap strip runs
-under each row's metal1 rail, contacted every 2 um, and a source on the body
-joins the rail directly. One n-well covers each PMOS row (DVDD for the logic,
-VDD2 for the drivers). A device moves right in its row until none of its
-stubs faces a stub from the other row, so that the channel router can put
-the nets on metal3 tracks by the left-edge rule with no order between tracks.
-
-Gates are placed in the order of ``band_order``: the non-overlap generator
-under the shifters, the mode buffers in the middle and the last stages at
-the right, next to the switch. The switch sits right of both bands under the
-driver channel. Its top pins reach the channel on metal2 and its bottom pins
-(GN1, GN3, VSS) come down on metal4 from their tracks. Nets in both channels
-cross on metal4 trunks, placed where their pins in the two channels meet.
-The input ports and the three supply spines (VSS, DVDD, VDD2, metal4) stand
-in a column at the left, and the supply spines join the row rails and the
-channel tracks of their nets.
+``craftdrive/unit_layout.tcl`` plans and draws ``scpa_unit`` as a compact
+block: the switch along the bottom edge and four bands of gates above it,
+each an NMOS row, a routing channel and a mirrored PMOS row. Every device's
+gate, drain and source reach the channel on metal2 stubs, and each device
+takes the first place along its row where none of its stubs faces a stub of
+another net from the other row, so that the channel router puts the nets on
+metal3 tracks by the left-edge rule with no order between tracks. Devices in
+a row have no tap ring: a tap strip runs under each row's metal1 rail under a
+metal3 strap, and a source on the body joins the rail and the strap directly.
+Metal4 trunks join the bands, and metal4 straps tie the rails to the supply
+ports. ``doc/floorplan.rst`` gives the floorplan, its budgets and its figures.
 
 The sign-off extraction keeps every resistor, so the drawn cell is built for
 a small extracted network: no rings in the drive path, sparse tap contacts,
@@ -110,25 +101,25 @@ and short tracks for the nets that carry the clock edge.
 Figures
 -------
 
-Run: ``taskset -c 0,1 signoff run signoff/scpa_cells.toml`` at commit ff048ce,
-ending SIGNOFF OPEN. DRC (KLayout deck and Magic's full rules), LVS, extraction
-and LEF pass for all five cells. Capacitance is the ``caps`` bench, a 0 to VDD2
-ramp on the bottom plate with the top plate at VSS.
+Run: ``taskset -c 0,1 signoff run signoff/scpa_cells.toml`` on a clean clone
+of commit 98c5abf, ending SIGNOFF OPEN. DRC (KLayout deck and Magic's full
+rules), LVS, extraction and LEF pass for all five cells. Capacitance is the
+``caps`` bench, a 0 to VDD2 ramp on the bottom plate with the top plate at
+VSS.
 
 =============  =============  =========  ==========  =========================
 Cell           Size (um)      Area       Wiring      Capacitance at ff, tt, ss
 =============  =============  =========  ==========  =========================
-scpa_unit      276.63x43.54   12044 um2  1472 fF
-scpa_switch    43.03x20.95    901 um2    191.0 fF
+scpa_unit      74.17x119.61  8916 um2   1567 fF
+scpa_switch    71.17x14.12   1008 um2   248.2 fF
 scpa_cap_100f  8.18x7.18      58.7 um2   7.51 fF     92.6, 105.9, 120.4 fF
 scpa_cap_50f   6.18x5.18      32.0 um2   4.43 fF     47.4, 54.7, 62.8 fF
 scpa_cap_25f   4.73x3.73      17.6 um2   2.67 fF     24.1, 28.1, 32.6 fF
 =============  =============  =========  ==========  =========================
 
-The unit cell's extracted network holds 11082 resistors, the switch's 2495.
-The unit cell is 30 times the stretch row's 400 um2: the drive path is drawn
-at the first cut's widths with a routing channel in each band, and no effort
-has gone into its area yet.
+The size is the LEF's; the area is the sign-off's bounding box of the GDS,
+which takes in the implants that reach past the cell edges. The unit cell's
+extracted network holds 8875 resistors, the switch's 2386.
 
 The 100 fF cell reads about 6 fF above the plan's figures for the capacitor
 alone (86, 100 and 116 fF once its 8 fF of wiring is taken off), because the

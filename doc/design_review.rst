@@ -826,3 +826,155 @@ drive path.
      - The schematic deck drops the bench's supply line, so the corner's
        values hold.
      - benches-schematic-1 of ``tests/benches.test``.
+
+Review of the floorplan
+-----------------------
+
+The plan's own review of its floorplan has four rows, FP-1 to FP-4. They are
+kept here with what covers them in the compact cell (``doc/floorplan.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 28 20 22
+
+   * - Row
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - FP-1
+     - The area budget cannot be met at the first cell's widths.
+     - major
+     - The first cell's devices alone take about 2,140 um2 at the kit's
+       least dimensions.
+     - The layout tool computes the device-footprint floor, and the cell
+       must stay within 1.8 times it.
+     - ``craftdrive::floor`` (floor-footprint-1 to 5 of ``tests/floor.test``
+       against hand figures), the floor printed beside the drawn area by
+       ``craftdrive layout``, and the goal area_over_floor in every
+       ``signoff run``. The compact cell is 4.41 times its floor of 2,010
+       um2, and the miss stands in the sizing row of ``signoff/pending``.
+   * - FP-2
+     - Mode changes at many placements would lengthen the sign-off's decks.
+     - major
+     - About 50 ns decks at ss and ff, about 50 min of sign-off.
+     - Placements run in the tool's sweep, and the sign-off benches keep one
+       change each way.
+     - The decks are unchanged; the sign-off time of each run is in the
+       closing notes and ``doc/floorplan.rst``.
+   * - FP-3
+     - A compact floorplan alone does not bring the rails under 5 ohm.
+     - minor
+     - The compact bare switch measures 14.3 ohm from VDD2 to MP1.
+     - A via stack from every source strip to the strap above it, and an own
+       measure of the tied-source resistance.
+     - ``craftdrive rails`` (extracted-rails tests of
+       ``tests/extracted.test``) in the floorplan bench of every ``signoff
+       run``. The rails read 14 to 36 ohm; most of each is inside the
+       device, through the kit's contact resistance (``doc/floorplan.rst``).
+   * - FP-4
+     - Abutting rows with shared rails breaks the well-spacing rules.
+     - minor
+     - An HV and an LV n-well may not touch, and W differs from cell to cell.
+     - A 1.8 V row meets a g5v0d10v5 row only on its VSS side, with 2.5 um
+       between the bands, and W keeps inside the cell edges.
+     - DRC of the cell in every ``signoff run``, and a study run of two cells
+       abutted at the LEF pitch (CF-1).
+
+Review of the compact floorplan
+-------------------------------
+
+The section "Floorplan as built" of ``doc/plan_changes.rst`` and the
+specification were given to a reviewer, who built the cell, extracted it and
+ran its benches, and checked two abutted cells, the taps, the supply
+currents, the rail measure and the planted faults. The figures in the failing
+cases are the reviewer's, on the cell as first drawn (commit 26b4809).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 28 20 22
+
+   * - Row
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - CF-1
+     - Two cells abutted in an array row fail the kit's KLayout deck.
+     - blocker
+     - hvi.2a, 0.43 um against 0.7 um at the seam: the HV marker of the
+       driver bands' NMOS rows followed their tap strips, which stopped
+       0.4 um inside each edge. Magic's deck passed the pair.
+     - The p-tap strips run to the cell edges, and their HV marker with
+       them. The n-tap strips stay 0.4 um inside their wells.
+     - A study run (not in CI): two instances at the LEF pitch of 74.17 um,
+       with Magic's full DRC and the kit's ``sky130A_mr.drc``, no violation
+       on either (``doc/floorplan.rst``). The array tile brings it into the
+       sign-off.
+   * - CF-2
+     - The rails miss 5 ohm, and for DVDD the cause is the wiring, not the
+       contacts.
+     - major
+     - With the kit's diffusion contacts at 0 ohm, DVDD still read 30 ohm:
+       the driver band's DVDD sources reached the port through one via3 on
+       a 0.44 um channel track and a detour over the 1.8 V bands. Every
+       source stack had one via1 and one via2 cut.
+     - Each supply track of a channel is fed from every metal4 strap of its
+       own; the source stacks of a source on its body reach down to the
+       rail, three cuts tall; the metal4 straps are 1.2 um wide.
+     - The floorplan bench's rail figures in every ``signoff run``: DVDD 32
+       to 22 ohm, VSS 15 to 14 ohm, VDD2 38 to 36 ohm. The 5 ohm budget
+       stays missed, in the sizing row of ``signoff/pending``.
+   * - CF-3
+     - The DVDD feed of GP3's pull-up is past the kit's electromigration
+       limit.
+     - major
+     - gp3_up's DVDD drain carries 0.82 mA on average (2.27 mA RMS, 8.94 mA
+       peak) at ff through one via2 and one via3 cut, against 0.48 mA a cut.
+     - A drain on a supply gets two stubs, each with its own via to the
+       track, and the track takes a via3 at every DVDD strap it crosses.
+     - layout-rows-5 of ``tests/layout_plan.test`` (two stubs). The current
+       was not simulated again: at 0.82 mA it is 0.41 mA for each via2.
+   * - CF-4
+     - The area is 4.4 times the floor, and the cell is 1.6 times taller
+       than wide.
+     - major
+     - 74.17 by 119.61 um, 8,872 um2, against 1.8 times 2,010 um2.
+     - Not fixed. The sizing row of ``signoff/pending`` carries the miss.
+     - The goal area_over_floor of every ``signoff run``.
+   * - CF-5
+     - The PLATE and GP3 wiring budgets cannot be met with this switch.
+     - major
+     - The bare switch alone holds 59.3 fF on PLATE and 31.1 fF on GP3; 39 fF
+       of PLATE's is MP3's drain columns against its own source columns and
+       gate fingers, and grows with MP3's width.
+     - A decision of the plan: split the budget into the switch's and the
+       routing's share, thin MP3's drain metal, or a narrower MP3.
+     - The floorplan bench's wiring figures; the miss stands in the sizing
+       row of ``signoff/pending``.
+   * - CF-6
+     - The transistor count and the run time are over budget.
+     - major
+     - 369 transistors against 300; 55 s for a switching run at ff against
+       25 s. 20 um switch fingers alone would give 335.
+     - Not fixed. Gates contacted at both ends with 16 um driver fingers and
+       8 um 1.8 V fingers, and a second tap strip in each row, would give
+       279 transistors.
+     - The floorplan bench's transistor count; the miss stands in the sizing
+       row of ``signoff/pending``.
+   * - CF-7
+     - The plan's peak currents do not describe this cell.
+     - minor
+     - At ff: DVDD 10.0 mA, VDD2 6.1 mA, VDD 3.5 mA.
+     - Recorded in ``doc/floorplan.rst``.
+     - The reviewer's run only.
+   * - CF-8
+     - VDD had no rail at the cell edges.
+     - minor
+     - VDD's only pin was a metal3 strip over MN3's drain.
+     - A metal5 VDD rail crosses the whole cell over the switch, on a stack
+       from MN3's drain.
+     - DRC and LVS of every ``signoff run``; the VDD rail figure of the
+       floorplan bench.

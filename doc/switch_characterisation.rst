@@ -1,6 +1,11 @@
 Bare-switch characterisation
 ============================
 
+This page keeps the switch as it was first drawn, in two rows at the
+first-cut widths. The switch is now one row along the unit cell's plate edge
+at the sized widths, and ``doc/floorplan.rst`` gives its layout and its
+bare-switch figures.
+
 The bottom-plate switch ``scpa_switch`` is drawn by ``craftdrive layout`` at the
 first-cut widths of ``sizing/scpa_unit.tcl``, which ``craftdrive size`` scales
 from the review's 12/28/140/140 um to 0.9 of the 200 ps edges at ss: MN1 19.0,

@@ -68,6 +68,14 @@ test layout-rows-4 {the two stubs of one device keep metal2 spacing} -body {
     expr {$c - $b >= 0.14 - 1e-9}
 } -result 1
 
+test layout-rows-5 {a drain on a supply gets two stubs metal2 apart, or one on a single finger} -body {
+    set rows [craftdrive::layout::plan_rows [list [device N1 n DVDD A GP3 5] [device N2 n DVDD B GP3 1]]]
+    lassign [dict get $rows n] wide narrow
+    lassign [dict get $wide stubs drain] a b
+    lassign [dict get $wide stubs drain2] c d
+    list [expr {abs($c - $a) >= 0.34 + 0.14 - 1e-9}] [dict exists $narrow stubs drain2] [dict get $wide drain2]
+} -result {1 0 DVDD}
+
 # Bands
 test layout-bands-1 {a gate that no band names goes at the end of the first band of its class} -body {
     set extra [dict create name EXTRA_N type n role n drain X1 gate CLK source VSS body VSS \

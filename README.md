@@ -4,7 +4,7 @@ craftdrive sizes, draws and proves the unit cell of a class-G switched-capacitor
 
 The tool is a Tcl package (`craftdrive/`) that runs in tclsh and, for the layout, inside Magic. The data flows one way: request, sizing record, netlist and probed-net list, testbenches and layout, then the sign-off report. The sizing record, netlists, the probed-net list, testbenches and LEF are generated and committed, and CI checks that the netlists, testbenches and LEF equal a fresh build from the committed record. The record itself comes from `make size` (operating-point sweeps, a first cut and a bounded refinement, `doc/sizing.rst`), which is not part of CI. The committed record's finger counts were set again by `craftdrive fingers` after its last `make size`, when the compact floorplan changed the largest fingers, so `make size` gives it back byte for byte only once it is run again with them. GDS, Magic views and extraction results are always rebuilt under `build/`.
 
-The unit cell `scpa_unit` (latches, non-overlap generator, level shifters, drivers and the bottom-plate switch `scpa_switch` as a subcell) and the three capacitor cells are drawn and pass DRC, LVS, extraction and LEF. The unit cell is a compact block, the switch in one row along the edge where PLATE leaves and four bands of gates above it, on a grid of supply rails and straps (`doc/floorplan.rst`). The switching testbench runs on the extracted unit cell at every corner and in the 30 mismatch samples, and the stress and static benches at every corner (`doc/stress_and_static.rst`). The widths come from `craftdrive size` (`doc/sizing.rst`), whose refinement finds no design that meets the edge, skew and gap rows after extraction yet. Oxide stress and static current are met; the edges at ss, the rising-edge skew, the gap, energy, backflow and forward bias are not yet. Four planted faults are in place with six entries, and two of them are caught. What is still open stands in `signoff/pending`.
+The unit cell `scpa_unit` (latches, non-overlap generator, level shifters, drivers and the bottom-plate switch `scpa_switch` as a subcell) and the three capacitor cells are drawn and pass DRC, LVS, extraction and LEF. The unit cell is a compact block, the switch in one row along the edge where PLATE leaves and four bands of gates above it, on a grid of supply rails and straps (`doc/floorplan.rst`). The switching testbench runs on the extracted unit cell at every corner and in the 30 mismatch samples, and the stress and static benches at every corner (`doc/stress_and_static.rst`). The widths come from `craftdrive size` (`doc/sizing.rst`), whose refinement finds no design that meets the edge, skew and gap rows in its prediction yet. On the compact floorplan the VDD-mode edges, the VDD2-mode fall, both mode skews (in mismatch too), oxide stress and static current are met after extraction; the VDD2-mode rise at ss, the gap, energy, backflow and forward bias are not yet. Four planted faults are in place with six entries, and three of them are caught. What is still open stands in `signoff/pending`.
 
 ## Running
 
