@@ -268,7 +268,9 @@ Floorplan as built
 The unit cell is drawn as the plan's "Floorplan" describes, with the first
 drive path, switch and widths unchanged, and with these departures. The
 figures are from extractions of the drawn cell with ``signoff extract`` and
-runs of the switching bench's tt deck on them, one thread.
+runs of the switching bench's tt deck on them, one thread. A reviewer's
+findings on the cell as first drawn are rows CF-1 to CF-8 of
+``doc/design_review.rst``, and the points below include their fixes.
 
 * Finger width is set by gate resistance, as the plan asks, but Magic's
   extraction does not bear out the plan's study that 3.5 to 20 um fingers
@@ -304,11 +306,16 @@ runs of the switching bench's tt deck on them, one thread.
   tracks as their densest point needs.
 * Supplies: every row has a metal1 rail over a tap strip, under a metal3
   strap that also covers the row's source buses, with a via stack every
-  3.2 um and one on every source column of a device whose source is on its
-  body. Metal4 straps cross the whole cell every 12 um in turn VSS, VDD2 and
-  DVDD, and one of each lands on the switch's supply pads, where the port
-  labels stand. Rails, straps and the band wells reach both cell edges; the
-  W well keeps 1.0 um inside.
+  3.2 um and, for a device whose source is on its body, one on every source
+  column reaching from its bus down to the rail. Metal4 straps 1.2 um wide
+  cross the whole cell every 12 um in turn VSS, VDD2 and DVDD, and one of
+  each lands on the switch's supply pads, where the port labels stand. A
+  supply that a channel needs takes a track across every strap of its own,
+  and a drain on a supply (GP3's pull-up on DVDD) gets two stubs, each with
+  its own via, to keep each cut within the kit's current limit. VDD runs on
+  a metal5 rail across the cell over the switch. Rails, straps, the p-tap
+  strips and the band wells reach both cell edges, so two cells abut with no
+  violation of either DRC deck; the W well keeps well inside.
 * The rail budget (5 ohm from each supply port to the sources of the last
   stages and the switch, all sources of a device tied) is measured as the
   plan defines it, from the port to the device terminals of the extracted
@@ -316,7 +323,8 @@ runs of the switching bench's tt deck on them, one thread.
   585 ohm for each contact cut to p diffusion and 185 ohm to n diffusion, so
   a PMOS source with fewer than about 120 cuts (about 80 um of width) is
   over 5 ohm on its own. In the last stages most of each figure lies inside
-  the device (``doc/floorplan.rst``).
+  the device, and the supply network's share is under 4 ohm on VSS and VDD2
+  (``doc/floorplan.rst``).
 * The area budget of 1.8 times the device-footprint floor is measured
   against a floor that ``craftdrive::floor`` computes from the record (each
   device at the kit's least source, drain, poly and diffusion spacing, and a
