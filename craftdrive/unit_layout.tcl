@@ -378,10 +378,6 @@ proc craftdrive::layout::plan_attempt {devices switch extra} {
     variable edge_margin
 
     set rows [plan_bands $devices $extra]
-    set pins [dict create]
-    dict for {band entry} $bands {
-        dict set pins $band [row_pins [dict get $rows $band]]
-    }
 
     # Cell width from the longest band and the switch
     lassign [dict get $switch size] switch_width switch_height
@@ -768,7 +764,6 @@ proc craftdrive::layout::trunk {x y1 y2 {width 0.5}} {
 proc craftdrive::layout::draw_unit {record switch probed} {
     variable bands
     variable supply_width
-    variable edge_margin
     set plan [plan_heights [plan_unit [craftdrive::drive::devices $record] $switch]]
     set width [dict get $plan width]
     set height [dict get $plan height]
@@ -802,10 +797,6 @@ proc craftdrive::layout::draw_unit {record switch probed} {
     # metal3 strap of every rail of their own net and onto the channel tracks
     # that take that supply
     set top [expr {$height + 0.3}]
-    set pad_bottom [dict create]
-    dict for {net pad} [dict get $switch pads] {
-        dict set pad_bottom $net [expr {[lindex $pad 1] + $dy}]
-    }
     set labels {}
     foreach strap [dict get $plan straps] {
         lassign $strap net x
