@@ -341,13 +341,7 @@ proc craftdrive::size::record_text {request_path request cut first knobs predict
         lappend lines "    $name {$options}"
     }
     lappend lines "\}" "" "# Drive path: width and fingers of each device, by gate" "drive \{"
-    dict for {name size} [dict get $cut drive] {
-        set parts {}
-        dict for {role shape} $size {
-            lappend parts "$role {$shape}"
-        }
-        lappend lines [format "    %-15s {%s}" $name [join $parts " "]]
-    }
+    lappend lines {*}[drive_lines [dict get $cut drive]]
     lappend lines "\}"
 
     # Chains, timing and knobs
@@ -540,6 +534,19 @@ proc craftdrive::size::run {request_path words} {
     return $out
 }
 
+# Lines of a record's drive block, one gate a line
+proc craftdrive::size::drive_lines {drive} {
+    set lines {}
+    dict for {name size} $drive {
+        set parts {}
+        dict for {role shape} $size {
+            lappend parts "$role {$shape}"
+        }
+        lappend lines [format "    %-15s {%s}" $name [join $parts " "]]
+    }
+    return $lines
+}
+
 # Finger counts of a record set again from the largest fingers above, every
 # width kept to the 10 nm finger grid. The record's sizing stands as it was.
 proc craftdrive::size::refinger {path out} {
@@ -567,17 +574,16 @@ proc craftdrive::size::refinger {path out} {
         dict set classes [dict get $gate name] \
             [lindex [dict get $craftdrive::drive::kinds [dict get $gate kind]] 0]
     }
-    set lines {}
+    set drive [dict create]
     dict for {name size} [dict get $record drive] {
         if {![dict exists $classes $name]} {
             error "$path: drive size for $name, which is no gate of the drive path"
         }
-        set parts {}
         dict for {role shape} $size {
-            lappend parts "$role {[shape [lindex $shape 0] [dict get $classes $name]]}"
+            dict set drive $name $role [shape [lindex $shape 0] [dict get $classes $name]]
         }
-        lappend lines [format "    %-15s {%s}" $name [join $parts " "]]
     }
+    set lines [drive_lines $drive]
     if {![regexp -indices {\ndrive \{\n.*?\n\}\n} $text block]} {
         error "$path: cannot find the drive block"
     }
