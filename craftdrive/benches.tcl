@@ -26,12 +26,13 @@ proc craftdrive::benches::write_all {record_path outdir} {
 # Carrier cycles of the switching bench. Cycle 0 loads the latches with EN
 # low, EN rises in the high phase of cycle 1, and a code takes effect one
 # cycle after the high phase it arrives in. Three VDD2-mode cycles leave a
-# steady middle one for energy_vdd2; of the two VDD-mode cycles the first
-# gives energy_vdd and the second, whose low phase takes the mode change,
-# the edges.
+# steady middle one for energy_vdd2, and the first of the two VDD-mode cycles
+# before them gives energy_vdd. Two VDD-mode cycles follow the VDD2-mode ones,
+# the first of them right after the mode change, and EN falls in the high
+# phase of the second, so that the last cycle must stay low.
 namespace eval craftdrive::benches {
-    variable switching_modes {idle idle vdd vdd vdd2 vdd2 vdd2 vdd}
-    variable switching_inputs {EN {1 1} MODE {3 1 6 0}}
+    variable switching_modes {idle idle vdd vdd vdd2 vdd2 vdd2 vdd vdd idle}
+    variable switching_inputs {EN {1 1 8 0} MODE {3 1 6 0}}
 
     # EN and MODE move this long after CLK starts to rise
     variable input_delay 0.4e-9
@@ -77,32 +78,69 @@ proc craftdrive::benches::switching_measures {period} {
         append text [${measure}::level $name $node 0 $stop]
     }
 
-    set last [dict create]
     set steady [dict create]
     foreach mode {vdd vdd2} {
-        lassign [mode_cycles $mode] last_cycle steady_cycle
-        dict set last $mode $last_cycle
-        dict set steady $mode $steady_cycle
+        dict set steady $mode [lindex [mode_cycles $mode] 1]
     }
 
-    append text "\n* Plate edges on the last high phase of each mode\n"
-    foreach mode {vdd vdd2} {
-        set rise_at [expr {[dict get $last $mode] * $period + $lead}]
+    # Every cycle that switches is measured, the first one after each mode
+    # change too. Each edge row takes the slowest cycle of its mode, and each
+    # skew the largest difference between a VDD-mode and a VDD2-mode cycle.
+    append text "\n* Plate edges and delays from CLK at VDD/2 to the plate at half its supply, every switching cycle\n"
+    set cycles [dict create]
+    set index -1
+    foreach mode $switching_modes {
+        incr index
+        if {$mode eq "idle"} continue
+        set begin [expr {$index * $period}]
+        set rise_at [expr {$begin + $lead}]
         set fall_at [expr {$rise_at + $half}]
-        append text [${measure}::rise rise_$mode PLATE ${mode}_level $rise_at [expr {$rise_at + $period}]]
-        append text [${measure}::fall fall_$mode PLATE ${mode}_level $fall_at [expr {$fall_at + $period}]]
+        append text [${measure}::rise rise_${mode}_$index PLATE ${mode}_level $rise_at [expr {$rise_at + $period}]]
+        append text [${measure}::fall fall_${mode}_$index PLATE ${mode}_level $fall_at [expr {$fall_at + $period}]]
+        append text [${measure}::delay delay_rise_${mode}_$index CLK 0.5*vdd_level rise PLATE 0.5*${mode}_level rise \
+            [expr {$begin - 0.1e-9}] [expr {$begin + $period + $lead}]]
+        append text [${measure}::delay delay_fall_${mode}_$index CLK 0.5*vdd_level fall PLATE 0.5*${mode}_level fall \
+            [expr {$begin + $half - 0.1e-9}] [expr {$begin + $half + $period + $lead}]]
+        dict lappend cycles $mode $index
     }
 
-    append text "\n* Delay from CLK at VDD/2 to the plate at half its supply, and the mode skew\n"
+    append text "\n* Slowest edge of each mode\n"
     foreach mode {vdd vdd2} {
-        set begin [expr {[dict get $last $mode] * $period}]
-        append text [${measure}::delay delay_rise_$mode CLK 0.5*vdd_level rise PLATE 0.5*${mode}_level rise \
-            [expr {$begin - 0.1e-9}] [expr {$begin + $period + $lead}]]
-        append text [${measure}::delay delay_fall_$mode CLK 0.5*vdd_level fall PLATE 0.5*${mode}_level fall \
-            [expr {$begin + $half - 0.1e-9}] [expr {$begin + $half + $period + $lead}]]
+        foreach edge {rise fall} {
+            append text [${measure}::greatest ${edge}_$mode [lmap index [dict get $cycles $mode] {
+                set index ${edge}_${mode}_$index
+            }]]
+        }
     }
-    append text [${measure}::skew skew_rise delay_rise_vdd delay_rise_vdd2]
-    append text [${measure}::skew skew_fall delay_fall_vdd delay_fall_vdd2]
+
+    # The sizing's margins take the delays of the last cycle of each mode's
+    # first run under the names without a cycle
+    append text "\n* Delays of the last cycle of each mode's first run, and the mode skew over every pair of cycles\n"
+    foreach mode {vdd vdd2} {
+        set last [lindex [mode_cycles $mode] 0]
+        foreach edge {rise fall} {
+            append text [${measure}::figure_lines delay_${edge}_${mode}_$last]
+            append text "let delay_${edge}_$mode = delay_${edge}_${mode}_$last\n[${measure}::show delay_${edge}_$mode]\n"
+        }
+    }
+    foreach edge {rise fall} {
+        append text [${measure}::spread skew_$edge \
+            [lmap index [dict get $cycles vdd] {set index delay_${edge}_vdd_$index}] \
+            [lmap index [dict get $cycles vdd2] {set index delay_${edge}_vdd2_$index}]]
+    }
+
+    # A cycle's pulse is sought from the middle of its high phase to a
+    # quarter period into the next cycle's: the CLK-to-plate delay of 1.0 to
+    # 2.2 ns puts the whole pulse of the cycle there and no other's
+    append text "\n* The plate's level in every cycle after the first against its code\n"
+    set counted {}
+    for {set index 1} {$index < [llength $switching_modes]} {incr index} {
+        set from [expr {$index * $period + $half}]
+        append text [${measure}::coded code_miss_$index PLATE [lindex $switching_modes $index] \
+            vdd_level vdd2_level $from [expr {$from + $half + $period / 4}]]
+        lappend counted code_miss_$index
+    }
+    append text "let code_load = [join $counted { + }]\n[${measure}::show code_load]\n"
 
     append text "\n* Gap at every plate edge, from the off-going gate to the on-coming one\n"
     set index -1

@@ -25,22 +25,20 @@ namespace eval craftdrive::drive {
         clock_bar      inv_lv   {CLK}              CLKB     DVDD VSS
         enable1        nor2_lv  {E2D CLKB}         E1       DVDD VSS
         enable1_bar    inv_lv   {E1}               E1B      DVDD VSS
-        enable1_late   inv_lv   {E1B}              E1D      DVDD VSS
-        enable2        nor3_lv  {E1D PDN CLK}      E2       DVDD VSS
+        enable2        nor2_lv  {E1 CLK}           E2       DVDD VSS
         enable2_bar    inv_lv   {E2}               E2B      DVDD VSS
         enable2_late   inv_lv   {E2B}              E2D      DVDD VSS
         latch1_en      latch    {EN E1 E1B}        EN1B     DVDD VSS
         latch1_mode    latch    {MODE E1 E1B}      MODE1B   DVDD VSS
         latch2_en      latch    {EN1B E2 E2B}      EN2      DVDD VSS
         latch2_mode    latch    {MODE1B E2 E2B}    MODE2    DVDD VSS
-        mode_bar       inv_lv   {MODE2}            MODE2B   DVDD VSS
         gate           nand2_lv {EN2 CLK}          GB       DVDD VSS
         gate_bar       inv_lv   {GB}               G        DVDD VSS
         pull_down      nand2_lv {GB PUI}           PDN      DVDD VSS
         pull_up_bar    nand2_lv {G PDN}            PUN      DVDD VSS
         pull_up        inv_lv   {PUN}              PU       DVDD VSS
         pull_up_late   inv_lv   {PU}               PUI      DVDD VSS
-        z_phase        nand2_lv {MODE2B GB}        ZLN      DVDD VSS
+        z_phase        nand2_lv {LATCH2_MODE_S GB} ZLN     DVDD VSS
         shift_d_in     inv_lv   {PDN}              PDN_B    DVDD VSS
         shift_u_in     inv_lv   {PU}               PU_B     DVDD VSS
         shift_z_in     inv_lv   {ZLN}              ZLN_B    DVDD VSS

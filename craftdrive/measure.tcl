@@ -1,6 +1,6 @@
 namespace eval craftdrive::measure {
-    namespace export level rise fall delay gap skew energy charge backflow crossing capacitance \
-        peak_above peak_below peak_over crossings static_current low_share
+    namespace export level rise fall delay gap skew spread greatest coded energy charge backflow crossing \
+        capacitance peak_above peak_below peak_over crossings static_current low_share
 }
 
 # Each proc returns ngspice control lines for after `tran`. Times are given in
@@ -85,6 +85,89 @@ proc craftdrive::measure::skew {name first second} {
     }
     set lines [concat [figure $first] [figure $second]]
     lappend lines "let $name = abs($first - $second)"
+    lappend lines [show $name]
+    return [join $lines \n]\n
+}
+
+# Largest absolute difference in ps between any figure of one list and any
+# of the other, all printed earlier in the same deck
+proc craftdrive::measure::spread {name firsts seconds} {
+    identifier $name
+    if {![llength $firsts] || ![llength $seconds]} {
+        error "spread $name: needs a figure in each list, got \"$firsts\" and \"$seconds\""
+    }
+    set lines {}
+    foreach figure [concat $firsts $seconds] {
+        if {$figure eq $name} {
+            error "spread $name: cannot take its own name as a figure"
+        }
+        lappend lines {*}[figure $figure]
+    }
+    lappend lines "let ${name}_pairs = vector([expr {[llength $firsts] * [llength $seconds]}])"
+    set index 0
+    foreach first $firsts {
+        foreach second $seconds {
+            lappend lines "let ${name}_pairs\[$index\] = abs($first - $second)"
+            incr index
+        }
+    }
+    lappend lines "let $name = vecmax(${name}_pairs)"
+    lappend lines [show $name]
+    return [join $lines \n]\n
+}
+
+# Greatest of some figures printed earlier in the same deck
+proc craftdrive::measure::greatest {name figures} {
+    identifier $name
+    if {![llength $figures]} {
+        error "greatest $name: needs at least one figure"
+    }
+    set lines {}
+    foreach figure $figures {
+        if {$figure eq $name} {
+            error "greatest $name: cannot take its own name as a figure"
+        }
+        lappend lines {*}[figure $figure]
+    }
+    lappend lines "let ${name}_all = vector([llength $figures])"
+    set index 0
+    foreach figure $figures {
+        lappend lines "let ${name}_all\[$index\] = $figure"
+        incr index
+    }
+    lappend lines "let $name = vecmax(${name}_all)"
+    lappend lines [show $name]
+    return [join $lines \n]\n
+}
+
+# The check that a figure was printed, as control lines
+proc craftdrive::measure::figure_lines {name} {
+    return [join [figure $name] \n]\n
+}
+
+# 1 when the highest level of a node over the window misses its code, else 0.
+# The code is idle (under half the low level), vdd (from 90 % of the low
+# level to halfway between the levels) or vdd2 (from 90 % of the high level).
+proc craftdrive::measure::coded {name node code low high from to} {
+    if {$code ni {idle vdd vdd2}} {
+        error "coded $name: code \"$code\" must be idle, vdd or vdd2"
+    }
+    set lines [concat [window $name $from $to] [scalar $low] [scalar $high]]
+    lappend lines "meas tran ${name}_peak max v([node $node]) from=[seconds $from] to=[seconds $to]"
+    switch -- $code {
+        vdd {
+            lappend lines "let $name = (${name}_peak lt 0.9*$low) + (${name}_peak ge 0.5*($low + $high))"
+        }
+        vdd2 {
+            lappend lines "let $name = ${name}_peak lt 0.9*$high"
+        }
+        idle {
+            lappend lines "let $name = ${name}_peak ge 0.5*$low"
+        }
+        default {
+            error "coded $name: code \"$code\" must be idle, vdd or vdd2"
+        }
+    }
     lappend lines [show $name]
     return [join $lines \n]\n
 }

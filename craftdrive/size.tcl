@@ -20,19 +20,22 @@ namespace eval craftdrive::size {
         shift_m        - {n 12 p 2.5}
         shift_d_in     D {n 2 p 4}       shift_u_in   U {n 2 p 4}      shift_z_in  Z {n 2 p 4}
         shift_m_in     - {n 3 p 6}
-        mode_b         - {n 4 p 8}       mode_m       - {n 2 p 4}
+        mode_b         - {n 8 p 16}      mode_m       - {n 8 p 16}
         mode_gn3       Y {n 3 p 6}
-        mode_delay1    - {n 0.5 p 1}     mode_delay   - {n 0.5 p 1}
-        mode_b_delay1  - {n 0.5 p 1}     mode_b_delay - {n 0.5 p 1}
+        mode_delay1    - {n 1 p 2}       mode_delay   - {n 2 p 4}
+        mode_b_delay1  - {n 1 p 2}       mode_b_delay - {n 1 p 2}
         well_h         Y {n 4 p 6}       well_v       Y {n 3 p 4}
         gn3_driver     Y {n 20 p 8}
     }
     variable balanced_at {MN1 12 MP1 28 MP3 140}
 
-    # Logic on DVDD, which does not scale with the switch
+    # Logic on DVDD, which does not scale with the switch. The latch enables
+    # are two to three times the least size, because the drawn wiring slows
+    # the least size so much that the MODE change would still be moving when
+    # the first pulse of the new mode starts.
     variable logic {
-        clock_bar 1 2  enable1 1 4  enable1_bar 1 2  enable1_late 1 2
-        enable2 1 6  enable2_bar 1 2  enable2_late 1 2  mode_bar 1 2
+        clock_bar 2 4  enable1 2 8  enable1_bar 3 6
+        enable2 3 12  enable2_bar 3 6  enable2_late 1 2
         gate 4 4  gate_bar 2 4  pull_down 6 4  pull_up_bar 4 4  pull_up 4 8  pull_up_late 1 2
         z_phase 4 3
     }
@@ -601,4 +604,69 @@ proc craftdrive::size::refinger {path out} {
     }
     craftdrive::util::write_file $out [join $lines \n]
     return "$out: finger counts set for [dict size [dict get $record switch]] switch devices and [dict size [dict get $record drive]] drive gates"
+}
+
+# Gates whose sizes the rules above give from the record's knobs alone: the
+# logic on DVDD, the latches and the mode path. Sets each named gate again
+# from those rules, drops the sizes of gates that the drive path no longer
+# has, and keeps every other size of the record.
+proc craftdrive::size::resize {path gates out} {
+    variable logic
+    variable balanced
+    set record [craftdrive::util::read_pairs $path]
+    foreach key {drive knobs} {
+        if {![dict exists $record $key]} {
+            error "$path: sizing record has no $key"
+        }
+    }
+    if {![llength $gates]} {
+        error "resize: name at least one gate"
+    }
+    set ruled {latch1_en latch1_mode latch2_en latch2_mode}
+    foreach {name n p} $logic {
+        lappend ruled $name
+    }
+    foreach {name path_key size} $balanced {
+        if {$path_key eq "-"} {
+            lappend ruled $name
+        }
+    }
+    set present [lmap gate [craftdrive::drive::gate_list] {dict get $gate name}]
+    foreach gate $gates {
+        if {$gate ni $present} {
+            error "resize: $gate is no gate of the drive path"
+        }
+        if {$gate ni $ruled} {
+            error "resize: $gate scales with the switch, so its size comes from the refinement"
+        }
+    }
+    set designed [dict get [design [dict get $record knobs]] drive]
+    set drive [dict create]
+    dict for {name size} [dict get $record drive] {
+        if {$name ni $present} continue
+        dict set drive $name [expr {$name in $gates ? [dict get $designed $name] : $size}]
+    }
+    foreach gate $gates {
+        if {![dict exists $drive $gate]} {
+            dict set drive $gate [dict get $designed $gate]
+        }
+    }
+
+    set text [craftdrive::util::read_file $path]
+    if {![regexp -indices {\ndrive \{\n.*?\n\}\n} $text block]} {
+        error "$path: cannot find the drive block"
+    }
+    lassign $block first last
+    set text [string replace $text $first $last "\ndrive \{\n[join [drive_lines $drive] \n]\n\}\n"]
+    set note "# Sizes of [join $gates {, }] set again by craftdrive resize from the rules of craftdrive size."
+    set lines [split $text \n]
+    set at [lsearch -glob $lines "# Sizes of * set again by craftdrive resize*"]
+    if {$at >= 0} {
+        lset lines $at $note
+    } else {
+        set after [lsearch -glob $lines "# Finger counts set again*"]
+        set lines [linsert $lines [expr {$after >= 0 ? $after + 1 : 2}] $note]
+    }
+    craftdrive::util::write_file $out [join $lines \n]
+    return "$out: sizes set for [llength $gates] gates"
 }

@@ -120,10 +120,12 @@ proc craftdrive::sweep::inputs {placement period reference} {
         dict set changes $input $ramps
     }
 
-    # EN stays low until it rises with MODE, in the cycle before the first VDD2 one
+    # EN stays low until it rises with MODE, in the cycle before the first
+    # VDD2 one, and falls as in the switching bench
     if {$placement eq "en_with_mode"} {
         set cycle [expr {[lsearch $craftdrive::benches::switching_modes vdd2] - 1}]
-        dict set changes EN [list [mode_start $placement $cycle $period $reference] vdd]
+        dict set changes EN [concat [list [mode_start $placement $cycle $period $reference] vdd] \
+            [lrange [dict get $changes EN] 2 end]]
     }
     return $changes
 }

@@ -42,8 +42,8 @@ namespace eval craftdrive::layout {
             shift_u_in shift_d_in
         }}
         latches {lv {
-            latch1_mode latch2_mode mode_bar shift_m_in z_phase shift_z_in
-            clock_bar enable1 enable1_bar enable1_late enable2 enable2_bar enable2_late
+            latch1_mode latch2_mode shift_m_in z_phase shift_z_in
+            clock_bar enable1 enable1_bar enable2 enable2_bar enable2_late
             latch1_en
         }}
     }

@@ -67,7 +67,9 @@ MNZ is an NMOS with its gate at VDD2, so it pulls GP3 all the way to DVDD and
 never conducts when GP3 sits at VDD2 in VDD2 mode. Y and Z must not be high
 together, or DVDD shorts to VSS through MNZ and MNY. Z therefore has its own
 phase signal, ZLN = NAND(MODE2B, GB), which is low while CLK is low in VDD
-mode. At the plate's rising edge Z falls with the pull-down request, a whole
+mode. MODE2B is taken at the second latch's storage node, which holds the
+inverse of MODE2, so that it moves two inverters earlier (see "Mode and
+enable latch"). At the plate's rising edge Z falls with the pull-down request, a whole
 gap before Y rises. At the falling edge Z rises at about the time Y falls, and
 the two overlap (finding R4-4, still open). This needs a third level shifter.
 
@@ -114,7 +116,7 @@ stack node below it does not float with a static input off. The MODE select
 is the NAND at the head of the VDD2 and VDD chains (finding DR-10): in VDD2
 mode the VDD chain holds Y low and in VDD mode the VDD2 chain holds GP1 high,
 so the other branch does not toggle. The Z chain is gated in the logic by ZLN
-= NAND(MODE2B, GB). The offset of finding DR-3 is the third, series NMOS of
+= NAND(MODE2B, GB), MODE2B being the second latch's storage node. The offset of finding DR-3 is the third, series NMOS of
 the VDD2 chain's NAND, whose input is tied to VDD2. It slows only the falling
 edge of that NAND, which turns MP1 on, and leaves the turn-off edge as it is,
 so the offset adds to the VDD2-mode rising gap but not to the falling one.
@@ -140,39 +142,47 @@ in series replace it.
 
 1. The first latch is transparent while E1 = NOR(E2D, CLKB) is high, that is
    while CLK is high and the second latch is closed.
-2. The second latch is transparent while E2 = NOR(E1D, PDN, CLK) is high, that
-   is while CLK is low, the pull-down is requested and the first latch is
-   closed.
+2. The second latch is transparent while E2 = NOR(E1, CLK) is high, that is
+   while CLK is low and the first latch's enable has fallen.
 
-E1D and E2D are E1 and E2 after two inverters, so each latch opens only once
-the other's transmission gate is fully off (finding R3-3).
+E2D is E2 after two inverters, so the first latch opens only once the second
+latch's transmission gate is fully off (finding R3-3). The second latch opens
+as soon as E1 has fallen, one inverter before E1B closes the first latch's
+PMOS gate; the first latch's input is a code that was set up in the high
+phase, so the second latch takes that code whichever of the two gates lets go
+last.
 
 The plan takes the second latch's enable from a replica of MN1's gate. In the
-drawn cell the path from CLK to GN1 takes 1.5 ns at ss (1.0 ns at ff, both
-from the timing sweep's reference runs), longer than the 1.25 ns half period
-at ss, so a replica at any point after the level shifter leaves no window
-before CLK rises, and no mode change ever passes at ss. The
-enable therefore uses PDN, the pull-down request in the logic. With no
-VDD2-swing replica in the logic, finding RV-2 no longer applies.
+drawn cell the path from CLK to GN1 takes 1.2 to 1.6 ns, longer than the
+1.25 ns half period at ss, so a replica at any point after the level shifter
+leaves no window before CLK rises, and EN2 must be settled before CLK rises
+because GB = NAND(EN2, CLK). The first drawn cell opened the second latch on
+PDN, the pull-down request, as well, about 0.9 ns after CLK fell at ss
+125 C and later on a cooler slow wafer. That left it a few hundred
+picoseconds at ss below 85 C, too short to overwrite the held code, and it
+started the MODE change so late that W and GP3 were still moving when the
+first pulse of the new mode began.
 
-In the drawn cell at ss the second latch opens about 0.9 ns after CLK falls,
-when PDN has fallen, and closes about 0.15 ns after CLK rises, all of it
-while the plate is still high, because CLK reaches the plate 1.3 to 2.1 ns
-late (review row R5-3, ``doc/unit_cell.rst``). So the latch does not wait
-for MN1, as the plan wants. What keeps a new code off the switch until the
-plate has fallen is the path after the latch: MODE2 still passes LSM and two
-inverters, and the reviewer's runs put MB at least 0.34 ns after the plate's
-fall at ss and ff. The MODE and EN timing sweep finds two plate crossings in
-every switching cycle of every placement at both corners. This is a timing
-margin, not an interlock; the hold proposed in review row R5-1 would make it
-one.
+Now the second latch opens 0.32 to 0.41 ns after CLK falls and stays open
+to CLK's rise, and its enables are two to three times the least size. The
+MODE change then runs inside the low phase in this order, at every corner
+of the specification and on a slow wafer from -40 to 125 C:
 
-A code that arrives during a low phase waits in the first latch and passes
-the second latch at the end of the next low phase. A disabled cell keeps its
-pull-down asserted, and its second latch still opens only around the end of
-a low phase, so an EN that rises during a high phase gives a full first pulse
-one cycle later (``en_with_mode`` of the sweep) rather than a short one at
-once.
+- The pull-up request falls first (LSU), then MB and M move. The VDD2 and
+  VDD chains are NANDs with LSU, so a mode signal that moves after LSU has
+  fallen cannot turn a pull-up on.
+- At a change to VDD mode GWH rises (MWH and MPH off) about when the last
+  VDD2-mode plate starts to fall, Z rises once the plate is low and pulls
+  GP3 from VDD2 to DVDD, and GWV falls (MWV on, W to DVDD) after the MBD
+  delay, once the plate is low. GP3 at DVDD keeps MP3 off while the plate
+  is below DVDD plus a threshold, and W only falls once the plate is low.
+- At a change to VDD2 mode MWV opens at once and MWH and MPH close after
+  the MD delay; W above VDD is always safe.
+- W and GP3 reach the new mode's level before the first pulse of the new
+  mode rises.
+
+This is a timing order, not an interlock. The figures of the order, corner
+by corner, are in ``doc/unit_cell.rst`` with the runs that made them.
 
 An idle carrier parks CLK low, so the first latch holds the last code. The
 static bench therefore loads a code with one high phase and then the 2 ns low

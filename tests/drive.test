@@ -67,8 +67,12 @@ test drive-gate-5 {a NOR2 stacks its PMOS, the second input nearest the output} 
 } -result {{ENABLE1_NA n E1 E2D VSS VSS} {ENABLE1_NB n E1 CLKB VSS VSS} {ENABLE1_PA p ENABLE1_S E2D DVDD DVDD} {ENABLE1_PB p E1 CLKB ENABLE1_S DVDD}}
 
 test drive-gate-6 {a NOR3 stacks its PMOS in input order, the third nearest the output} -body {
+    terminals [dict create name pick kind nor3_lv inputs {A B C} output Y supply DVDD ground VSS]
+} -result {{PICK_NA n Y A VSS VSS} {PICK_NB n Y B VSS VSS} {PICK_NC n Y C VSS VSS} {PICK_PA p PICK_S1 A DVDD DVDD} {PICK_PB p PICK_S2 B PICK_S1 DVDD} {PICK_PC p Y C PICK_S2 DVDD}}
+
+test drive-gate-6b {the second latch opens on E1 and CLK both low, CLK nearest the output} -body {
     terminals [gate enable2]
-} -result {{ENABLE2_NA n E2 E1D VSS VSS} {ENABLE2_NB n E2 PDN VSS VSS} {ENABLE2_NC n E2 CLK VSS VSS} {ENABLE2_PA p ENABLE2_S1 E1D DVDD DVDD} {ENABLE2_PB p ENABLE2_S2 PDN ENABLE2_S1 DVDD} {ENABLE2_PC p E2 CLK ENABLE2_S2 DVDD}}
+} -result {{ENABLE2_NA n E2 E1 VSS VSS} {ENABLE2_NB n E2 CLK VSS VSS} {ENABLE2_PA p ENABLE2_S E1 DVDD DVDD} {ENABLE2_PB p E2 CLK ENABLE2_S DVDD}}
 
 test drive-gate-7 {a latch: transmission gate open on E1, output inverter, feedback clocked the other way} -body {
     terminals [gate latch1_en]
@@ -98,8 +102,13 @@ test drive-gate-12 {an unknown kind fails, naming the gate} -body {
     craftdrive::drive::gate_devices [dict create name odd kind xor2_lv inputs {A B} output Y supply DVDD ground VSS]
 } -returnCodes error -result {drive: gate odd has an unknown kind xor2_lv}
 
-test drive-gate-13 {every net a gate, the switch or a testbench reads is a port or a gate's output} -body {
+test drive-gate-13 {every net a gate, the switch or a testbench reads is a port, a gate's output or a latch's storage node} -body {
     set driven [concat $craftdrive::drive::ports [lmap gate [craftdrive::drive::gate_list] {dict get $gate output}]]
+    foreach gate [craftdrive::drive::gate_list] {
+        if {[dict get $gate kind] eq "latch"} {
+            lappend driven [string toupper [dict get $gate name]]_S
+        }
+    }
     set read [concat $craftdrive::drive::switch_nets [craftdrive::drive::probed_nets]]
     foreach gate [craftdrive::drive::gate_list] {
         lappend read {*}[dict get $gate inputs]

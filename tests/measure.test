@@ -623,4 +623,102 @@ test measure-bounds-9 {a crossing edge is read as its vector, a number as a time
         [regexp -line {^meas tran b_coulomb integ b_inflow from=\$&begin_time to=2e-09$} [backflow b vvdd begin_time 2e-9]]
 } -result {{$&begin_time} 2e-09 1}
 
+# Largest difference over every pair of two lists of figures
+proc figures_of {values} {
+    set lines ""
+    dict for {name value} $values {
+        append lines "let $name = $value\n"
+    }
+    return $lines
+}
+
+test measure-spread-1 {the widest pair of 100 and 150 against 120 and 90 is 60 ps, each list in both orders} -body {
+    set control [figures_of {a 100 b 150 f 120 d 90}]
+    append control [spread ab_fd {a b} {f d}] [spread ba_df {b a} {d f}] [spread fd_ab {f d} {a b}]
+    set figures [simulate spread_1 measure_peaks.sp 1n $control]
+    list [dict get $figures ab_fd] [dict get $figures ba_df] [dict get $figures fd_ab]
+} -result {60 60 60}
+
+test measure-spread-2 {one figure against one is their skew, 41 and 39 ps either side of the 40 ps row} -body {
+    set control [figures_of {a 1000 b 1041 f 961}]
+    append control [spread over {a} {b}] [spread under {a} {f}]
+    set figures [simulate spread_2 measure_peaks.sp 1n $control]
+    list [dict get $figures over] [dict get $figures under]
+} -result {41 39}
+
+test measure-spread-3 {a spread with one figure missing fails} -body {
+    simulate spread_3 measure_peaks.sp 1n "[figures_of {a 1 b 2}][spread s {a b} {gone}]"
+} -returnCodes error -match glob -result {*gone is not available*}
+
+test measure-spread-4 {a spread with an empty list is refused} -body {
+    spread s {a b} {}
+} -returnCodes error -result {spread s: needs a figure in each list, got "a b" and ""}
+
+test measure-spread-5 {a spread that names itself is refused} -body {
+    spread s {a s} {b}
+} -returnCodes error -result {spread s: cannot take its own name as a figure}
+
+# Greatest of some figures
+test measure-greatest-1 {the greatest of 187, 203 and 191 ps, in both orders} -body {
+    set control [figures_of {a 187 b 203 f 191}]
+    append control [greatest up {a b f}] [greatest down {f b a}]
+    set figures [simulate greatest_1 measure_peaks.sp 1n $control]
+    list [dict get $figures up] [dict get $figures down]
+} -result {203 203}
+
+test measure-greatest-2 {a missing figure fails} -body {
+    simulate greatest_2 measure_peaks.sp 1n "[figures_of {a 1}][greatest g {a gone}]"
+} -returnCodes error -match glob -result {*gone is not available*}
+
+test measure-greatest-3 {no figure at all is refused} -body {
+    greatest g {}
+} -returnCodes error -result {greatest g: needs at least one figure}
+
+# A plate's level against its code, each bound with a level just inside and just outside
+proc coded_run {name checks} {
+    set control "[level low_level SUP 0 3e-9][level high_level SUP2 0 3e-9]"
+    foreach {figure node code} $checks {
+        append control [coded $figure $node $code low_level high_level 0.5e-9 3e-9]
+    }
+    simulate $name measure_codes.sp 3n $control
+}
+
+test measure-coded-1 {idle: 0.49 of the low level passes, 0.51 misses} -body {
+    set figures [coded_run coded_1 {under IDLE_UNDER idle over IDLE_OVER idle}]
+    list [dict get $figures under] [dict get $figures over]
+} -result {0 1}
+
+test measure-coded-2 {vdd: 0.89 of the low level misses, 0.91 passes} -body {
+    set figures [coded_run coded_2 {under LOW_UNDER vdd over LOW_OVER vdd}]
+    list [dict get $figures under] [dict get $figures over]
+} -result {1 0}
+
+test measure-coded-3 {vdd: just under halfway between the levels passes, just over misses} -body {
+    set figures [coded_run coded_3 {under MID_UNDER vdd over MID_OVER vdd}]
+    list [dict get $figures under] [dict get $figures over]
+} -result {0 1}
+
+test measure-coded-4 {vdd2: 0.89 of the high level misses, 0.91 passes} -body {
+    set figures [coded_run coded_4 {under HIGH_UNDER vdd2 over HIGH_OVER vdd2}]
+    list [dict get $figures under] [dict get $figures over]
+} -result {1 0}
+
+test measure-coded-5 {a pulse wholly outside the window is not seen} -body {
+    set control "[level low_level SUP 0 3e-9][level high_level SUP2 0 3e-9]"
+    append control [coded late HIGH_OVER vdd2 low_level high_level 2.2e-9 3e-9]
+    dict get [simulate coded_5 measure_codes.sp 3n $control] late
+} -result 1
+
+test measure-coded-6 {a level that was never measured fails} -body {
+    simulate coded_6 measure_codes.sp 3n "[level low_level SUP 0 3e-9][coded miss LOW_OVER vdd low_level high_level 0.5e-9 3e-9]"
+} -returnCodes error -match glob -result {*high_level*}
+
+test measure-coded-7 {an unknown code is refused} -body {
+    coded miss LOW_OVER low low_level high_level 0.5e-9 3e-9
+} -returnCodes error -result {coded miss: code "low" must be idle, vdd or vdd2}
+
+test measure-coded-8 {a window that ends after the run fails} -body {
+    simulate coded_8 measure_codes.sp 3n "[level low_level SUP 0 3e-9][level high_level SUP2 0 3e-9][coded miss LOW_OVER vdd low_level high_level 0.5e-9 4e-9]"
+} -returnCodes error -match glob -result {*window of miss ends*}
+
 cleanupTests

@@ -60,7 +60,7 @@ test netlist-unit-1 {ports of the unit cell, and the switch placed in it with DV
 
 test netlist-unit-2 {the clock inverter's two devices on 1.8 V models between DVDD and VSS} -body {
     lsearch -inline -all [split [craftdrive::netlist::unit_cell $unit] \n] XCLOCK_BAR_*
-} -result {{XCLOCK_BAR_N CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 m=1 ad=0.406 as=0.406 pd=3.38 ps=3.38} {XCLOCK_BAR_P CLKB CLK DVDD DVDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 m=1 ad=0.812 as=0.812 pd=6.18 ps=6.18}}
+} -result {{XCLOCK_BAR_N CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 m=1 ad=0.812 as=0.812 pd=6.18 ps=6.18} {XCLOCK_BAR_P CLKB CLK DVDD DVDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 m=2 ad=0.406 as=0.812 pd=3.09 ps=6.18}}
 
 test netlist-unit-3 {the GN3 driver swings between DVDD and VDD2 on 5 V devices} -body {
     lmap line [lsearch -inline -all [split [craftdrive::netlist::unit_cell $unit] \n] XGN3_DRIVER_*] {

@@ -69,7 +69,7 @@ test sweep-deck-1 {the reference deck has the switching bench's supplies, load a
     list [expr {[lines_from $deck vvdd vmode] eq [lines_from $bench vvdd vmode]}] \
         [lines_from $bench tran tran] [lines_from $deck tran tran] \
         [regexp -all -line {^meas tran backflow_\d+_\S+ } $deck] [string match {*backflow_8 *} $deck]
-} -result {1 {{tran 20p 2.165e-08 0 20p}} {{tran 20p 2.415e-08 0 20p}} 9 1}
+} -result {1 {{tran 20p 2.665e-08 0 20p}} {{tran 20p 2.915e-08 0 20p}} 11 1}
 
 test sweep-deck-2 {the corner header follows the default supplies, and the cells follow it} -body {
     set deck [craftdrive::sweep::deck $setup reference]
@@ -100,11 +100,11 @@ test sweep-deck-4 {MODE crosses its midpoint 50 ps before CLK rises and 100 ps a
     set offsets
 } -result {-50 -50 100 100}
 
-test sweep-deck-5 {en_with_mode moves EN from cycle 1 to rise with MODE in cycle 3} -body {
+test sweep-deck-5 {en_with_mode moves EN's rise from cycle 1 to rise with MODE in cycle 3, and keeps its fall} -body {
     list [ramps [craftdrive::sweep::deck $setup mid_high $reference] ven] \
         [ramps [craftdrive::sweep::deck $setup en_with_mode $reference] ven] \
         [ramps [craftdrive::sweep::deck $setup en_with_mode $reference] vmode]
-} -result {{2900 vdd} {8125 vdd} {8125 vdd 15625 0}}
+} -result {{2900 vdd 20400 0} {8125 vdd 20400 0} {8125 vdd 15625 0}}
 
 test sweep-deck-6 {only the reference deck measures the gap and the latch closing} -body {
     list [regexp {gn1_fall_3|latch_close_6} [craftdrive::sweep::deck $setup reference]] \
