@@ -39,7 +39,7 @@ namespace eval craftdrive::size {
         gate 4 4  gate_bar 2 4  pull_down 6 4  pull_up_bar 4 4  pull_up 4 8  pull_up_late 1 2
         z_phase 4 3
     }
-    variable latch {tn 1 tp 1 in 1 ip 2 fna 0.5 fnb 0.5 fpa 0.5 fpb 0.5}
+    variable latch {tn 1 tp 1 in 1 ip 2 fna 1 fnb 1 fpa 1 fpb 1}
 
     # Well switch over MP3, as drawn in the balanced set (20 um for 140 um)
     variable well_ratio 0.143
@@ -184,6 +184,14 @@ proc craftdrive::size::design {knobs {chains {}}} {
     foreach name {latch1_en latch1_mode latch2_en latch2_mode} {
         dict for {role width} $latch {
             dict set drive $name $role [shape [expr {$width * $wiring_factor}] lv]
+        }
+    }
+
+    # A first latch drives the second one's storage node while both settle,
+    # so its output is twice as wide
+    foreach name {latch1_en latch1_mode} {
+        foreach role {in ip} {
+            dict set drive $name $role [shape [expr {2 * [dict get $latch $role] * $wiring_factor}] lv]
         }
     }
 
@@ -658,9 +666,20 @@ proc craftdrive::size::resize {path gates out} {
     }
     lassign $block first last
     set text [string replace $text $first $last "\ndrive \{\n[join [drive_lines $drive] \n]\n\}\n"]
-    set note "# Sizes of [join $gates {, }] set again by craftdrive resize from the rules of craftdrive size."
+    # The header names every gate set again since the record was sized
     set lines [split $text \n]
     set at [lsearch -glob $lines "# Sizes of * set again by craftdrive resize*"]
+    set named $gates
+    if {$at >= 0 && [regexp {^# Sizes of (.*) set again by} [lindex $lines $at] -> earlier]} {
+        foreach gate [split $earlier ,] {
+            set gate [string trim $gate]
+            if {$gate ni $named && [dict exists $drive $gate]} {
+                lappend named $gate
+            }
+        }
+    }
+    set named [lsort $named]
+    set note "# Sizes of [join $named {, }] set again by craftdrive resize from the rules of craftdrive size."
     if {$at >= 0} {
         lset lines $at $note
     } else {

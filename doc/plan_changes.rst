@@ -25,8 +25,8 @@ MWH       W       VDD2    VDD2    VDD2 well, with MP1        GWH
 MWH cannot share the W well, because its source at VDD2 would forward-bias
 into a well at VDD in VDD mode. GWV and GWH are complementary and swing from
 VSS to VDD2: in VDD mode GWV is low and GWH high, in VDD2 mode the reverse.
-They come from the MODE level shifter, so they change only while the plate is
-held at ground.
+They come from the MODE level shifter and change in the low phase, in the
+order given under "Mode and enable latch".
 
 In VDD mode W is tied to DVDD, not to VDD. At a change from VDD2 to VDD mode
 W falls by 1.65 V, and its charge (the W well, MP3's junctions and the well

@@ -16,19 +16,30 @@ Benches
 
 ``benches/switching_unit.sp`` (``craftdrive benches``) loads the cell with the
 extracted ``scpa_cap_100f`` cell and 8 fF, top plate at VSS, at a 400 MHz
-carrier with ideal 50 ps edges on CLK, EN and MODE. The eight cycles are idle,
+carrier with ideal 50 ps edges on CLK, EN and MODE. The ten cycles are idle,
 idle with EN rising 0.4 ns into the high phase of cycle 1, two VDD-mode
-cycles, three VDD2-mode cycles (MODE rises 0.4 ns into cycle 3) and one
-VDD-mode cycle (MODE falls 0.4 ns into cycle 6). The second latch passes a new
-code at the end of the next low phase, so each code takes effect one cycle
-after it is applied. Every threshold is a fraction of a supply level measured in the run.
+cycles, three VDD2-mode cycles (MODE rises 0.4 ns into cycle 3), two VDD-mode
+cycles (MODE falls 0.4 ns into cycle 6) and an idle cycle (EN falls 0.4 ns
+into cycle 8). A code applied in a high phase passes the second latch in the
+low phase after it, so each code takes effect in the next cycle. Every
+threshold is a fraction of a supply level measured in the run.
 
-* rise and fall: 10-90 % of the mode's supply on the last high phase of each
-  mode (cycles 3 and 6);
-* delays from CLK at VDD/2 to the plate at half its supply, and skew_rise and
-  skew_fall as their differences between the two modes;
-* gap: at both edges of each of the six switching cycles, from GN1 to GP1 in
-  VDD2 mode and from GN1 to GP3 in VDD mode, each at half its swing;
+* rise and fall: 10-90 % of the mode's supply in every switching cycle
+  (``rise_vdd_7`` is cycle 7's), and ``rise_vdd``, ``fall_vdd``,
+  ``rise_vdd2`` and ``fall_vdd2`` as the slowest cycle of each mode;
+* delays from CLK at VDD/2 to the plate at half its supply in every
+  switching cycle, and skew_rise and skew_fall as the largest difference
+  between any VDD-mode cycle and any VDD2-mode cycle. ``delay_rise_vdd`` and
+  the other three figures without a cycle are those of cycles 3 and 6, for
+  the sizing's margins;
+* gap: at both edges of each of the seven switching cycles, from GN1 to GP1
+  in VDD2 mode and from GN1 to GP3 in VDD mode, each at half its swing;
+* code_load: the number of cycles 1 to 9 whose plate misses its code. The
+  highest plate level from the middle of the cycle's high phase to a quarter
+  period into the next must stay under half of VDD in an idle cycle, lie
+  from 90 % of VDD to halfway between VDD and VDD2 in a VDD-mode cycle, and
+  reach 90 % of VDD2 in a VDD2-mode cycle. With 1.0 to 2.2 ns from CLK to
+  the plate, that window holds the cycle's whole pulse and no other;
 * energy_vdd2 over cycle 5 and energy_vdd over cycle 2, from one CLK rising
   edge to the next, from VDD, DVDD and VDD2 together;
 * backflow: the positive part of the current into VDD, integrated from the
@@ -37,8 +48,10 @@ after it is applied. Every threshold is a fraction of a supply level measured in
   CLK rising edges (both mode changes and each VDD2-mode cycle).
 
 Each edge window opens 0.3 ns after a CLK edge and spans a whole period, so
-an edge that comes 0.3 to 2.8 ns after CLK is measured; the extracted cell
-takes 1.3 to 2.1 ns from CLK to the plate (below).
+an edge that comes 0.3 to 2.8 ns after CLK is measured. The row
+unit_code_load holds code_load to 0 at the three corners, and
+unit_code_load_slow on a slow wafer at -40 and 27 C, where the 1.8 V latches
+are slowest.
 
 Switching figures after extraction
 ----------------------------------
@@ -48,7 +61,8 @@ ff048ce, ending SIGNOFF OPEN after 25 min 58 s while the timing sweep ran
 on four other cores, with 45 ngspice runs (the
 switching bench at three corners and in 30 mismatch samples at tt, and the
 bare-switch, array and capacitor benches at three corners). The figures come
-from its ``spec/values.csv`` and the switching runs' logs. DRC, LVS, extraction
+from its ``spec/values.csv`` and the switching runs' logs. That commit's
+bench ran eight cycles and took the edges and delays in cycles 3 and 6 only. DRC, LVS, extraction
 and LEF pass for ``scpa_unit``: 276.63 by 43.54 um, 12044 um2, with 1472 fF
 and 11082 resistors of wiring.
 
@@ -222,75 +236,76 @@ after its CLK rise over one period, against half of VDD: the number of plate
 crossings, and the charge into VDD (the positive part of the current).
 
 Run: ``craftdrive sweep sizing/scpa_unit.tcl -netlist CELLS -corner C
--header HEADER`` at commit ff048ce, with CELLS the extracted ``scpa_unit``
-and ``scpa_cap_100f`` of that commit's sign-off run and HEADER the corner's
-model lines from the same run. The MODE columns give where MODE's ramp
-starts, in ns after CLK starts to rise in cycles 3 and 6; the last column is
-each run's wall time, with the sign-off run on two other cores.
+-header HEADER`` at commit a2579ff, with CELLS the ``scpa_unit`` of that
+commit from ``signoff extract`` and ``scpa_cap_100f``, and HEADER the corner's
+model lines from a ``signoff sim`` run. The MODE columns give where MODE's
+ramp starts, in ns after CLK starts to rise in cycles 3 and 6; the last
+column is each run's wall time, at one thread on a core of its own while
+the sign-off ran on two others.
 
 ::
 
    scpa_unit MODE and EN timing sweep at ss, times in ns after the CLK rise of the cycle
-   reference cycle 3: GN1 falls at 1.526, GP3 at 1.836, gap middle 1.681, E2 falls at 0.144, E1 at 1.526
-   reference cycle 6: GN1 falls at 1.503, GP1 at 1.846, gap middle 1.675, E2 falls at 0.146, E1 at 1.525
-                         MODE    MODE  crossings by cycle  backflow by cycle (fC)                                              run
-   placement          cycle 3 cycle 6  0 1 2 3 4 5 6 7 8        0      1      2      3      4      5      6      7      8      (s)
-   reference            0.400   0.400  0 0 2 2 2 2 2 2 2     0.67   0.88 166.44 175.06  73.34  11.26  11.43 457.88 176.02    100.4
-   after_fall_0         1.250   1.250  0 0 2 2 2 2 2 2 2     0.67   0.88 166.42 174.97  73.28  11.25  11.49 456.36 176.02     92.8
-   after_fall_100       1.350   1.350  0 0 2 2 2 2 2 2 2     0.67   0.88 166.42 174.93  73.23  11.25  11.45 455.83 176.02    101.3
-   after_fall_200       1.450   1.450  0 0 2 2 2 2 2 2 2     0.67   0.88 166.42 174.66  73.30  11.25  11.26  11.43 457.73    108.7
-   after_fall_400       1.650   1.650  0 0 2 2 2 2 2 2 2     0.67   0.88 166.42 175.73 175.04  73.35  11.29  11.43 457.78    111.8
-   before_rise_200      2.300   2.300  0 0 2 2 2 2 2 2 2     0.67   0.88 166.42 175.89 175.26  73.38  11.28  11.44 457.77    104.9
-   before_rise_50       2.450   2.450  0 0 2 2 2 2 2 2 2     0.67   0.88 166.42 176.39 175.63  73.38  11.31  11.45 457.77    106.9
-   mid_high             0.625   0.625  0 0 2 2 2 2 2 2 2     0.67   0.88 166.28 175.15  73.35  11.22  11.43 457.91 176.02     90.5
-   in_gap               1.656   1.650  0 0 2 2 2 2 2 2 2     0.67   0.88 166.42 175.56 175.02  73.38  11.29  11.43 457.78     88.7
-   before_close         0.099   0.101  0 0 2 2 2 2 2 2 2     0.67   0.88 164.82 175.52  73.35  11.29  11.44 457.87 176.02     85.6
-   before_first_close   1.481   1.480  0 0 2 2 2 2 2 2 2     0.67   0.88 166.42 174.50  73.29  11.25  11.28  11.43 458.07     98.3
-   en_with_mode         0.625   0.625  0 0 0 0 2 2 2 2 2     0.60   0.60   0.82  11.74  59.02  11.24  11.45 435.52 176.01    102.1
-   worst cycle 2 crossings (reference cycle 2), largest backflow 458.07 fC (before_first_close cycle 8)
+   reference cycle 3: GN1 falls at 1.375, GP3 at 1.476, gap middle 1.425, E2 falls at 0.092, E1 at 1.473
+   reference cycle 6: GN1 falls at 1.360, GP1 at 1.509, gap middle 1.434, E2 falls at 0.095, E1 at 1.473
+                         MODE    MODE  crossings by cycle     backflow by cycle (fC)                                                            run
+   placement          cycle 3 cycle 6  0 1 2 3 4 5 6 7 8 9 10       0      1      2      3      4      5      6      7      8      9     10      (s)
+   reference            0.400   0.400  2 0 2 2 2 2 2 2 2 0 0  245.75   0.52 244.30 300.33  18.36  18.58 406.03 250.58 246.41   0.55   0.39     55.2
+   after_fall_0         1.250   1.250  2 0 2 2 2 2 2 2 2 0 0  245.75   0.52 244.70 315.95  18.24  18.75 404.19 250.53 246.41   0.55   0.39     60.8
+   after_fall_100       1.350   1.350  2 0 2 2 2 2 2 2 2 0 0  245.75   0.52 244.70 247.21  85.74  18.74  18.81 403.48 252.52   0.55   0.39     54.3
+   after_fall_200       1.450   1.450  2 0 2 2 2 2 2 2 2 0 0  245.75   0.52 244.70 244.94 300.34  18.36  19.04 404.96 252.58   0.55   0.39     46.7
+   after_fall_400       1.650   1.650  2 0 2 2 2 2 2 2 2 0 0  245.75   0.52 244.70 245.06 300.35  18.36  18.74 404.96 252.58   0.55   0.39     41.3
+   before_rise_200      2.300   2.300  2 0 2 2 2 2 2 2 2 0 0  245.75   0.52 244.70 244.73 300.34  18.36  18.75 404.97 252.58   0.55   0.39     45.1
+   before_rise_50       2.450   2.450  2 0 2 2 2 2 2 2 2 0 0  245.75   0.52 244.70 244.83 300.34  18.36  18.74 404.97 252.58   0.55   0.39     47.5
+   mid_high             0.625   0.625  2 0 2 2 2 2 2 2 2 0 0  245.75   0.52 244.70 300.28  18.36  18.74 405.94 250.58 246.41   0.55   0.39     45.5
+   in_gap               1.400   1.409  2 0 2 2 2 2 2 2 2 0 0  245.75   0.52 244.70 244.89 300.32  18.36  19.00 404.97 252.58   0.55   0.39     47.1
+   before_close         0.047   0.050  2 0 2 2 2 2 2 2 2 0 0  245.75   0.52 248.72 300.34  18.36  18.79 405.95 250.58 246.41   0.55   0.39     54.7
+   before_first_close   1.428   1.428  2 0 2 2 2 2 2 2 2 0 0  245.75   0.52 244.70 244.88 300.34  18.36  19.08 404.96 252.58   0.55   0.39     49.8
+   en_with_mode         0.625   0.625  2 0 0 0 2 2 2 2 2 0 0  246.15   0.55   0.40  96.79  18.39  18.74 402.25 250.47 246.41   0.55   0.39     44.2
+   worst cycle 2 crossings (reference cycle 0), largest backflow 406.03 fC (reference cycle 6)
 
    scpa_unit MODE and EN timing sweep at ff, times in ns after the CLK rise of the cycle
-   reference cycle 3: GN1 falls at 1.024, GP3 at 1.219, gap middle 1.121, E2 falls at 0.108, E1 at 1.471
-   reference cycle 6: GN1 falls at 1.005, GP1 at 1.218, gap middle 1.112, E2 falls at 0.109, E1 at 1.471
-                         MODE    MODE  crossings by cycle  backflow by cycle (fC)                                              run
-   placement          cycle 3 cycle 6  0 1 2 3 4 5 6 7 8        0      1      2      3      4      5      6      7      8      (s)
-   reference            0.400   0.400  0 0 2 2 2 2 2 2 2     0.85   2.10 199.12 240.96  21.67  13.37 262.92 240.23 199.07    100.5
-   after_fall_0         1.250   1.250  0 0 2 2 2 2 2 2 2     0.85   2.10 199.01 242.06  21.73  13.34 260.68 242.20 199.07     96.5
-   after_fall_100       1.350   1.350  0 0 2 2 2 2 2 2 2     0.85   2.10 199.01 240.88  21.70  13.34 259.10 243.76 199.07    105.9
-   after_fall_200       1.450   1.450  0 0 2 2 2 2 2 2 2     0.85   2.10 199.01 199.15 241.68  21.67  13.16 262.71 240.39    112.7
-   after_fall_400       1.650   1.650  0 0 2 2 2 2 2 2 2     0.85   2.10 199.01 198.75 241.68  21.67  13.34 262.70 240.38    116.1
-   before_rise_200      2.300   2.300  0 0 2 2 2 2 2 2 2     0.85   2.10 199.01 198.00 241.70  21.67  13.28 262.71 240.39    108.3
-   before_rise_50       2.450   2.450  0 0 2 2 2 2 2 2 2     0.85   2.10 199.01 198.87 241.34  21.67  13.17 263.00 240.24    107.3
-   mid_high             0.625   0.625  0 0 2 2 2 2 2 2 2     0.85   2.10 199.07 241.60  21.67  13.33 263.00 240.22 199.07     94.7
-   in_gap               1.096   1.087  0 0 2 2 2 2 2 2 2     0.85   2.10 199.01 241.43  21.67  13.34 263.54 239.63 199.07     88.9
-   before_close         0.063   0.064  0 0 2 2 2 2 2 2 2     0.85   2.10 198.35 241.34  21.67  13.21 262.99 240.24 199.07     89.0
-   before_first_close   1.426   1.426  0 0 2 2 2 2 2 2 2     0.85   2.10 199.01 241.63  21.66  13.34  13.19 262.94 240.26    103.7
-   en_with_mode         0.625   0.625  0 0 0 0 2 2 2 2 2     0.75   0.75   1.07  48.00  23.95  13.34 261.37 237.36 199.07    105.2
-   worst cycle 2 crossings (reference cycle 2), largest backflow 263.54 fC (in_gap cycle 6)
+   reference cycle 3: GN1 falls at 1.062, GP3 at 1.143, gap middle 1.102, E2 falls at 0.077, E1 at 1.433
+   reference cycle 6: GN1 falls at 1.052, GP1 at 1.171, gap middle 1.112, E2 falls at 0.079, E1 at 1.434
+                         MODE    MODE  crossings by cycle     backflow by cycle (fC)                                                            run
+   placement          cycle 3 cycle 6  0 1 2 3 4 5 6 7 8 9 10       0      1      2      3      4      5      6      7      8      9     10      (s)
+   reference            0.400   0.400  0 0 2 2 2 2 2 2 2 0 0    0.49   0.73 249.44 303.76  20.70  20.71 435.04 249.52 249.79   0.50   0.49     54.7
+   after_fall_0         1.250   1.250  0 0 2 2 2 2 2 2 2 0 0    0.49   0.73 249.35 312.56  20.66  20.70 432.80 249.52 249.79   0.50   0.49     55.7
+   after_fall_100       1.350   1.350  0 0 2 2 2 2 2 2 2 0 0    0.49   0.73 249.35 250.43 303.76  20.70  20.62 435.52 249.73   0.50   0.49     55.5
+   after_fall_200       1.450   1.450  0 0 2 2 2 2 2 2 2 0 0    0.49   0.73 249.35 249.79 303.76  20.70  20.66 435.52 249.73   0.50   0.49     49.7
+   after_fall_400       1.650   1.650  0 0 2 2 2 2 2 2 2 0 0    0.49   0.73 249.35 251.46 303.77  20.70  20.63 435.52 249.73   0.50   0.49     39.7
+   before_rise_200      2.300   2.300  0 0 2 2 2 2 2 2 2 0 0    0.49   0.73 249.35 252.08 303.76  20.70  20.60 435.52 249.73   0.50   0.49     48.2
+   before_rise_50       2.450   2.450  0 0 2 2 2 2 2 2 2 0 0    0.49   0.73 249.35 250.43 303.76  20.70  20.69 435.52 249.73   0.50   0.49     47.3
+   mid_high             0.625   0.625  0 0 2 2 2 2 2 2 2 0 0    0.49   0.73 249.32 303.48  20.70  20.68 435.04 249.52 249.79   0.50   0.49     46.4
+   in_gap               1.077   1.087  0 0 2 2 2 2 2 2 2 0 0    0.49   0.73 249.35 302.51  20.70  20.70 434.91 249.52 249.79   0.50   0.49     51.6
+   before_close         0.032   0.034  0 0 2 2 2 2 2 2 2 0 0    0.49   0.73 249.19 303.75  20.70  20.63 434.90 249.52 249.79   0.50   0.49     55.6
+   before_first_close   1.388   1.389  0 0 2 2 2 2 2 2 2 0 0    0.49   0.73 249.35 249.24 303.76  20.70  20.69 435.52 249.73   0.50   0.49     49.5
+   en_with_mode         0.625   0.625  0 0 0 0 2 2 2 2 2 0 0    0.49   0.49   0.56  94.52  20.72  20.68 433.48 249.52 249.79   0.50   0.49     43.8
+   worst cycle 2 crossings (reference cycle 2), largest backflow 435.52 fC (before_rise_50 cycle 7)
 
 What the sweep shows:
 
 * Every switching cycle of every placement crosses half of VDD exactly
-  twice and every idle cycle not at all, at both corners: no placement gives
-  a glitch, a runt or a lost pulse.
+  twice, and the idle cycles 1, 9 and 10 not at all, at both corners: no
+  placement gives a glitch, a runt or a lost pulse, and EN's fall in cycle 8
+  is taken in cycle 9. At ss the operating point that the run starts from
+  leaves the second latch holding EN high, so cycle 0 pulses once before the
+  first code is loaded.
 * A MODE edge in the high phase (the reference, ``mid_high``,
-  ``before_close``) is taken at the next low phase. Up to 100 ps after CLK
-  falls both edges of MODE are still taken at both corners. At 200 ps the
-  rising edge is still taken at ss but not at ff, and the falling edge waits
-  a cycle at both; 20 ps before the first latch closes the rising edge is
-  taken and the falling one waits, at both corners. From 400 ps after the
-  fall to the next rise (``after_fall_400``, ``before_rise_200``,
-  ``before_rise_50``) both edges wait a cycle; ``in_gap`` waits at ss and is
-  taken at ff, where the gap ends before CLK falls.
-* The charge into VDD does not depend on where MODE moves: 73 fC (ss) and
-  22 fC (ff) in the first VDD2-mode cycle, 11.2 to 13.4 fC in every steady
-  VDD2-mode cycle, and 436 to 458 fC (ss) and 259 to 264 fC (ff) in the
-  cycle that returns to VDD mode. The 10 fC row is missed in every VDD2-mode
-  cycle.
-* ``en_with_mode`` sends 12 fC (ss) and 48 fC (ff) into VDD in cycle 3,
+  ``before_close``) is taken at the next low phase, and so is one that
+  starts as CLK falls (``after_fall_0``). From 100 ps after CLK falls to the
+  next rise (``after_fall_100`` to ``before_rise_50``, and
+  ``before_first_close``) MODE waits a cycle at both corners, because the
+  first latch has closed. ``in_gap`` is taken at ff, where the gap ends
+  before CLK falls, and waits at ss.
+* The charge into VDD does not depend on where MODE moves: 18 to 19 fC (ss) and
+  21 fC (ff) in each VDD2-mode cycle, 402 to 406 fC (ss) and 433 to 436 fC
+  (ff) in the cycle that returns to VDD mode. The 10 fC row is missed in
+  every VDD2-mode cycle.
+* ``en_with_mode`` sends 97 fC (ss) and 95 fC (ff) into VDD in cycle 3,
   while the cell is still disabled, as W and GN3 change under a plate held
   at ground.
-* The VDD-mode cycles take 165 to 176 fC (ss) and 198 to 244 fC (ff) of
+* The VDD-mode cycles take 244 to 316 fC (ss) and 249 to 313 fC (ff) of
   positive current into VDD each. The switching bench leaves them out of
   backflow.
 
