@@ -38,7 +38,7 @@ namespace eval craftdrive::drive {
         pull_up_bar    nand2_lv {G PDN}            PUN      DVDD VSS
         pull_up        inv_lv   {PUN}              PU       DVDD VSS
         pull_up_late   inv_lv   {PU}               PUI      DVDD VSS
-        z_phase        nand2_lv {LATCH2_MODE_S GB} ZLN     DVDD VSS
+        z_phase        oai21_lv {LATCH2_MODE_S ZLN_B GB} ZLN DVDD VSS
         shift_d_in     inv_lv   {PDN}              PDN_B    DVDD VSS
         shift_u_in     inv_lv   {PU}               PU_B     DVDD VSS
         shift_z_in     inv_lv   {ZLN}              ZLN_B    DVDD VSS
@@ -67,7 +67,7 @@ namespace eval craftdrive::drive {
         y_last         inv_hv   {SELYN}            Y        VDD2 VSS
         z_select       nand2_hv {VDD2 LSZ}         Z1       VDD2 VSS
         z_dummy        nand2_hv {VDD2 LSZ}         ZD       VDD2 VSS
-        z_mid          inv_hv   {Z1}               Z2       VDD2 VSS
+        z_mid          nand2_hv {GWH Z1}           Z2       VDD2 VSS
         z_last         inv_hv   {Z2}               Z        VDD2 VSS
         gp3_down       nmos_hv  {Y VSS}            GP3      VDD2 VSS
         gp3_up         nmos_hv  {Z GP3}            DVDD     VDD2 VSS
@@ -78,7 +78,7 @@ namespace eval craftdrive::drive {
     variable switch_nets {PLATE VDD VDD2 VSS GN1 GP1 GN3 GP3 GWV GWH DVDD}
 
     variable kinds {
-        inv_lv   {lv 1} nor2_lv {lv 2} nor3_lv {lv 3} nand2_lv {lv 2} nand3_lv {lv 3} latch {lv 3}
+        inv_lv   {lv 1} nor2_lv {lv 2} nor3_lv {lv 3} nand2_lv {lv 2} nand3_lv {lv 3} oai21_lv {lv 3} latch {lv 3}
         pmos_lv  {lv 2} shifter {mv 2} inv_hv  {mv 1} inv_ret {mv 1} nand2_hv {mv 2} nand3_hv {mv 3}
         nmos_hv  {mv 2} pmos_hv {mv 2} inv_gn3 {mv 1}
     }
@@ -146,6 +146,13 @@ proc craftdrive::drive::gate_devices {gate} {
                 [list NB n ${inner}_S2 $b ${inner}_S1 $ground_body] [list NC n $output $c ${inner}_S2 $ground_body] \
                 [list PA p $output $a $supply $body_p] [list PB p $output $b $supply $body_p] \
                 [list PC p $output $c $supply $body_p]
+        }
+        oai21_lv {
+            # NOT((a OR b) AND c), c nearest the output
+            lassign $inputs a b c
+            lappend devices [list NA n ${inner}_S $a $ground $ground_body] [list NB n ${inner}_S $b $ground $ground_body] \
+                [list NC n $output $c ${inner}_S $ground_body] [list PA p ${inner}_T $a $supply $body_p] \
+                [list PB p $output $b ${inner}_T $body_p] [list PC p $output $c $supply $body_p]
         }
         nor2_lv {
             lassign $inputs a b

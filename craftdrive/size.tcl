@@ -14,7 +14,7 @@ namespace eval craftdrive::size {
         z_dummy        Z {n 1.5 p 2}
         up_select      V {n 2 p 2}       up_mid       V {n 2 p 4}      up_last     V {n 5 p 14}
         y_select       Y {n 1.5 p 2}     y_last       Y {n 6 p 10}     gp3_down    Y {n 30}
-        z_select       Z {n 1.5 p 2}     z_mid        Z {n 2 p 4}      z_last      Z {n 4 p 6}
+        z_select       Z {n 1.5 p 2}     z_mid        Z {n 4 p 4}      z_last      Z {n 4 p 6}
         gp3_up         Z {n 20}          gp3_hold     Y {p 16}
         shift_d        D {n 8 p 1.5}     shift_u      U {n 8 p 1.5}    shift_z     Z {n 8 p 1.5}
         shift_m        - {n 12 p 2.5}
@@ -614,13 +614,11 @@ proc craftdrive::size::refinger {path out} {
     return "$out: finger counts set for [dict size [dict get $record switch]] switch devices and [dict size [dict get $record drive]] drive gates"
 }
 
-# Gates whose sizes the rules above give from the record's knobs alone: the
-# logic on DVDD, the latches and the mode path. Sets each named gate again
-# from those rules, drops the sizes of gates that the drive path no longer
-# has, and keeps every other size of the record.
+# Sets each named gate again from the rules above at the record's knobs,
+# drops the sizes of gates that the drive path no longer has, and keeps every
+# other size of the record. The tapered stages need the sweeps, so they are
+# refused.
 proc craftdrive::size::resize {path gates out} {
-    variable logic
-    variable balanced
     set record [craftdrive::util::read_pairs $path]
     foreach key {drive knobs} {
         if {![dict exists $record $key]} {
@@ -630,22 +628,13 @@ proc craftdrive::size::resize {path gates out} {
     if {![llength $gates]} {
         error "resize: name at least one gate"
     }
-    set ruled {latch1_en latch1_mode latch2_en latch2_mode}
-    foreach {name n p} $logic {
-        lappend ruled $name
-    }
-    foreach {name path_key size} $balanced {
-        if {$path_key eq "-"} {
-            lappend ruled $name
-        }
-    }
     set present [lmap gate [craftdrive::drive::gate_list] {dict get $gate name}]
     foreach gate $gates {
         if {$gate ni $present} {
             error "resize: $gate is no gate of the drive path"
         }
-        if {$gate ni $ruled} {
-            error "resize: $gate scales with the switch, so its size comes from the refinement"
+        if {$gate in {down_mid down_last up_mid up_last}} {
+            error "resize: $gate is a stage of a tapered chain, so its size comes from the sweeps"
         }
     }
     set designed [dict get [design [dict get $record knobs]] drive]

@@ -978,3 +978,90 @@ cases are the reviewer's, on the cell as first drawn (commit 26b4809).
        from MN3's drain.
      - DRC and LVS of every ``signoff run``; the VDD rail figure of the
        floorplan bench.
+
+Review of the second latch and the mode change
+----------------------------------------------
+
+The section "Mode and enable latch" of ``doc/plan_changes.rst``, as first
+changed (the second latch on E2 = NOR(E1, CLK), MODE2B from its storage
+node), and the specification were given to a reviewer, who ran the switching
+stimulus on the extracted cell of that change with MODE and EN moved through
+the first latch's closing, at tt, ss and ff. LM-1 and LM-2 are the faults
+that the change repairs; LM-3 onwards are the reviewer's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 28 20 22
+
+   * - Row
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - LM-1
+     - EN and MODE not taken below 85 C on a slow wafer.
+     - blocker
+     - ss 27 C: E2, opened by PDN, peaked at 0.82 to 0.91 of DVDD.
+     - E2 = NOR(E1, CLK), wider enables.
+     - unit_code_load, unit_code_load_slow.
+   * - LM-2
+     - The first pulse after a mode change was slow.
+     - blocker
+     - ss: first VDD-mode rise 256 ps, rising skew 163 ps; W and GP3 still
+       moving.
+     - The mode change starts 0.3 ns after CLK falls.
+     - Every cycle's edges, delays and skews.
+   * - LM-3
+     - At a change to VDD2 mode W and GP3 are still near DVDD when the first
+       VDD2-mode pulse rises.
+     - major
+     - At ss 125 C GWH fell 243 ps after the plate's half-way point and the
+       plate stood 0.46 V over W. MD took 1.39 ns from M through inverters
+       of 0.7 and 1.4 um into well_h's 20 um input.
+     - The MD and MBD inverters are 1.4 and 2.8 um, and MD's second one 2.8
+       and 5.6 um.
+     - ``doc/mode_change_probe.py`` on the sign-off netlist of commit
+       3a415ba: W at 3.30 to 3.36 V and GP3 at 3.08 to 3.29 V 0.2 ns before
+       the first VDD2-mode pulse, tt, ss and ff at -40 and 125 C
+       (``doc/unit_cell.rst``).
+   * - LM-4
+     - A MODE or EN edge 64 to 102 ps after CLK falls, while the first latch
+       closes, settled slowly under the load of the open second latch, so
+       the mode signals moved as the next pulse began.
+     - major
+     - tt, MODE falling 67 ps after CLK: ZLN only pulsed, GP3 fell from
+       3.6 V to 0 in one step and the plate reached -0.80 V (-0.70 V at ss,
+       -0.83 V at ff).
+     - The latches' clocked feedback is 1.4 um and the first latches'
+       outputs twice as wide, so the first latch settles before the second
+       one passes its code.
+     - The probe with MODE moved through the first latch's closing at tt,
+       ss and ff (``doc/unit_cell.rst``). The specification gives EN and
+       MODE no setup or hold time; the datasheet, not written yet, is to
+       state one.
+   * - LM-5
+     - Three statements of the plans say that the mode signals change only
+       while MN1 holds the plate.
+     - minor
+     - At ss 125 C the second latch is open from 16.62 to 17.60 ns and MN1
+       is off from 16.46 to 17.72 ns.
+     - ``doc/plan_changes.rst`` gives the order of the mode change as a
+       timing order with its figures. The architecture document keeps the
+       plan's words.
+     - The probe's order of events (``doc/unit_cell.rst``).
+   * - LM-6
+     - The latches have no reset, so a cell can pulse once after power-up
+       before the first code is loaded.
+     - minor
+     - ss 27 C: a 3.47 V pulse at 1.6 ns with EN and MODE low.
+     - Not fixed. Every bench loads a code in cycle 0 and checks only the
+       cycles after it.
+     - The MODE and EN timing sweep's cycle 0 at ss (``doc/unit_cell.rst``).
+   * - LM-7
+     - OMP_NUM_THREADS=1 does not keep ngspice 45 to one thread.
+     - minor
+     - A study run used 171 % of a core.
+     - The probe sets ``num_threads=1`` in its control block, as the
+       package's own runs do in ``.spiceinit``.
+     - ``doc/mode_change_probe.py``.

@@ -2,13 +2,16 @@
 """Study script for doc/unit_cell.rst: the switching stimulus on an extracted
 scpa_unit, cycle by cycle, and the order of the mode change.
 
-usage: mode_change_probe.py CELLS HEADER OUT [--temp C] [--scale S] [--high NS] [--buffers] [--jobs N] NAME...
+usage: mode_change_probe.py CELLS HEADER OUT [--temp C] [--scale S] [--high NS] [--mode-after PS]
+                            [--buffers] [--jobs N] NAME...
 
 CELLS holds the extracted scpa_unit and scpa_cap_100f, HEADER a corner's model
 lines from a sign-off run (its .temp line is replaced by --temp). --buffers
-passes CLK through the kit's clkbuf_2 and clkbuf_4 on DVDD. Each NAME is
-one run in OUT/NAME; a NAME of the form corner:temp:scale:high overrides the
-options for that run (empty fields keep them).
+passes CLK through the kit's clkbuf_2 and clkbuf_4 on DVDD. --mode-after
+starts both MODE ramps that many ps after CLK falls in cycles 3 and 6, which
+the first latch may still take. Each NAME is
+one run in OUT/NAME; a NAME of the form corner:temp:scale:high:mode-after
+overrides the options for that run (empty fields keep them).
 """
 import argparse
 import concurrent.futures
@@ -31,11 +34,11 @@ NODES = ['CLK', 'PLATE', 'xunit.e2', 'xunit.mb', 'xunit.m', 'xunit.gwh', 'xunit.
          'xunit.y', 'xunit.gn1', 'xunit.gp3', 'xunit.xsw_w', 'xunit.lsu']
 
 
-def steps_pwl(name, node, steps, level):
+def steps_pwl(name, node, steps, level, offset=None):
     points = ['0 0']
     value = '0'
     for cycle, new in steps:
-        start = cycle * PERIOD + 0.4e-9
+        start = cycle * PERIOD + (0.4e-9 if offset is None else offset)
         points.append('%.4gp %s' % (start * 1e12, value))
         value = level if new else '0'
         points.append('%.4gp %s' % ((start + RAMP) * 1e12, value))
@@ -45,7 +48,7 @@ def steps_pwl(name, node, steps, level):
 BUFFERS = 'sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice'
 
 
-def deck(cells, header, temp, scale, high, buffers):
+def deck(cells, header, temp, scale, high, buffers, mode_after):
     text = re.sub(r'(?m)^\.temp .*$', '.temp %g' % temp, open(header).read())
     width = high * 1e-9 - RAMP
     lines = [
@@ -57,7 +60,8 @@ def deck(cells, header, temp, scale, high, buffers):
         'xcap VSS PLATE scpa_cap_100f', 'cwire PLATE VSS 8f',
         'vclk %s 0 pulse(0 {vdd} 0 50p 50p %.4gp 2500p)' % ('CLK_SOURCE' if buffers else 'CLK', width * 1e12),
         steps_pwl('ven', 'EN', EN_STEPS, '{vdd}'),
-        steps_pwl('vmode', 'MODE', MODE_STEPS, '{vdd}'),
+        steps_pwl('vmode', 'MODE', MODE_STEPS, '{vdd}', None if mode_after is None else
+                  high * 1e-9 + RAMP / 2 + mode_after * 1e-12),
     ]
     if buffers:
         lines += [
@@ -137,6 +141,10 @@ def report(name, time, waves, scale, high):
                                                     (half_down - begin - high - RAMP / 2) * 1e12)
         lines.append(line)
     lines.append('  cycles that miss their code: %d' % missed)
+    lowest = plate.argmin()
+    over = (plate - waves['xunit.xsw_w']).argmax()
+    lines.append('  lowest plate %.2f V at %.2f ns, plate over W by up to %.2f V at %.2f ns' % (
+        plate[lowest], time[lowest] * 1e9, plate[over] - waves['xunit.xsw_w'][over], time[over] * 1e9))
 
     # Each mode change runs in the low phase of the cycle whose high phase took MODE
     for cycle, new in MODE_STEPS:
@@ -179,6 +187,7 @@ def main():
     parser.add_argument('--temp', type=float, default=27.0)
     parser.add_argument('--scale', type=float, default=1.0)
     parser.add_argument('--high', type=float, default=1.25, help='CLK high time at half swing, ns')
+    parser.add_argument('--mode-after', type=float, default=None, help='MODE ramps start, ps after CLK falls')
     parser.add_argument('--buffers', action='store_true')
     parser.add_argument('--jobs', type=int, default=2)
     options = parser.parse_args()
@@ -186,13 +195,15 @@ def main():
     jobs = []
     settings = []
     for name in options.names:
-        fields = (name.split(':') + ['', '', '', ''])[:4]
+        fields = (name.split(':') + ['', '', '', '', ''])[:5]
         header = options.header if not fields[0] else re.sub(r'_(tt|ss|ff)\.', '_%s.' % fields[0], options.header)
         temp = float(fields[1]) if fields[1] else options.temp
         scale = float(fields[2]) if fields[2] else options.scale
         high = float(fields[3]) if fields[3] else options.high
+        mode_after = float(fields[4]) if fields[4] else options.mode_after
         jobs.append((os.path.join(options.out, name.replace(':', '_')),
-                     deck(os.path.abspath(options.cells), header, temp, scale, high, options.buffers)))
+                     deck(os.path.abspath(options.cells), header, temp, scale, high, options.buffers,
+                          mode_after)))
         settings.append((name, scale, high * 1e-9))
     with concurrent.futures.ThreadPoolExecutor(options.jobs) as pool:
         for (name, scale, high), (time, waves) in zip(settings, pool.map(simulate, jobs)):

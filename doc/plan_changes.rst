@@ -66,10 +66,14 @@ MPH       pfet_g5v0d10v5  GP3     GWH     VDD2    holds GP3 at VDD2 in VDD2 mode
 MNZ is an NMOS with its gate at VDD2, so it pulls GP3 all the way to DVDD and
 never conducts when GP3 sits at VDD2 in VDD2 mode. Y and Z must not be high
 together, or DVDD shorts to VSS through MNZ and MNY. Z therefore has its own
-phase signal, ZLN = NAND(MODE2B, GB), which is low while CLK is low in VDD
-mode. MODE2B is taken at the second latch's storage node, which holds the
-inverse of MODE2, so that it moves two inverters earlier (see "Mode and
-enable latch"). At the plate's rising edge Z falls with the pull-down request, a whole
+phase signal ZLN, which is low while CLK is low in VDD mode. ZLN =
+NOT((MODE2B OR ZLN_B) AND GB), where ZLN_B is ZLN inverted (the Z shifter's
+input inverter), so a Z pulse that has started runs to the end of its low
+phase even when MODE2B falls during it. MODE2B is taken at the second
+latch's storage node, which holds the inverse of MODE2, so that it moves two
+inverters earlier (see "Mode and enable latch"). In the VDD2 domain the Z
+chain's middle stage is a NAND with GWH, so Z stays low while MPH is on,
+rises only once MPH is off, and falls two gates after MPH turns on. At the plate's rising edge Z falls with the pull-down request, a whole
 gap before Y rises. At the falling edge Z rises at about the time Y falls, and
 the two overlap (finding R4-4, still open). This needs a third level shifter.
 
@@ -108,15 +112,15 @@ Chain      Stages                                                Drives
 Pull-down  NAND(VDD2, LSD), inverter, inverter                   GN1 (MN1)
 VDD2       NAND(VDD2, M, LSU), inverter, inverter                GP1 (MP1)
 VDD        NAND(MB, LSU), inverter                               Y (MNY)
-Z          NAND(VDD2, LSZ), inverter, inverter                   Z (MNZ)
+Z          NAND(VDD2, LSZ), NAND(GWH, Z1), inverter              Z (MNZ)
 =========  ====================================================  ===========
 
 The switching input of every NAND is the one nearest its output, so that the
 stack node below it does not float with a static input off. The MODE select
 is the NAND at the head of the VDD2 and VDD chains (finding DR-10): in VDD2
 mode the VDD chain holds Y low and in VDD mode the VDD2 chain holds GP1 high,
-so the other branch does not toggle. The Z chain is gated in the logic by ZLN
-= NAND(MODE2B, GB), MODE2B being the second latch's storage node. The offset of finding DR-3 is the third, series NMOS of
+so the other branch does not toggle. The Z chain is gated in the logic by
+ZLN and in the VDD2 domain by GWH (see "MP3's gate stage"). The offset of finding DR-3 is the third, series NMOS of
 the VDD2 chain's NAND, whose input is tied to VDD2. It slows only the falling
 edge of that NAND, which turns MP1 on, and leaves the turn-off edge as it is,
 so the offset adds to the VDD2-mode rising gap but not to the falling one.

@@ -2,7 +2,7 @@
 
 craftdrive sizes, draws and proves the unit cell of a class-G switched-capacitor power amplifier (SCPA) on SKY130. The cell drives the bottom plate of one array capacitor between ground, VDD (1.65 V) and VDD2 (3.3 V) at a 400 MHz carrier. From a short request, the tool writes the cell's sizing record, SPICE subcircuits, ngspice testbenches and the Magic Tcl that draws the layout, and the `signoff` tool judges the result.
 
-The tool is a Tcl package (`craftdrive/`) that runs in tclsh and, for the layout, inside Magic. The data flows one way: request, sizing record, netlist and probed-net list, testbenches and layout, then the sign-off report. The sizing record, netlists, the probed-net list, testbenches and LEF are generated and committed, and CI checks that the netlists, testbenches and LEF equal a fresh build from the committed record. The record itself comes from `make size` (operating-point sweeps, a first cut and a bounded refinement, `doc/sizing.rst`), which is not part of CI. The committed record's finger counts were set again by `craftdrive fingers` after its last `make size`, when the compact floorplan changed the largest fingers, and the latch enables and the mode path by `craftdrive resize` when their rules changed, so `make size` gives it back byte for byte only once it is run again with them. GDS, Magic views and extraction results are always rebuilt under `build/`.
+The tool is a Tcl package (`craftdrive/`) that runs in tclsh and, for the layout, inside Magic. The data flows one way: request, sizing record, netlist and probed-net list, testbenches and layout, then the sign-off report. The sizing record, netlists, the probed-net list, testbenches and LEF are generated and committed, and CI checks that the netlists, testbenches and LEF equal a fresh build from the committed record. The record itself comes from `make size` (operating-point sweeps, a first cut and a bounded refinement, `doc/sizing.rst`), which is not part of CI. The committed record's finger counts were set again by `craftdrive fingers` after its last `make size`, when the compact floorplan changed the largest fingers, and the latches, their enables, the mode path and the Z chain's middle stage by `craftdrive resize` when their rules changed, so `make size` gives it back byte for byte only once it is run again with them. GDS, Magic views and extraction results are always rebuilt under `build/`.
 
 The unit cell `scpa_unit` (latches, non-overlap generator, level shifters, drivers and the bottom-plate switch `scpa_switch` as a subcell) and the three capacitor cells are drawn and pass DRC, LVS, extraction and LEF. The unit cell is a compact block, the switch in one row along the edge where PLATE leaves and four bands of gates above it, on a grid of supply rails and straps (`doc/floorplan.rst`). The switching testbench runs on the extracted unit cell at every corner and in the 30 mismatch samples, and the stress and static benches at every corner (`doc/stress_and_static.rst`). The widths come from `craftdrive size` (`doc/sizing.rst`), whose refinement finds no design that meets the edge, skew and gap rows in its prediction yet. On the compact floorplan the VDD-mode edges, the VDD2-mode fall, both mode skews (in mismatch too), oxide stress and static current are met after extraction; the VDD2-mode rise at ss, the gap, energy, backflow and forward bias are not yet. Four planted faults are in place with six entries, and three of them are caught. What is still open stands in `signoff/pending`.
 
@@ -44,7 +44,7 @@ The PDK is sky130A under `$PDK_ROOT` (`/opt/pdk` when unset).
 | `craftdrive request requests/scpa_unit.tcl` | Reads and checks a request |
 | `craftdrive size requests/scpa_unit.tcl` | Runs the operating-point sweeps, the first cut and the refinement on the schematic, and writes `sizing/scpa_unit.tcl` and `sizing/scpa_unit.runs`; `-first-cut` stops after the first cut, `-margins`, `-work`, `-jobs` and `-runs` change its inputs, folders, parallel runs and run limit. It fails, naming each row, when no design meets, after writing the best one |
 | `craftdrive fingers sizing/scpa_unit.tcl` | Sets the finger counts of a record again from the largest fingers that gate resistance allows, the widths kept to the 10 nm finger grid, and says so in the record's header |
-| `craftdrive resize sizing/scpa_unit.tcl GATE...` | Sets the named gates again from the sizing rules at the record's knobs (only gates that do not scale with the switch: the logic, the latches and the mode path), drops the sizes of gates that the drive path no longer has, and says so in the record's header |
+| `craftdrive resize sizing/scpa_unit.tcl GATE...` | Sets the named gates again from the sizing rules at the record's knobs (every gate but the tapered stages, which come from the sweeps), drops the sizes of gates that the drive path no longer has, and says so in the record's header |
 | `craftdrive margins SIGNOFF_DIR -record RECORD -run NAME` | Writes `sizing/scpa_unit.margins` from a sign-off folder (extracted figures, switching logs and the extracted netlist) and schematic runs of the record it was made of |
 | `craftdrive netlist sizing/scpa_unit.tcl` | Writes the subcircuits of the record's cells (`scpa_unit`, `scpa_switch` and the three capacitor cells) and `scpa_unit.nets`, the nets that testbenches probe |
 | `craftdrive benches sizing/scpa_unit.tcl` | Writes the testbenches: `switching_unit`, `static_unit`, the energy deck `energy_unit`, and the bare-switch and capacitor benches |
