@@ -987,7 +987,8 @@ changed (the second latch on E2 = NOR(E1, CLK), MODE2B from its storage
 node), and the specification were given to a reviewer, who ran the switching
 stimulus on the extracted cell of that change with MODE and EN moved through
 the first latch's closing, at tt, ss and ff. LM-1 and LM-2 are the faults
-that the change repairs; LM-3 onwards are the reviewer's.
+that the change repairs, LM-3 to LM-7 are the reviewer's, and LM-8 came from
+our own runs after the reviewer's fixes.
 
 .. list-table::
    :header-rows: 1
@@ -1021,8 +1022,8 @@ that the change repairs; LM-3 onwards are the reviewer's.
        of 0.7 and 1.4 um into well_h's 20 um input.
      - The MD and MBD inverters are 1.4 and 2.8 um, and MD's second one 2.8
        and 5.6 um.
-     - ``doc/mode_change_probe.py`` on the sign-off netlist of commit
-       3a415ba: W at 3.30 to 3.36 V and GP3 at 3.08 to 3.29 V 0.2 ns before
+     - ``doc/mode_change_probe.py`` on the extracted cell of commit
+       655229c: W at 3.28 to 3.32 V and GP3 at 3.13 to 3.29 V 0.2 ns before
        the first VDD2-mode pulse, tt, ss and ff at -40 and 125 C
        (``doc/unit_cell.rst``).
    * - LM-4
@@ -1036,10 +1037,12 @@ that the change repairs; LM-3 onwards are the reviewer's.
      - The latches' clocked feedback is 1.4 um and the first latches'
        outputs twice as wide, so the first latch settles before the second
        one passes its code.
-     - The probe with MODE moved through the first latch's closing at tt,
-       ss and ff (``doc/unit_cell.rst``). The specification gives EN and
-       MODE no setup or hold time; the datasheet, not written yet, is to
-       state one.
+     - The probe with MODE starting 40 to 120 ps after CLK falls at tt, ss
+       and ff on commit 655229c: each edge is taken or waits a cycle, the
+       plate stays above -0.48 V and at most 0.16 V over W
+       (``doc/unit_cell.rst``). EN was not moved that way. The
+       specification gives EN and MODE no setup or hold time; the
+       datasheet, not written yet, is to state one.
    * - LM-5
      - Three statements of the plans say that the mode signals change only
        while MN1 holds the plate.
@@ -1065,3 +1068,19 @@ that the change repairs; LM-3 onwards are the reviewer's.
      - The probe sets ``num_threads=1`` in its control block, as the
        package's own runs do in ``.spiceinit``.
      - ``doc/mode_change_probe.py``.
+   * - LM-8
+     - With MODE2B moving early in the low phase, the Z pulse of the last
+       VDD-mode cycle before VDD2 mode was cut short, so MP3 was still on
+       when MN1 turned on.
+     - blocker
+     - The falling gap of cycle 3 read -970 ps at ss on the extracted cell
+       (``signoff run`` of commit 3a415ba, stopped in its mismatch runs), and
+       -788 ps at ss on the schematic.
+     - ZLN = NOT((MODE2B OR ZLN_B) AND GB) holds a started Z pulse to the end
+       of its low phase, and the Z chain's middle stage is a NAND with GWH,
+       so Z falls two gates after MPH turns on. MPH and MNZ are then both on
+       for 240 to 340 ps at each change to VDD2 mode, a current from VDD2
+       into DVDD. Taking MLB instead of GWH removed that overlap but slowed
+       MD, so that W and GP3 were late again; it was not kept.
+     - The gap figures of every cycle in the switching bench (gap_fall_3 is
+       that edge). The overlap was seen in study runs only.

@@ -228,11 +228,20 @@ skew_fall_mc      27.6..28.3              10.9..11.6              40
 gap_mc            -2..244                 -20..182                30..120
 ================  ======================  ======================  ==========
 
-rise_vdd, fall_vdd, fall_vdd2 and skew_rise, with skew_rise_mc, are met at
-every corner after extraction for the first time and have left
-``signoff/pending``; fall_vdd2 at ss has 1.7 ps to spare. Everything met
-before stays met. The faster edges kick the floating plate harder, so
-forward_bias and backflow grew.
+rise_vdd, fall_vdd, fall_vdd2 and skew_rise, with skew_rise_mc, were met at
+every corner after extraction for the first time and left
+``signoff/pending``; fall_vdd2 at ss had 1.7 ps to spare. The faster edges
+kick the floating plate harder, so forward_bias and backflow grew.
+
+These figures took the edges and delays in cycles 3 and 6 only. The first
+pulse after the change back to VDD mode was slower, because the mode change
+was still under way (rise 256 ps at ss, rising skew 163 ps). With the
+second latch and the mode path as now built (``doc/plan_changes.rst``), and
+the bench measuring every cycle, the sign-off run of commit 655229c reads
+rise_vdd 157, 191 and 129 ps, fall_vdd2 151, 198.7 and 121 ps and
+skew_rise 8.0, 23.4 and 9.7 ps at tt, ss and ff, and skew_rise_mc 5.7 to
+10.1 ps, all met; rise_vdd2 reads 241 ps at ss, in the first VDD2-mode
+pulse after VDD mode (238 ps in the steady cycles).
 
 The switch on its own got a little slower. The bare-switch bench (ideal
 50 ps gate ramps on the extracted scpa_switch) reads, before and after:

@@ -167,21 +167,26 @@ picoseconds at ss below 85 C, too short to overwrite the held code, and it
 started the MODE change so late that W and GP3 were still moving when the
 first pulse of the new mode began.
 
-Now the second latch opens 0.32 to 0.41 ns after CLK falls and stays open
+Now the second latch opens 0.28 to 0.39 ns after CLK falls and stays open
 to CLK's rise, and its enables are two to three times the least size. The
-MODE change then runs inside the low phase in this order, at every corner
-of the specification and on a slow wafer from -40 to 125 C:
+latches' clocked feedback is 1.4 um and the first latches' outputs are
+twice as wide, so that a first latch whose input moved as it closed has
+settled before the second latch passes its code (review row LM-4). The MODE
+change then runs inside the low phase in this order, at tt, ss and ff from
+-40 to 125 C:
 
 - The pull-up request falls first (LSU), then MB and M move. The VDD2 and
   VDD chains are NANDs with LSU, so a mode signal that moves after LSU has
   fallen cannot turn a pull-up on.
-- At a change to VDD mode GWH rises (MWH and MPH off) about when the last
-  VDD2-mode plate starts to fall, Z rises once the plate is low and pulls
-  GP3 from VDD2 to DVDD, and GWV falls (MWV on, W to DVDD) after the MBD
-  delay, once the plate is low. GP3 at DVDD keeps MP3 off while the plate
-  is below DVDD plus a threshold, and W only falls once the plate is low.
-- At a change to VDD2 mode MWV opens at once and MWH and MPH close after
-  the MD delay; W above VDD is always safe.
+- At a change to VDD mode GWH rises (MWH and MPH off) while the last
+  VDD2-mode plate falls, Z rises once the plate is low and pulls GP3 from
+  VDD2 to DVDD, and GWV falls (MWV on, W to DVDD) after the MBD delay,
+  once the plate is low. GP3 at DVDD keeps MP3 off while the plate is
+  below DVDD plus a threshold, and W only falls once the plate is low.
+- At a change to VDD2 mode MWV opens at once, and MWH and MPH close after
+  the MD delay, once the last VDD-mode plate is low. The last VDD-mode Z
+  pulse runs until MPH takes GP3 (review row LM-8). W above VDD is always
+  safe.
 - W and GP3 reach the new mode's level before the first pulse of the new
   mode rises.
 
@@ -297,7 +302,9 @@ findings on the cell as first drawn are rows CF-1 to CF-8 of
   fall_vdd2 153 to 188 ps), and the run was no shorter. The largest fingers
   are 4 um (1.8 V), 8 um (drivers) and 10 um (switch), set again in the
   committed record by ``craftdrive fingers`` with the widths kept to the 10 nm
-  finger grid. The cell has 369 transistors, against the budget of 300.
+  finger grid. The cell had 369 transistors then, and has 395 since the
+  latches, their enables and the mode path were widened (floorplan bench of
+  the sign-off run of commit 655229c), against the budget of 300.
 * The switch is one row along the bottom edge, in the order MN3, MP3 and MWV
   in the W well, MWH and MP1 in a VDD2 well, MN1. MN3 and MP3 are one row of
   26 fingers each (21 um by 10 um), not folded, because at 10 um fingers they

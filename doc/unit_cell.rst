@@ -16,7 +16,9 @@ Benches
 
 ``benches/switching_unit.sp`` (``craftdrive benches``) loads the cell with the
 extracted ``scpa_cap_100f`` cell and 8 fF, top plate at VSS, at a 400 MHz
-carrier with ideal 50 ps edges on CLK, EN and MODE. The ten cycles are idle,
+carrier with ideal 50 ps edges on CLK, EN and MODE and CLK at a 50 % duty
+cycle; "Mode change and code loading" below gives other duty cycles and a
+buffered CLK. The ten cycles are idle,
 idle with EN rising 0.4 ns into the high phase of cycle 1, two VDD-mode
 cycles, three VDD2-mode cycles (MODE rises 0.4 ns into cycle 3), two VDD-mode
 cycles (MODE falls 0.4 ns into cycle 6) and an idle cycle (EN falls 0.4 ns
@@ -236,61 +238,61 @@ after its CLK rise over one period, against half of VDD: the number of plate
 crossings, and the charge into VDD (the positive part of the current).
 
 Run: ``craftdrive sweep sizing/scpa_unit.tcl -netlist CELLS -corner C
--header HEADER`` at commit a2579ff, with CELLS the ``scpa_unit`` of that
+-header HEADER`` at commit 655229c, with CELLS the ``scpa_unit`` of that
 commit from ``signoff extract`` and ``scpa_cap_100f``, and HEADER the corner's
 model lines from a ``signoff sim`` run. The MODE columns give where MODE's
 ramp starts, in ns after CLK starts to rise in cycles 3 and 6; the last
 column is each run's wall time, at one thread on a core of its own while
-the sign-off ran on two others.
+the sign-off and other runs used the other cores.
 
 ::
 
    scpa_unit MODE and EN timing sweep at ss, times in ns after the CLK rise of the cycle
-   reference cycle 3: GN1 falls at 1.375, GP3 at 1.476, gap middle 1.425, E2 falls at 0.092, E1 at 1.473
-   reference cycle 6: GN1 falls at 1.360, GP1 at 1.509, gap middle 1.434, E2 falls at 0.095, E1 at 1.473
+   reference cycle 3: GN1 falls at 1.384, GP3 at 1.484, gap middle 1.434, E2 falls at 0.095, E1 at 1.475
+   reference cycle 6: GN1 falls at 1.374, GP1 at 1.530, gap middle 1.452, E2 falls at 0.097, E1 at 1.476
                          MODE    MODE  crossings by cycle     backflow by cycle (fC)                                                            run
    placement          cycle 3 cycle 6  0 1 2 3 4 5 6 7 8 9 10       0      1      2      3      4      5      6      7      8      9     10      (s)
-   reference            0.400   0.400  2 0 2 2 2 2 2 2 2 0 0  245.75   0.52 244.30 300.33  18.36  18.58 406.03 250.58 246.41   0.55   0.39     55.2
-   after_fall_0         1.250   1.250  2 0 2 2 2 2 2 2 2 0 0  245.75   0.52 244.70 315.95  18.24  18.75 404.19 250.53 246.41   0.55   0.39     60.8
-   after_fall_100       1.350   1.350  2 0 2 2 2 2 2 2 2 0 0  245.75   0.52 244.70 247.21  85.74  18.74  18.81 403.48 252.52   0.55   0.39     54.3
-   after_fall_200       1.450   1.450  2 0 2 2 2 2 2 2 2 0 0  245.75   0.52 244.70 244.94 300.34  18.36  19.04 404.96 252.58   0.55   0.39     46.7
-   after_fall_400       1.650   1.650  2 0 2 2 2 2 2 2 2 0 0  245.75   0.52 244.70 245.06 300.35  18.36  18.74 404.96 252.58   0.55   0.39     41.3
-   before_rise_200      2.300   2.300  2 0 2 2 2 2 2 2 2 0 0  245.75   0.52 244.70 244.73 300.34  18.36  18.75 404.97 252.58   0.55   0.39     45.1
-   before_rise_50       2.450   2.450  2 0 2 2 2 2 2 2 2 0 0  245.75   0.52 244.70 244.83 300.34  18.36  18.74 404.97 252.58   0.55   0.39     47.5
-   mid_high             0.625   0.625  2 0 2 2 2 2 2 2 2 0 0  245.75   0.52 244.70 300.28  18.36  18.74 405.94 250.58 246.41   0.55   0.39     45.5
-   in_gap               1.400   1.409  2 0 2 2 2 2 2 2 2 0 0  245.75   0.52 244.70 244.89 300.32  18.36  19.00 404.97 252.58   0.55   0.39     47.1
-   before_close         0.047   0.050  2 0 2 2 2 2 2 2 2 0 0  245.75   0.52 248.72 300.34  18.36  18.79 405.95 250.58 246.41   0.55   0.39     54.7
-   before_first_close   1.428   1.428  2 0 2 2 2 2 2 2 2 0 0  245.75   0.52 244.70 244.88 300.34  18.36  19.08 404.96 252.58   0.55   0.39     49.8
-   en_with_mode         0.625   0.625  2 0 0 0 2 2 2 2 2 0 0  246.15   0.55   0.40  96.79  18.39  18.74 402.25 250.47 246.41   0.55   0.39     44.2
-   worst cycle 2 crossings (reference cycle 0), largest backflow 406.03 fC (reference cycle 6)
+   reference            0.400   0.400  0 0 2 2 2 2 2 2 2 0 0    0.45   0.42 244.71 298.08  18.69  18.66 384.27 244.93 247.21   0.65   0.45     51.0
+   after_fall_0         1.250   1.250  0 0 2 2 2 2 2 2 2 0 0    0.45   0.42 245.26 300.74  18.58  18.88 382.14 245.32 247.21   0.65   0.45     43.1
+   after_fall_100       1.350   1.350  0 0 2 2 2 2 2 2 2 0 0    0.45   0.42 245.26 245.72 298.13  18.69  18.83 383.44 246.96   0.65   0.45     45.3
+   after_fall_200       1.450   1.450  0 0 2 2 2 2 2 2 2 0 0    0.45   0.42 245.26 245.84 298.13  18.69  19.14 383.44 246.96   0.65   0.45     45.0
+   after_fall_400       1.650   1.650  0 0 2 2 2 2 2 2 2 0 0    0.45   0.42 245.26 246.09 298.13  18.69  18.86 383.44 246.96   0.65   0.45     40.4
+   before_rise_200      2.300   2.300  0 0 2 2 2 2 2 2 2 0 0    0.45   0.42 245.26 245.79 298.13  18.69  18.87 383.44 246.96   0.65   0.45     43.5
+   before_rise_50       2.450   2.450  0 0 2 2 2 2 2 2 2 0 0    0.45   0.42 245.26 246.49 298.13  18.69  18.87 383.44 246.96   0.65   0.45     47.8
+   mid_high             0.625   0.625  0 0 2 2 2 2 2 2 2 0 0    0.45   0.42 245.28 298.12  18.69  18.87 384.25 244.93 247.21   0.65   0.45     44.0
+   in_gap               1.409   1.427  0 0 2 2 2 2 2 2 2 0 0    0.45   0.42 245.26 245.83 298.13  18.69  18.95 383.44 246.96   0.65   0.45     38.0
+   before_close         0.050   0.052  0 0 2 2 2 2 2 2 2 0 0    0.45   0.42 247.83 298.10  18.69  18.91 384.26 244.93 247.21   0.65   0.45     39.9
+   before_first_close   1.430   1.431  0 0 2 2 2 2 2 2 2 0 0    0.45   0.42 245.26 245.83 298.13  18.69  18.98 383.44 246.96   0.65   0.45     48.9
+   en_with_mode         0.625   0.625  0 0 0 0 2 2 2 2 2 0 0    0.45   0.45   0.48  97.15  18.67  18.87 381.64 244.83 247.21   0.65   0.45     50.6
+   worst cycle 2 crossings (reference cycle 2), largest backflow 384.27 fC (reference cycle 6)
 
    scpa_unit MODE and EN timing sweep at ff, times in ns after the CLK rise of the cycle
-   reference cycle 3: GN1 falls at 1.062, GP3 at 1.143, gap middle 1.102, E2 falls at 0.077, E1 at 1.433
-   reference cycle 6: GN1 falls at 1.052, GP1 at 1.171, gap middle 1.112, E2 falls at 0.079, E1 at 1.434
+   reference cycle 3: GN1 falls at 1.068, GP3 at 1.149, gap middle 1.109, E2 falls at 0.079, E1 at 1.435
+   reference cycle 6: GN1 falls at 1.063, GP1 at 1.187, gap middle 1.125, E2 falls at 0.081, E1 at 1.436
                          MODE    MODE  crossings by cycle     backflow by cycle (fC)                                                            run
    placement          cycle 3 cycle 6  0 1 2 3 4 5 6 7 8 9 10       0      1      2      3      4      5      6      7      8      9     10      (s)
-   reference            0.400   0.400  0 0 2 2 2 2 2 2 2 0 0    0.49   0.73 249.44 303.76  20.70  20.71 435.04 249.52 249.79   0.50   0.49     54.7
-   after_fall_0         1.250   1.250  0 0 2 2 2 2 2 2 2 0 0    0.49   0.73 249.35 312.56  20.66  20.70 432.80 249.52 249.79   0.50   0.49     55.7
-   after_fall_100       1.350   1.350  0 0 2 2 2 2 2 2 2 0 0    0.49   0.73 249.35 250.43 303.76  20.70  20.62 435.52 249.73   0.50   0.49     55.5
-   after_fall_200       1.450   1.450  0 0 2 2 2 2 2 2 2 0 0    0.49   0.73 249.35 249.79 303.76  20.70  20.66 435.52 249.73   0.50   0.49     49.7
-   after_fall_400       1.650   1.650  0 0 2 2 2 2 2 2 2 0 0    0.49   0.73 249.35 251.46 303.77  20.70  20.63 435.52 249.73   0.50   0.49     39.7
-   before_rise_200      2.300   2.300  0 0 2 2 2 2 2 2 2 0 0    0.49   0.73 249.35 252.08 303.76  20.70  20.60 435.52 249.73   0.50   0.49     48.2
-   before_rise_50       2.450   2.450  0 0 2 2 2 2 2 2 2 0 0    0.49   0.73 249.35 250.43 303.76  20.70  20.69 435.52 249.73   0.50   0.49     47.3
-   mid_high             0.625   0.625  0 0 2 2 2 2 2 2 2 0 0    0.49   0.73 249.32 303.48  20.70  20.68 435.04 249.52 249.79   0.50   0.49     46.4
-   in_gap               1.077   1.087  0 0 2 2 2 2 2 2 2 0 0    0.49   0.73 249.35 302.51  20.70  20.70 434.91 249.52 249.79   0.50   0.49     51.6
-   before_close         0.032   0.034  0 0 2 2 2 2 2 2 2 0 0    0.49   0.73 249.19 303.75  20.70  20.63 434.90 249.52 249.79   0.50   0.49     55.6
-   before_first_close   1.388   1.389  0 0 2 2 2 2 2 2 2 0 0    0.49   0.73 249.35 249.24 303.76  20.70  20.69 435.52 249.73   0.50   0.49     49.5
-   en_with_mode         0.625   0.625  0 0 0 0 2 2 2 2 2 0 0    0.49   0.49   0.56  94.52  20.72  20.68 433.48 249.52 249.79   0.50   0.49     43.8
-   worst cycle 2 crossings (reference cycle 2), largest backflow 435.52 fC (before_rise_50 cycle 7)
+   reference            0.400   0.400  2 0 2 2 2 2 2 2 2 0 0  253.74   1.09 254.82 316.60  20.49  20.51 416.39 254.29 254.08   0.57   0.57     52.1
+   after_fall_0         1.250   1.250  2 0 2 2 2 2 2 2 2 0 0  253.74   1.09 254.73 318.61  20.48  20.46 414.86 254.26 254.08   0.57   0.57     45.8
+   after_fall_100       1.350   1.350  2 0 2 2 2 2 2 2 2 0 0  253.74   1.09 254.73 252.87 316.41  20.49  20.45 416.62 254.87   0.57   0.57     43.3
+   after_fall_200       1.450   1.450  2 0 2 2 2 2 2 2 2 0 0  253.74   1.09 254.73 252.72 316.41  20.49  20.38 416.61 254.87   0.57   0.57     47.2
+   after_fall_400       1.650   1.650  2 0 2 2 2 2 2 2 2 0 0  253.74   1.09 254.73 252.74 316.41  20.49  20.37 416.61 254.87   0.57   0.57     47.4
+   before_rise_200      2.300   2.300  2 0 2 2 2 2 2 2 2 0 0  253.74   1.09 254.73 254.65 316.41  20.49  20.51 416.62 254.87   0.57   0.57     44.1
+   before_rise_50       2.450   2.450  2 0 2 2 2 2 2 2 2 0 0  253.74   1.09 254.73 255.12 316.41  20.49  20.46 416.62 254.87   0.57   0.57     49.7
+   mid_high             0.625   0.625  2 0 2 2 2 2 2 2 2 0 0  253.74   1.09 254.75 316.23  20.49  20.45 416.31 254.29 254.08   0.57   0.57     42.3
+   in_gap               1.084   1.100  2 0 2 2 2 2 2 2 2 0 0  253.74   1.09 254.73 316.25  20.49  20.50 416.30 254.28 254.08   0.57   0.57     42.6
+   before_close         0.034   0.036  2 0 2 2 2 2 2 2 2 0 0  253.74   1.09 254.51 316.37  20.49  20.40 416.40 254.29 254.08   0.57   0.57     47.3
+   before_first_close   1.390   1.391  2 0 2 2 2 2 2 2 2 0 0  253.74   1.09 254.73 253.42 316.41  20.49  20.42 416.62 254.87   0.57   0.57     40.1
+   en_with_mode         0.625   0.625  2 0 0 0 2 2 2 2 2 0 0  253.73   0.57   0.67  97.48  20.49  20.45 416.65 254.29 254.08   0.57   0.57     57.2
+   worst cycle 2 crossings (reference cycle 0), largest backflow 416.65 fC (en_with_mode cycle 6)
 
 What the sweep shows:
 
 * Every switching cycle of every placement crosses half of VDD exactly
   twice, and the idle cycles 1, 9 and 10 not at all, at both corners: no
   placement gives a glitch, a runt or a lost pulse, and EN's fall in cycle 8
-  is taken in cycle 9. At ss the operating point that the run starts from
+  is taken in cycle 9. At ff the operating point that the run starts from
   leaves the second latch holding EN high, so cycle 0 pulses once before the
-  first code is loaded.
+  first code is loaded (review row LM-6).
 * A MODE edge in the high phase (the reference, ``mid_high``,
   ``before_close``) is taken at the next low phase, and so is one that
   starts as CLK falls (``after_fall_0``). From 100 ps after CLK falls to the
@@ -298,16 +300,86 @@ What the sweep shows:
   ``before_first_close``) MODE waits a cycle at both corners, because the
   first latch has closed. ``in_gap`` is taken at ff, where the gap ends
   before CLK falls, and waits at ss.
-* The charge into VDD does not depend on where MODE moves: 18 to 19 fC (ss) and
-  21 fC (ff) in each VDD2-mode cycle, 402 to 406 fC (ss) and 433 to 436 fC
-  (ff) in the cycle that returns to VDD mode. The 10 fC row is missed in
-  every VDD2-mode cycle.
-* ``en_with_mode`` sends 97 fC (ss) and 95 fC (ff) into VDD in cycle 3,
-  while the cell is still disabled, as W and GN3 change under a plate held
-  at ground.
-* The VDD-mode cycles take 244 to 316 fC (ss) and 249 to 313 fC (ff) of
-  positive current into VDD each. The switching bench leaves them out of
-  backflow.
+* The charge into VDD does not depend on where MODE moves: 18.6 to 19.1 fC
+  (ss) and 20.4 to 20.5 fC (ff) in each VDD2-mode cycle, 382 to 384 fC (ss)
+  and 415 to 417 fC (ff) in the cycle that returns to VDD mode. The 10 fC
+  row is missed in every VDD2-mode cycle.
+* ``en_with_mode`` sends 97 fC into VDD in cycle 3 at both corners, while
+  the cell is still disabled, as W and GN3 change under a plate held at
+  ground.
+* The VDD-mode cycles take 245 to 248 fC (ss) and 253 to 255 fC (ff) of
+  positive current into VDD each, and 298 to 301 fC (ss) and 316 to 319 fC
+  (ff) in the cycle whose low phase takes the change to VDD2 mode. The
+  switching bench leaves them out of backflow.
+
+Mode change and code loading
+----------------------------
+
+``doc/mode_change_probe.py`` runs the switching stimulus of the bench on an
+extracted netlist and prints, cycle by cycle, the plate's peak against its
+code, the edges and the delays, and for each mode change the times of its
+events from the CLK fall that starts it. The runs below are on the
+``scpa_unit`` of commit 655229c from ``signoff extract``, with ``scpa_cap_100f``
+and each corner's model lines from a ``signoff sim`` run, one thread a run.
+
+Every cycle takes its code at tt, ss and ff at -40 and 125 C, at tt and ss
+at 27 C as well. At a change to VDD2 mode the last VDD-mode plate is low
+before GWH falls (MPH and MWH on), and W and GP3 stand at 3.28 to 3.32 V and
+3.13 to 3.29 V 0.2 ns before the first VDD2-mode pulse rises. At a change to
+VDD mode GWH rises while the last VDD2-mode plate falls, Z and GWV follow
+once the plate is low, and W and GP3 stand at 1.62 to 1.65 V and 1.54 to
+1.69 V 0.2 ns before the first VDD-mode pulse. Times in ps after CLK falls:
+
+==========  ========  ========  =====  =====  =====  ==========  =====  =====  ==========
+Change      Corner    E2 opens  LSU    MB     GWH    plate low   Z      GWV    next rise
+==========  ========  ========  =====  =====  =====  ==========  =====  =====  ==========
+to VDD2     tt 27 C   327       613    1270   1994   1450        --     1409   2675
+to VDD2     ss 125 C  354       675    1468   2366   1700        --     1636   2934
+to VDD2     ff -40 C  300       556    1111   1713   1261        --     1228   2469
+to VDD      tt 27 C   325       607    1104   1362   1466        1631   1755   2681
+to VDD      ss 125 C  352       668    1242   1556   1715        1892   2059   2943
+to VDD      ff -40 C  299       550    973    1194   1275        1422   1518   2478
+==========  ========  ========  =====  =====  =====  ==========  =====  =====  ==========
+
+(Run: ``doc/mode_change_probe.py CELLS HEADER OUT tt:27 ss:125 ff:-40 ss:-40
+ss:27 tt:-40 tt:125 ff:125``. "plate low" is the last pulse of the old mode
+falling through 10 % of its level, "next rise" the first pulse of the new
+mode rising through 10 %; MB, GWH and GWV are at half of VDD2. The other
+five points are in the ranges of the paragraph above.)
+
+A MODE edge that moves while the first latch closes is the probe's
+``--mode-after`` case: MODE's ramps start 40 to 120 ps after CLK falls in
+cycles 3 and 6. At 40, 60, 70, 80, 90, 100 and 120 ps at tt 27 C,
+ss 125 C and ff -40 C each edge is either taken in the next low phase or
+waits one cycle, and the mode change then runs as above: the plate's lowest
+level is -0.42 to -0.48 V and it stands at most 0.16 V over W, as with
+MODE in the high phase. A rising MODE is taken up to 60 ps after CLK falls
+at tt, 70 ps at ss and 40 ps at ff, and waits from there on; a falling MODE
+waits from 40 ps on at tt and ff and from 60 ps on at ss.
+
+The figures of the specification hold at VDD = DVDD = 1.65 V and VDD2 =
+3.3 V (3.63 V in the stress rows) only. With all three supplies 10 % low
+the codes are still taken at ss 125 C and tt 27 C, but the edges miss the
+200 ps rows (rise_vdd 238 ps and rise_vdd2 273 ps at ss, rise_vdd 206 ps at
+tt), and W and GP3 are still moving when the first pulse of a new mode
+rises (W at 2.73 V and 1.37 V at ss). With all three supplies 10 % high
+(VDD = DVDD = 1.815 V, VDD2 = 3.63 V) the stress bench reads stress_lv at
+1.98 V at ss 125 C and 1.99 V at ff -40 C, past the 1.95 V row, on the
+output PMOS of the second EN latch (gate to drain), and forward_bias at 0.51
+and 0.62 V (``signoff sim`` of ``stress_unit`` with ``--at vdd=1.815 --at
+vdd2=3.63`` on commit 655229c). No tolerance on VDD or DVDD is verified.
+
+With the CLK high time moved from 0.85 to 1.65 ns at ss 125 C, ss -40 C and
+ff -40 C, every cycle still takes its code. A high time of 0.85 to 1.25 ns
+(34 to 50 %) also leaves the mode change finished before the first pulse of
+the new mode; at 1.45 ns (58 %) at ss 125 C, and 1.65 ns (66 %) at ff
+-40 C, W and GP3 are still rising at the first VDD2-mode pulse (2.53 and
+2.34 V at ss), and that pulse's rise slows from 238 to 254 ps at ss. CLK
+through the kit's clkbuf_2 and clkbuf_4 on DVDD (``--buffers``), whose low
+phase is somewhat shorter than half a period, leaves every code taken at
+tt 27 C, ss 125 C and ff -40 C without mismatch; an earlier cell took EN
+late with such a clock at ss 125 C in several of 30 mismatch samples, and
+the mismatch case has not been run on this one.
 
 What the figures say
 --------------------
