@@ -96,24 +96,13 @@ proc craftdrive::measure::spread {name firsts seconds} {
     if {![llength $firsts] || ![llength $seconds]} {
         error "spread $name: needs a figure in each list, got \"$firsts\" and \"$seconds\""
     }
-    set lines {}
-    foreach figure [concat $firsts $seconds] {
-        if {$figure eq $name} {
-            error "spread $name: cannot take its own name as a figure"
-        }
-        lappend lines {*}[figure $figure]
-    }
-    lappend lines "let ${name}_pairs = vector([expr {[llength $firsts] * [llength $seconds]}])"
-    set index 0
+    set terms {}
     foreach first $firsts {
         foreach second $seconds {
-            lappend lines "let ${name}_pairs\[$index\] = abs($first - $second)"
-            incr index
+            lappend terms "abs($first - $second)"
         }
     }
-    lappend lines "let $name = vecmax(${name}_pairs)"
-    lappend lines [show $name]
-    return [join $lines \n]\n
+    return [largest spread $name [concat $firsts $seconds] $terms]
 }
 
 # Greatest of some figures printed earlier in the same deck
@@ -122,20 +111,26 @@ proc craftdrive::measure::greatest {name figures} {
     if {![llength $figures]} {
         error "greatest $name: needs at least one figure"
     }
+    return [largest greatest $name $figures $figures]
+}
+
+# The largest of some expressions of figures printed earlier in the deck,
+# each figure checked first
+proc craftdrive::measure::largest {kind name figures terms} {
     set lines {}
     foreach figure $figures {
         if {$figure eq $name} {
-            error "greatest $name: cannot take its own name as a figure"
+            error "$kind $name: cannot take its own name as a figure"
         }
         lappend lines {*}[figure $figure]
     }
-    lappend lines "let ${name}_all = vector([llength $figures])"
+    lappend lines "let ${name}_terms = vector([llength $terms])"
     set index 0
-    foreach figure $figures {
-        lappend lines "let ${name}_all\[$index\] = $figure"
+    foreach term $terms {
+        lappend lines "let ${name}_terms\[$index\] = $term"
         incr index
     }
-    lappend lines "let $name = vecmax(${name}_all)"
+    lappend lines "let $name = vecmax(${name}_terms)"
     lappend lines [show $name]
     return [join $lines \n]\n
 }
