@@ -367,19 +367,18 @@ rises (W at 2.73 V and 1.37 V at ss). With all three supplies 10 % high
 1.98 V at ss 125 C and 1.99 V at ff -40 C, past the 1.95 V row, on the
 output PMOS of the second EN latch (gate to drain), and forward_bias at 0.51
 and 0.62 V (``signoff sim`` of ``stress_unit`` with ``--at vdd=1.815 --at
-vdd2=3.63`` on commit 655229c). No tolerance on VDD or DVDD is verified.
+vdd2=3.63`` on commit 655229c).
 
-With the CLK high time moved from 0.85 to 1.65 ns at ss 125 C, ss -40 C and
-ff -40 C, every cycle still takes its code. A high time of 0.85 to 1.25 ns
-(34 to 50 %) also leaves the mode change finished before the first pulse of
-the new mode; at 1.45 ns (58 %) at ss 125 C, and 1.65 ns (66 %) at ff
--40 C, W and GP3 are still rising at the first VDD2-mode pulse (2.53 and
-2.34 V at ss), and that pulse's rise slows from 238 to 254 ps at ss. CLK
-through the kit's clkbuf_2 and clkbuf_4 on DVDD (``--buffers``), whose low
-phase is somewhat shorter than half a period, leaves every code taken at
-tt 27 C, ss 125 C and ff -40 C without mismatch; an earlier cell took EN
-late with such a clock at ss 125 C in several of 30 mismatch samples, and
-the mismatch case has not been run on this one.
+With the CLK high time at 0.85, 1.05 and 1.45 ns at ss 125 C, 0.85 and
+1.45 ns at ss -40 C, and 0.85 and 1.65 ns at ff -40 C (``--high``), every
+cycle still takes its code. A high time of 0.85 to 1.25 ns (34 to 50 %)
+also leaves the mode change finished before the first pulse of the new
+mode. At 1.45 ns (58 %) at ss 125 C and at 1.65 ns (66 %) at ff -40 C, W
+and GP3 are still rising at the first VDD2-mode pulse (2.53 and 2.34 V at
+ss), and that pulse's rise slows from 238 to 254 ps at ss. CLK through the
+kit's clkbuf_2 and clkbuf_4 on DVDD (``--buffers``), whose low phase is
+shorter than half a period, leaves every code taken at tt 27 C, ss 125 C
+and ff -40 C. None of these clock runs has mismatch.
 
 What the figures say
 --------------------

@@ -70,6 +70,10 @@ test drive-gate-6 {a NOR3 stacks its PMOS in input order, the third nearest the 
     terminals [dict create name pick kind nor3_lv inputs {A B C} output Y supply DVDD ground VSS]
 } -result {{PICK_NA n Y A VSS VSS} {PICK_NB n Y B VSS VSS} {PICK_NC n Y C VSS VSS} {PICK_PA p PICK_S1 A DVDD DVDD} {PICK_PB p PICK_S2 B PICK_S1 DVDD} {PICK_PC p Y C PICK_S2 DVDD}}
 
+test drive-gate-6c {an OAI21 has its first two inputs in parallel below the third, and in series above it} -body {
+    terminals [dict create name hold kind oai21_lv inputs {A B C} output Y supply DVDD ground VSS]
+} -result {{HOLD_NA n HOLD_S A VSS VSS} {HOLD_NB n HOLD_S B VSS VSS} {HOLD_NC n Y C HOLD_S VSS} {HOLD_PA p HOLD_T A DVDD DVDD} {HOLD_PB p Y B HOLD_T DVDD} {HOLD_PC p Y C DVDD DVDD}}
+
 test drive-gate-6b {the second latch opens on E1 and CLK both low, CLK nearest the output} -body {
     terminals [gate enable2]
 } -result {{ENABLE2_NA n E2 E1 VSS VSS} {ENABLE2_NB n E2 CLK VSS VSS} {ENABLE2_PA p ENABLE2_S E1 DVDD DVDD} {ENABLE2_PB p E2 CLK ENABLE2_S DVDD}}

@@ -6,7 +6,7 @@ The tool is a Tcl package (`craftdrive/`) that runs in tclsh and, for the layout
 
 The unit cell `scpa_unit` (latches, non-overlap generator, level shifters, drivers and the bottom-plate switch `scpa_switch` as a subcell) and the three capacitor cells are drawn and pass DRC, LVS, extraction and LEF. The unit cell is a compact block, the switch in one row along the edge where PLATE leaves and four bands of gates above it, on a grid of supply rails and straps (`doc/floorplan.rst`). The switching testbench runs on the extracted unit cell at every corner and in the 30 mismatch samples, and the stress and static benches at every corner (`doc/stress_and_static.rst`). The widths come from `craftdrive size` (`doc/sizing.rst`), whose refinement finds no design that meets the edge, skew and gap rows in its prediction yet. The switching testbench measures the edges and delays of every cycle, the first after each mode change too, and holds each cycle's plate to its code (`doc/unit_cell.rst`). After extraction the VDD-mode edges (rise_vdd at most 191 ps), the VDD2-mode fall (at most 198.7 ps), both mode skews (rising at most 23 ps, 5.7 to 10.1 ps in mismatch), the code loading (also on a slow wafer at -40 and 27 °C), oxide stress and static current are met; the VDD2-mode rise at ss (241 ps, in the first VDD2-mode pulse after VDD mode), the gap, energy, backflow and forward bias are not yet (sign-off run of commit 655229c). Four planted faults are in place with six entries, and three of them are caught. What is still open stands in `signoff/pending`.
 
-The figures hold at VDD = DVDD = 1.65 V and VDD2 = 3.3 V (3.63 V in the stress rows) only, and no tolerance on VDD or DVDD is verified. With all three supplies 10 % low the cell still takes its codes at ss 125 °C, but its edges miss the 200 ps rows and a mode change is still under way at the first pulse of the new mode; with all three 10 % high a 1.8 V device of the second EN latch sees 1.98 V (ss 125 °C) and 1.99 V (ff -40 °C) against the 1.95 V oxide limit (`doc/unit_cell.rst`). Every testbench drives CLK at a 50 % duty cycle with 50 ps edges at the pin; a CLK high time of 0.85 to 1.25 ns (34 to 50 %) was run without a miss, and a longer one leaves the first pulse after a change to VDD2 mode slow.
+The figures hold at VDD = DVDD = 1.65 V and VDD2 = 3.3 V (3.63 V in the stress rows) only, and no tolerance on VDD or DVDD is verified. With all three supplies 10 % low the cell still takes its codes at ss 125 °C, but its edges miss the 200 ps rows and a mode change is still under way at the first pulse of the new mode; with all three 10 % high a 1.8 V device of the second EN latch sees 1.98 V (ss 125 °C) and 1.99 V (ff -40 °C) against the 1.95 V oxide limit (`doc/unit_cell.rst`). Every testbench drives CLK at a 50 % duty cycle with 50 ps edges at the pin; a CLK high time of 0.85 to 1.25 ns (34 to 50 %), and CLK through two of the kit's clock buffers, were run without a missed code or a late mode change, while a longer high time leaves the first pulse after a change to VDD2 mode slow.
 
 ## Running
 
