@@ -1,5 +1,5 @@
 namespace eval craftdrive::measure {
-    namespace export level rise fall delay gap skew spread greatest coded energy charge backflow crossing \
+    namespace export level rise fall delay gap spread greatest coded energy charge backflow crossing \
         capacitance peak_above peak_below peak_over crossings static_current low_share
 }
 
@@ -77,18 +77,6 @@ proc craftdrive::measure::interval {name trig_node trig_level trig_sense targ_no
     return [join $lines \n]\n
 }
 
-# Absolute difference in ps of two figures printed earlier in the same deck
-proc craftdrive::measure::skew {name first second} {
-    identifier $name
-    if {$first eq $second || $name eq $first || $name eq $second} {
-        error "skew $name: needs two other figures, got \"$first\" and \"$second\""
-    }
-    set lines [concat [figure $first] [figure $second]]
-    lappend lines "let $name = abs($first - $second)"
-    lappend lines [show $name]
-    return [join $lines \n]\n
-}
-
 # Largest absolute difference in ps between any figure of one list and any
 # of the other, all printed earlier in the same deck
 proc craftdrive::measure::spread {name firsts seconds} {
@@ -98,6 +86,9 @@ proc craftdrive::measure::spread {name firsts seconds} {
     }
     set terms {}
     foreach first $firsts {
+        if {$first in $seconds} {
+            error "spread $name: $first stands in both lists"
+        }
         foreach second $seconds {
             lappend terms "abs($first - $second)"
         }

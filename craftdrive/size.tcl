@@ -545,6 +545,15 @@ proc craftdrive::size::run {request_path words} {
     return $out
 }
 
+# A record's text with its drive block written again whole
+proc craftdrive::size::with_drive {text drive path} {
+    if {![regexp -indices {\ndrive \{\n.*?\n\}\n} $text block]} {
+        error "$path: cannot find the drive block"
+    }
+    lassign $block first last
+    return [string replace $text $first $last "\ndrive \{\n[join [drive_lines $drive] \n]\n\}\n"]
+}
+
 # Lines of a record's drive block, one gate a line
 proc craftdrive::size::drive_lines {drive} {
     set lines {}
@@ -594,12 +603,7 @@ proc craftdrive::size::refinger {path out} {
             dict set drive $name $role [shape [lindex $shape 0] [dict get $classes $name]]
         }
     }
-    set lines [drive_lines $drive]
-    if {![regexp -indices {\ndrive \{\n.*?\n\}\n} $text block]} {
-        error "$path: cannot find the drive block"
-    }
-    lassign $block first last
-    set text [string replace $text $first $last "\ndrive \{\n[join $lines \n]\n\}\n"]
+    set text [with_drive $text $drive $path]
 
     # Header line that says so
     set note [format "# Finger counts set again by craftdrive fingers, largest fingers %s um." \
@@ -649,12 +653,8 @@ proc craftdrive::size::resize {path gates out} {
         }
     }
 
-    set text [craftdrive::util::read_file $path]
-    if {![regexp -indices {\ndrive \{\n.*?\n\}\n} $text block]} {
-        error "$path: cannot find the drive block"
-    }
-    lassign $block first last
-    set text [string replace $text $first $last "\ndrive \{\n[join [drive_lines $drive] \n]\n\}\n"]
+    set text [with_drive [craftdrive::util::read_file $path] $drive $path]
+
     # The header names every gate set again since the record was sized
     set lines [split $text \n]
     set at [lsearch -glob $lines "# Sizes of * set again by craftdrive resize*"]

@@ -422,12 +422,12 @@ test measure-gap-13 {a name that ngspice would fold to lower case is refused} -b
     gap GAP OFF 0.5*sup_level fall ON 0.5*sup_level rise 0.5e-9 2e-9
 } -returnCodes error -result {measure name "GAP" must be a lower-case identifier}
 
-# Skew between two delays of the same deck
+# Skew between two delays of the same deck, a spread of one figure against one
 test measure-skew-1 {delays of 80 and 100 ps are 20 ps apart in both orders} -body {
     set control [delay early OFF 0.5*sup_level fall ON 0.5*sup_level rise 0.5e-9 2e-9]
     append control [delay late OFF 0.5*sup_level fall ON 0.9*sup_level rise 0.5e-9 2e-9]
-    append control [skew early_late early late]
-    append control [skew late_early late early]
+    append control [spread early_late {early} {late}]
+    append control [spread late_early {late} {early}]
     set figures [ramps skew_1 80 $control]
     list [near [dict get $figures early_late] 20 1] \
         [expr {[dict get $figures early_late] == [dict get $figures late_early]}]
@@ -438,9 +438,9 @@ test measure-skew-1b {41 ps and 39 ps of skew, just over and just under the 40 p
     set control [delay middle OFF 0.5*sup_level fall ON 0.5*sup_level rise 0.5e-9 2e-9]
     append control [delay over OFF 0.91*sup_level fall ON 0.91*sup_level rise 0.5e-9 2e-9]
     append control [delay under OFF 0.89*sup_level fall ON 0.89*sup_level rise 0.5e-9 2e-9]
-    append control [skew over_first over middle]
-    append control [skew over_last middle over]
-    append control [skew under_first under middle]
+    append control [spread over_first {over} {middle}]
+    append control [spread over_last {middle} {over}]
+    append control [spread under_first {under} {middle}]
     set figures [ramps skew_1b 80 $control]
     list [near [dict get $figures over_first] 41 0.5] [near [dict get $figures over_last] 41 0.5] \
         [near [dict get $figures under_first] 39 0.5]
@@ -448,22 +448,22 @@ test measure-skew-1b {41 ps and 39 ps of skew, just over and just under the 40 p
 
 test measure-skew-2 {a skew with one delay missing fails} -body {
     set control [delay early OFF 0.5*sup_level fall ON 0.5*sup_level rise 0.5e-9 2e-9]
-    append control [skew spread early late]
+    append control [spread spread {early} {late}]
     ramps skew_2 80 $control
 } -returnCodes error -match glob -result {*late is not available*}
 
 test measure-skew-3 {a skew against a node's waveform fails} -body {
     set control [delay early OFF 0.5*sup_level fall ON 0.5*sup_level rise 0.5e-9 2e-9]
-    append control [skew spread early on]
+    append control [spread spread {early} {on}]
     ramps skew_3 80 $control
 } -returnCodes error -match glob -result {*on is not a measured figure*}
 
 test measure-skew-4 {a skew of a figure with itself is refused} -body {
-    skew spread early early
-} -returnCodes error -result {skew spread: needs two other figures, got "early" and "early"}
+    spread spread {early} {early}
+} -returnCodes error -result {spread spread: early stands in both lists}
 
 test measure-skew-5 {a figure name that ngspice would fold to lower case is refused} -body {
-    skew spread Early late
+    spread spread {Early} {late}
 } -returnCodes error -result {measure name "Early" must be a lower-case identifier}
 
 # Charge back into a supply
